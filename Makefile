@@ -1,0 +1,28 @@
+# yelmon
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG ?= signoff/yelmon.toml
+CORNER ?= tt
+BENCHES := transfer mirror loop ota1_loop ota2_loop supply rzdrv
+
+.PHONY: test unit signoff pending $(BENCHES)
+
+# Run one bench at one corner, e.g. make loop CORNER=slow
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Test the project's own measurement code
+unit:
+	python3 -m pytest -q tests
+
+# Sign off every configuration
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*$$' signoff/pending
+
+# Everything CI runs
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status

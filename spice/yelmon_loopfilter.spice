@@ -1,0 +1,38 @@
+* yelmon loop filter
+
+.subckt yelmon_loopfilter SUM OUT1 S2 OUT2 RST RSTB VDD VSS
+
+* C1, 15 pF in six 2.5 pF plates, bottom plates on OUT1
+xc1a SUM OUT1 cap_cmim w=40.82u l=40.82u
+xc1b SUM OUT1 cap_cmim w=40.82u l=40.82u
+xc1c SUM OUT1 cap_cmim w=40.82u l=40.82u
+xc1d SUM OUT1 cap_cmim w=40.82u l=40.82u
+xc1e SUM OUT1 cap_cmim w=40.82u l=40.82u
+xc1f SUM OUT1 cap_cmim w=40.82u l=40.82u
+
+* R2, 100 kOhm in five 20 kOhm rppd units
+xr2a OUT1 R2A VSS rppd w=1u l=77.6u
+xr2b R2A R2B VSS rppd w=1u l=77.6u
+xr2c R2B R2C VSS rppd w=1u l=77.6u
+xr2d R2C R2D VSS rppd w=1u l=77.6u
+xr2e R2D S2 VSS rppd w=1u l=77.6u
+
+* Rz2, 40 kOhm in two units of the same kind
+* Keep Rz2 in rppd. Its Rz2*C2 product sets the loop zero, and rhigh's temperature
+* coefficient would move that zero out of the stable range at fast.
+xrz2a S2 RZA VSS rppd w=1u l=77.6u
+xrz2b RZA C2T VSS rppd w=1u l=77.6u
+
+* C2, 2 pF in two 1 pF plates, bottom plates on OUT2
+xc2a C2T OUT2 cap_cmim w=25.82u l=25.82u
+xc2b C2T OUT2 cap_cmim w=25.82u l=25.82u
+
+* reset switch across C1
+xs1n SUM RST OUT1 VSS sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1p SUM RSTB OUT1 VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reset switch across C2
+xs2n C2T RST OUT2 VSS sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2p C2T RSTB OUT2 VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends yelmon_loopfilter

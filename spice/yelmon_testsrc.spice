@@ -1,0 +1,83 @@
+* yelmon test-mode input source
+.subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC
+
+* mode inverters
+xit_n TESTB TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xit_p TESTB TEST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xis_n TSELB TSEL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xis_p TSELB TSEL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* swap switch, on while TEST is low; L = 1 um keeps the threshold low at slow
+xswap IIN_INT TESTB IIN VSS sg13_lv_nmos w=200u l=1u ng=20
++ as=41p ad=38p ps=228.2u pd=207.6u
+
+* 20 uA units, 96/10 in series pairs with 136/2 cascodes: the DAC unit's length, finger
+* width and current density, so the test currents keep 1.6 and 14.4 times IREF
+xtla tl_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xtlb tl_c VBP tl_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xtlc tl_o VBPC tl_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth1a th1_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth1b th1_c VBP th1_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth1c th_o VBPC th1_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth2a th2_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth2b th2_c VBP th2_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth2c th_o VBPC th2_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth3a th3_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth3b th3_c VBP th3_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth3c th_o VBPC th3_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth4a th4_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth4b th4_c VBP th4_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth4c th_o VBPC th4_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth5a th5_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth5b th5_c VBP th5_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth5c th_o VBPC th5_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth6a th6_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth6b th6_c VBP th6_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth6c th_o VBPC th6_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth7a th7_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth7b th7_c VBP th7_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth7c th_o VBPC th7_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xth8a th8_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth8b th8_c VBP th8_m VDD sg13_lv_pmos w=96u l=10u ng=16
++ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth8c th_o VBPC th8_c VDD sg13_lv_pmos w=136u l=2u ng=16
++ as=28.39p ad=25.84p ps=159.7u pd=142.1u
+
+* select switches: 20 uA with TEST, 160 uA more with TEST and TSEL
+xsl IIN_INT TESTB tl_o VDD sg13_lv_pmos w=20u l=0.3u ng=2
++ as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsh1 th_s TESTB th_o VDD sg13_lv_pmos w=100u l=0.3u ng=10
++ as=22p ad=19p ps=124.4u pd=103.8u
+xsh2 IIN_INT TSELB th_s VDD sg13_lv_pmos w=100u l=0.3u ng=10
++ as=22p ad=19p ps=124.4u pd=103.8u
+
+.ends yelmon_testsrc
