@@ -35,15 +35,16 @@ xw_clks CLKS 0 cparasitic c=20f
 xw_bit BIT 0 cparasitic c=25f
 xw_rstb RSTB 0 cparasitic c=40f
 
-* OTA bias outputs held near their diode voltage
-vib IBX 0 0.3
+* OTA bias outputs into diodes like the OTAs' own
+xib1 IB1 IB1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xib2 IB2 IB2 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * SUM held at VCM1, standing in for the first integrator's virtual ground
 esum SUM 0 VCM1 0 1
 
 xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
 xcore VDD 0 IREF IIN_INT SUM 0 DACON DACONB VBP VBPC yelmon_core
-xbias VDD 0 VBP VBPC IBX IBX VCM1 VCM2 yelmon_bias
+xbias VDD 0 VBP VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 xrzdrv VDD 0 CLK RST Q CLKS DACON DACONB BIT RSTB yelmon_rzdrv
 
 .control
@@ -86,9 +87,24 @@ let qpulse = (qzero - qone)/8
 let qpulse_fc = qpulse*1e15
 echo "qpulse_fc = $&qpulse_fc"
 echo "steer_min_v = $&steer_min"
+set qpulse_normal = "$&qpulse"
+
+* the same in test mode, where the test units' gates join VBP and lower every copy alike;
+* the photocurrent is off, because the open swap switch leaves it nowhere to go
+alter ipd dc = 0
+alter vtest dc = $&op1.vddv
+tran 20p 850n
+let isink = -i(esum)
+meas tran qone integ isink from=40n to=440n
+meas tran qzero integ isink from=440n to=840n
+let qpulse_test = (qzero - qone)/8
+let qpulse_test_fc = qpulse_test*1e15
+echo "qpulse_test_fc = $&qpulse_test_fc"
+set qpulse_test = "$&qpulse_test"
 
 * densities and the line through 10% and 90% of full scale
 let period = 50n
+let qpulse = $qpulse_normal
 let iped = op3.iped
 let isum20 = op1.isum20
 let isum180 = op2.isum180
@@ -112,11 +128,18 @@ echo "gain_error_pct = $&gain_error_pct"
 echo "offset_pct = $&offset_pct"
 
 * test mode through the same arithmetic
-let dlo = isumlo*period/qpulse
-let dhi = isumhi*period/qpulse
+let qtest = $qpulse_test
+let dlo = isumlo*period/qtest
+let dhi = isumhi*period/qtest
 let test_lo_err_pct = (dlo - 0.18)/0.8*100
 let test_hi_err_pct = (dhi - 0.82)/0.8*100
 echo "test_lo_err_pct = $&test_lo_err_pct"
 echo "test_hi_err_pct = $&test_hi_err_pct"
+
+* test-mode reading against the external input at the same nominal current, in % of full scale
+let test_current_lo_pct = (dlo - d10)/0.8*100
+let test_current_hi_pct = (dhi - d90)/0.8*100
+echo "test_current_lo_pct = $&test_current_lo_pct"
+echo "test_current_hi_pct = $&test_current_hi_pct"
 .endc
 .end

@@ -2,23 +2,21 @@
 
 .subckt yelmon_bias VDD VSS VBP VBPC IB1 IB2 VCM1 VCM2
 
-* OTA bias currents, 12.5 uA each
-* twins of the DAC reference unit and its cascode, so they carry its current at every corner
-xmib1a ib1m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xmib1b ib1x VBP ib1m VDD sg13_lv_pmos w=60u l=10u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xmib1c IB1 VBPC ib1x VDD sg13_lv_pmos w=85u l=2u ng=10 as=18.7p ad=16.15p ps=106.4u pd=88.8u
-xmib2a ib2m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xmib2b ib2x VBP ib2m VDD sg13_lv_pmos w=60u l=10u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xmib2c IB2 VBPC ib2x VDD sg13_lv_pmos w=85u l=2u ng=10 as=18.7p ad=16.15p ps=106.4u pd=88.8u
+* OTA bias currents, about 12.3 uA each
+* Same W/L as the reference stack at 1/24 of its area: their gate tunnelling current is drawn out of
+* the reference diode and lowers the DAC current against IREF, and the OTAs need no better than 5%.
+xmib1 ib1x VBP VDD VDD sg13_lv_pmos w=12.6u l=4u ng=2 as=2.394p ad=2.394p ps=14.68u pd=13.36u
+xmib1c IB1 VBPC ib1x VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=22.12u pd=20.76u
+xmib2 ib2x VBP VDD VDD sg13_lv_pmos w=12.6u l=4u ng=2 as=2.394p ad=2.394p ps=14.68u pd=13.36u
+xmib2c IB2 VBPC ib2x VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=22.12u pd=20.76u
 
 * PMOS cascode gate bias
-* quarter-width copy of the reference stack, about 3 uA
-xmcqa cqm VBP VDD VDD sg13_lv_pmos w=15u l=10u as=5.1p ad=5.1p ps=30.7u pd=30.7u
-xmcqb cq VBP cqm VDD sg13_lv_pmos w=15u l=10u as=5.1p ad=5.1p ps=30.7u pd=30.7u
-xmcnd cq cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.7u pd=8.7u
-xmcnm VBPC cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+* quarter copy of the reference stack's W/L, about 3 uA
+xmcq cq VBP VDD VDD sg13_lv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmcnd cq cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcnm VBPC cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * weak diode: the reference stack keeps 0.08 to 0.12 V above its Vdsat at slow, tt and fast
-xmcd VBPC VBPC VDD VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.7u pd=3.7u
+xmcd VBPC VBPC VDD VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * common-mode references
 * rppd string of 10 kOhm units, 6 uA: VCM1 = 0.35 VDD, VCM2 = 0.45 VDD

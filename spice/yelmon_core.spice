@@ -1,4 +1,5 @@
 * yelmon converter core
+* Written by spice/generate_core.py; change the script, not this file.
 .subckt yelmon_core VDD VSS IREF IIN_INT SUM DUMP DACON DACONB VBP VBPC
 
 * reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2
@@ -106,7 +107,7 @@ xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcvbnc VBNC VSS cparasitic c=30f
 
-* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (0.14 V overdrive), cascodes 100/2
+* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2
 xmi1 mi1_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi1c IIN_INT VBNC mi1_x VSS sg13_lv_nmos w=100u l=2u ng=10

@@ -11,17 +11,17 @@ xc1e SUM OUT1 cap_cmim w=40.82u l=40.82u
 xc1f SUM OUT1 cap_cmim w=40.82u l=40.82u
 
 * R2, 100 kOhm in five 20 kOhm rppd units
-xr2a OUT1 R2A VSS rppd w=1u l=77.6u
-xr2b R2A R2B VSS rppd w=1u l=77.6u
-xr2c R2B R2C VSS rppd w=1u l=77.6u
-xr2d R2C R2D VSS rppd w=1u l=77.6u
-xr2e R2D S2 VSS rppd w=1u l=77.6u
+xr2a OUT1 R2A VSS rppd w=0.5u l=39.12u
+xr2b R2A R2B VSS rppd w=0.5u l=39.12u
+xr2c R2B R2C VSS rppd w=0.5u l=39.12u
+xr2d R2C R2D VSS rppd w=0.5u l=39.12u
+xr2e R2D S2 VSS rppd w=0.5u l=39.12u
 
 * Rz2, 40 kOhm in two units of the same kind
 * Keep Rz2 in rppd. Its Rz2*C2 product sets the loop zero, and rhigh's temperature
 * coefficient would move that zero out of the stable range at fast.
-xrz2a S2 RZA VSS rppd w=1u l=77.6u
-xrz2b RZA C2T VSS rppd w=1u l=77.6u
+xrz2a S2 RZA VSS rppd w=0.5u l=39.12u
+xrz2b RZA C2T VSS rppd w=0.5u l=39.12u
 
 * C2, 2 pF in two 1 pF plates, bottom plates on OUT2
 xc2a C2T OUT2 cap_cmim w=25.82u l=25.82u

@@ -6,23 +6,23 @@
 xmb0a IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb0b IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* tail, three units for 18.75 uA
+* tail, 6 units of 6.25 uA
 xmt1 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt2 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt3 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt4 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt5 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt6 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * input pair
-* Use L = 2 um, because a short NMOS threshold at slow is above the 0.55 V input level.
-xm1 DM INP TAIL VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm2 OUT INN TAIL VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm1 DM INP TAIL VSS sg13_lv_nmos w=8u l=0.8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2 OUT INN TAIL VSS sg13_lv_nmos w=8u l=0.8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * mirror load
-* The load width puts the mirror node near VCM2 at tt, which keeps the systematic offset within
-* a few mV at every corner.
-xm3 DM DM VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm4 OUT DM VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm3 DM DM VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4 OUT DM VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* output compensation, 0.4 pF
-xcc OUT VSS cap_cmim w=16.33u l=16.33u
+* output compensation
+xcc OUT VSS cap_cmim w=9u l=9u
 
 .ends yelmon_ota2

@@ -1,4 +1,5 @@
 * yelmon test-mode input source
+* Written by spice/generate_core.py; change the script, not this file.
 .subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC
 
 * mode inverters
@@ -15,59 +16,70 @@ xis_p TSELB TSEL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xswap IIN_INT TESTB IIN VSS sg13_lv_nmos w=200u l=1u ng=20
 + as=41p ad=38p ps=228.2u pd=207.6u
 
+* test-unit gate line, on VBP in test mode and on VDD otherwise
+* The units hold 60% of the gate area on VBP. Their gate tunnelling current would come out of the
+* reference diode in normal mode and lower the DAC current against IREF by about 0.8% at tt.
+* In test mode every current is a copy of the same line, so the leakage cancels in the density.
+xtgn VBT TEST VBP VSS sg13_lv_nmos w=10u l=0.13u ng=1
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtgp VBT TESTB VBP VDD sg13_lv_pmos w=10u l=0.13u ng=1
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtgu VBT TEST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * 20 uA units, 96/10 in series pairs with 136/2 cascodes: the DAC unit's length, finger
 * width and current density, so the test currents keep 1.6 and 14.4 times IREF
-xtla tl_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xtla tl_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xtlb tl_c VBP tl_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xtlb tl_c VBT tl_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xtlc tl_o VBPC tl_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth1a th1_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth1a th1_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth1b th1_c VBP th1_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth1b th1_c VBT th1_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth1c th_o VBPC th1_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth2a th2_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth2a th2_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth2b th2_c VBP th2_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth2b th2_c VBT th2_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth2c th_o VBPC th2_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth3a th3_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth3a th3_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth3b th3_c VBP th3_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth3b th3_c VBT th3_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth3c th_o VBPC th3_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth4a th4_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth4a th4_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth4b th4_c VBP th4_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth4b th4_c VBT th4_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth4c th_o VBPC th4_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth5a th5_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth5a th5_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth5b th5_c VBP th5_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth5b th5_c VBT th5_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth5c th_o VBPC th5_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth6a th6_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth6a th6_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth6b th6_c VBP th6_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth6b th6_c VBT th6_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth6c th_o VBPC th6_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth7a th7_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth7a th7_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth7b th7_c VBP th7_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth7b th7_c VBT th7_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth7c th_o VBPC th7_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth8a th8_m VBP VDD VDD sg13_lv_pmos w=96u l=10u ng=16
+xth8a th8_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth8b th8_c VBP th8_m VDD sg13_lv_pmos w=96u l=10u ng=16
+xth8b th8_c VBT th8_m VDD sg13_lv_pmos w=96u l=10u ng=16
 + as=20.04p ad=18.24p ps=114.7u pd=102.1u
 xth8c th_o VBPC th8_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# Core and test-source netlist writer
+
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+# Junction areas and perimeters by the kit's formula for several fingers
+Z1, Z2 = 0.34, 0.38
+def junc(w, ng):
+    wf = w / ng
+    if ng % 2:
+        a = wf * (Z1 + (ng - 1) / 2 * Z2); p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
+        return a, a, p, p
+    As = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2); Ad = wf * Z2 / 2 * ng
+    Ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2); Pd = (wf + Z2) * ng
+    return As, Ad, Ps, Pd
+def mos(name, d, g, s, b, kind, w, l, ng=1):
+    As, Ad, Ps, Pd = junc(w, ng)
+    return (f"x{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:g}u l={l:g}u ng={ng}\n"
+            f"+ as={As:.4g}p ad={Ad:.4g}p ps={Ps:.4g}u pd={Pd:.4g}u")
+def pstack(name, d, g, top, w, l, ng, mid):
+    # two long PMOS in series, the pair acting as one device of twice the length
+    return mos(name + 'a', mid, g, top, 'VDD', 'pmos', w, l, ng) + "\n" + mos(name + 'b', d, g, mid, 'VDD', 'pmos', w, l, ng)
+
+# ------------------------------------------------------------------ core
+L = []
+A = L.append
+A("* yelmon converter core")
+A("* Written by spice/generate_core.py; change the script, not this file.")
+A(".subckt yelmon_core VDD VSS IREF IIN_INT SUM DUMP DACON DACONB VBP VBPC")
+A("")
+A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2")
+A(pstack('ref', 'ref_c', 'VBP', 'VDD', 60, 10, 10, 'ref_m'))
+A("* cascode, 170 um^2 so that the pedestal copy can stay a twin")
+A(mos('refc', 'IREF', 'VBPC', 'ref_c', 'VDD', 'pmos', 85, 2, 10))
+A("* join IREF and VBP, the unit's gate line")
+A("xtie IREF VBP VSS rppd w=2u l=1u")
+A("")
+A("* DAC units, twins of the reference unit")
+for i in range(1, 6):
+    A(pstack(f'dac{i}', f'dac{i}_c', 'VBP', 'VDD', 60, 10, 10, f'dac{i}_m'))
+    A(mos(f'dac{i}c', 'steer', 'VBPC', f'dac{i}_c', 'VDD', 'pmos', 85, 2, 10))
+A("")
+A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
+A(mos('sws', 'SUM', 'DACONB', 'steer', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('swd', 'DUMP', 'DACON', 'steer', 'VDD', 'pmos', 100, 0.3, 10))
+A("xcsteer steer VSS cparasitic c=30f")
+A("")
+A("* pedestal copy, a twin of a DAC unit")
+A(pstack('ped', 'ped_c', 'VBP', 'VDD', 60, 10, 10, 'ped_m'))
+A(mos('pedc', 'pref', 'VBPC', 'ped_c', 'VDD', 'pmos', 85, 2, 10))
+A("")
+A("* pedestal reference, four units of 3.125 uA; bottoms 17/10 and cascodes 85/2, 170 um^2 each")
+for i in range(1, 5):
+    A(mos(f'pr{i}', f'pr{i}_x', 'pref', 'VSS', 'VSS', 'nmos', 17, 10, 2))
+    A(mos(f'pr{i}c', 'pref', 'VBNC', f'pr{i}_x', 'VSS', 'nmos', 85, 2, 10))
+A("")
+A("* pedestal output unit, 3.125 uA out of SUM; a 17/10 cascode keeps its gate inside the equalizer's range")
+A(mos('po', 'po_x', 'pref', 'VSS', 'VSS', 'nmos', 17, 10, 2))
+A(mos('poc', 'SUM', 'po_g', 'po_x', 'VSS', 'nmos', 17, 10, 2))
+A("")
+A("* pedestal Vds equalizer, as in the mirror below")
+A(pstack('pqt', 'pq_s', 'VBP', 'VDD', 12, 10, 2, 'pqt_m'))
+A(mos('pqp1', 'pq_d', 'pr1_x', 'pq_s', 'VDD', 'pmos', 4, 10, 1))
+A(mos('pqp2', 'po_g', 'po_x', 'pq_s', 'VDD', 'pmos', 4, 10, 1))
+A(mos('pqn1', 'pq_d', 'pq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
+A(mos('pqn2', 'po_g', 'pq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
+A("")
+A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt")
+A(pstack('nb', 'VBNC', 'VBP', 'VDD', 12, 10, 2, 'nb_m'))
+A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', 1, 2, 1))
+A("xcvbnc VBNC VSS cparasitic c=30f")
+A("")
+A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2")
+for i in range(1, 9):
+    A(mos(f'mi{i}', f'mi{i}_x', 'IIN_INT', 'VSS', 'VSS', 'nmos', 120, 10, 12))
+    A(mos(f'mi{i}c', 'IIN_INT', 'VBNC', f'mi{i}_x', 'VSS', 'nmos', 100, 2, 10))
+A("xcgate IIN_INT VSS cparasitic c=50f")
+A("")
+A("* mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range")
+A(mos('mo', 'mo_x', 'IIN_INT', 'VSS', 'VSS', 'nmos', 120, 10, 12))
+A(mos('moc', 'SUM', 'mo_g', 'mo_x', 'VSS', 'nmos', 20, 2, 2))
+A("")
+A("* Vds equalizer: drives the output cascode gate so that the output bottom device sits at the")
+A("* drain voltage of the first input unit. A fixed VBNC alone leaves the input cascodes in triode")
+A("* below about 100 uA (the long NMOS threshold is near 0.08 V at fast), and the plain cascode's")
+A("* output resistance (gm*ro near 40) gives about 0.3% over the output range.")
+A(pstack('eqt', 'eq_s', 'VBP', 'VDD', 12, 10, 2, 'eqt_m'))
+A(mos('eqp1', 'eq_d', 'mi1_x', 'eq_s', 'VDD', 'pmos', 4, 10, 1))
+A(mos('eqp2', 'mo_g', 'mo_x', 'eq_s', 'VDD', 'pmos', 4, 10, 1))
+A(mos('eqn1', 'eq_d', 'eq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
+A(mos('eqn2', 'mo_g', 'eq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
+A("")
+A(".ends yelmon_core")
+open(os.path.join(HERE, 'yelmon_core.spice'), 'w').write("\n".join(L) + "\n")
+
+# ------------------------------------------------------------------ test source
+L = []
+A = L.append
+A("* yelmon test-mode input source")
+A("* Written by spice/generate_core.py; change the script, not this file.")
+A(".subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC")
+A("")
+A("* mode inverters")
+A(mos('it_n', 'TESTB', 'TEST', 'VSS', 'VSS', 'nmos', 1, 0.13))
+A(mos('it_p', 'TESTB', 'TEST', 'VDD', 'VDD', 'pmos', 2, 0.13))
+A(mos('is_n', 'TSELB', 'TSEL', 'VSS', 'VSS', 'nmos', 1, 0.13))
+A(mos('is_p', 'TSELB', 'TSEL', 'VDD', 'VDD', 'pmos', 2, 0.13))
+A("")
+A("* swap switch, on while TEST is low; L = 1 um keeps the threshold low at slow")
+A(mos('swap', 'IIN_INT', 'TESTB', 'IIN', 'VSS', 'nmos', 200, 1, 20))
+A("")
+A("* test-unit gate line, on VBP in test mode and on VDD otherwise")
+A("* The units hold 60% of the gate area on VBP. Their gate tunnelling current would come out of the")
+A("* reference diode in normal mode and lower the DAC current against IREF by about 0.8% at tt.")
+A("* In test mode every current is a copy of the same line, so the leakage cancels in the density.")
+A(mos('tgn', 'VBT', 'TEST', 'VBP', 'VSS', 'nmos', 10, 0.13))
+A(mos('tgp', 'VBT', 'TESTB', 'VBP', 'VDD', 'pmos', 10, 0.13))
+A(mos('tgu', 'VBT', 'TEST', 'VDD', 'VDD', 'pmos', 1, 0.13))
+A("")
+A("* 20 uA units, 96/10 in series pairs with 136/2 cascodes: the DAC unit's length, finger")
+A("* width and current density, so the test currents keep 1.6 and 14.4 times IREF")
+A(pstack('tl', 'tl_c', 'VBT', 'VDD', 96, 10, 16, 'tl_m'))
+A(mos('tlc', 'tl_o', 'VBPC', 'tl_c', 'VDD', 'pmos', 136, 2, 16))
+for i in range(1, 9):
+    A(pstack(f'th{i}', f'th{i}_c', 'VBT', 'VDD', 96, 10, 16, f'th{i}_m'))
+    A(mos(f'th{i}c', 'th_o', 'VBPC', f'th{i}_c', 'VDD', 'pmos', 136, 2, 16))
+A("")
+A("* select switches: 20 uA with TEST, 160 uA more with TEST and TSEL")
+A(mos('sl', 'IIN_INT', 'TESTB', 'tl_o', 'VDD', 'pmos', 20, 0.3, 2))
+A(mos('sh1', 'th_s', 'TESTB', 'th_o', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('sh2', 'IIN_INT', 'TSELB', 'th_s', 'VDD', 'pmos', 100, 0.3, 10))
+A("")
+A(".ends yelmon_testsrc")
+open(os.path.join(HERE, 'yelmon_testsrc.spice'), 'w').write("\n".join(L) + "\n")
