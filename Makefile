@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
-BENCHES := transfer mirror loop ota1_loop ota2_loop supply rzdrv vcm1_drop
+BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop
 
 .PHONY: test unit signoff pending $(BENCHES)
 

@@ -1,6 +1,8 @@
 * yelmon comparator and DAC drive testbench
-.include ../spice/yelmon_latch.spice
-.include ../spice/yelmon_rzdrv.spice
+.include spice/yelmon_latch.spice
+.include spice/yelmon_rzdrv.spice
+.include spice/yelmon_core.spice
+.include spice/yelmon_bias.spice
 
 * supplies, latch and driver on their own source
 vdd vdd 0 {vdd}
@@ -43,12 +45,23 @@ xrzdrv vddl 0 clk rst q clks dacon daconb bit rstb yelmon_rzdrv
 xwclks clks 0 cparasitic c=10f
 xwq q 0 cparasitic c=10f
 
-* steering gate loads, estimated until the DAC core exists
-* 50 fF of PMOS gate and 20 fF of wire on each line
-cdacon dacon 0 50f
-xwdacon dacon 0 cparasitic c=20f
-cdaconb daconb 0 50f
-xwdaconb daconb 0 cparasitic c=20f
+* the DAC core as the load of the steering gates, fed from IREF and the bias block
+viref iref irefsource 0
+iref irefsource 0 12.5u
+rirefleak irefsource 0 1g
+cirefsource irefsource 0 1p
+vpd pdsupply 0 {vdd}
+ipd pdsupply iin 100u
+cpd iin pdsupply 2p
+xcore vdd 0 iref iin sum 0 dacon daconb vbp vbpc yelmon_core
+xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xib2 ib2 ib2 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xwdacon dacon 0 cparasitic c=30f
+xwdaconb daconb 0 cparasitic c=30f
+
+* SUM held at VCM1 by the bench, standing in for the first integrator's virtual ground
+esum sum 0 vcm1 0 1
 
 * BIT load, 20 fF of wire and one minimum inverter input
 xwbit bit 0 cparasitic c=20f
@@ -62,7 +75,7 @@ xwrstb rstb 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save vddl clk q dacon daconb vddl#branch
+save vddl clk q dacon daconb vddl#branch viref#branch
 run
 
 * threshold at half the supply
@@ -161,5 +174,8 @@ echo "decide_ns = $&decide_ns"
 echo "overlap_ps = $&overlap_ps"
 echo "idd_ua = $&idd_ua"
 echo "q_ok = $&q_ok"
+meas tran iref_a avg i(viref) from=100n to=600n
+let iref_ua = iref_a*1e6
+echo "iref_ua = $&iref_ua"
 .endc
 .end

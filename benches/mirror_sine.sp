@@ -1,0 +1,66 @@
+yelmon input mirror with a -6 dBFS sine: harmonics from the gate line's charging current
+
+.include spice/yelmon_core.spice
+.include spice/yelmon_bias.spice
+.param fin=19k
+
+vdd vdd 0 {vdd}
+
+* reference current drawn out of IREF, with its ammeter
+viref iref irefsource 0
+iref irefsource 0 12.5u
+rirefleak irefsource 0 1g
+cirefsource irefsource 0 1p
+
+* photodiode returned to its own source, 100 +- 50 uA
+vpd pdsupply 0 {vdd}
+ipd pdsupply iin sin(100u 50u {fin})
+cpd iin pdsupply 2p
+vparam_fin pfin 0 {fin}
+
+* core with the DAC on the dump node and SUM held at VCM1's typical value
+xcore vdd 0 iref iin sum 0 dacon daconb vbp vbpc yelmon_core
+xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xib2 ib2 ib2 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+rdacon dacon 0 50
+vdaconb daconbsource 0 {vdd}
+rdaconb daconbsource daconb 50
+vsum sum 0 0.42
+
+.control
+set num_threads=1
+save i(vsum) v(pfin) i(viref)
+tran 20n 160u 0 50n
+
+* correlate the last of three periods with the first three harmonics
+let f = v(pfin)[0]
+let tstart = 160u - 1/f
+let iout = -i(vsum)
+let s1 = iout*sin(2*pi*f*time)
+let c1 = iout*cos(2*pi*f*time)
+let s2 = iout*sin(4*pi*f*time)
+let c2 = iout*cos(4*pi*f*time)
+let s3 = iout*sin(6*pi*f*time)
+let c3 = iout*cos(6*pi*f*time)
+meas tran a1 integ s1 from=$&tstart to=160u
+meas tran b1 integ c1 from=$&tstart to=160u
+meas tran a2 integ s2 from=$&tstart to=160u
+meas tran b2 integ c2 from=$&tstart to=160u
+meas tran a3 integ s3 from=$&tstart to=160u
+meas tran b3 integ c3 from=$&tstart to=160u
+let h1 = sqrt(a1^2 + b1^2)
+let hd2_dbc = 20*log10(sqrt(a2^2 + b2^2)/h1)
+let hd3_dbc = 20*log10(sqrt(a3^2 + b3^2)/h1)
+let fundamental_ua = 2*f*h1*1e6
+let phase_deg = atan(b1/a1)*180/pi
+echo "fundamental_ua = $&fundamental_ua"
+echo "phase_deg = $&phase_deg"
+echo "hd2_dbc = $&hd2_dbc"
+echo "hd3_dbc = $&hd3_dbc"
+meas tran iref_a avg i(viref) from=100u to=160u
+let iref_ua = iref_a*1e6
+echo "iref_ua = $&iref_ua"
+.endc
+
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit. This table keeps each finding with
+its failing case, its severity, the fix, and the run that covers it. "Shown closed" means the covering
+run was made on the schematic and met its limit. Figures come from the schematic at the corner named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - R1
+     - Rz2 in rhigh takes r = Rz2*C2/T to 0.84 at fast, where the loop limit-cycles.
+     - Fatal
+     - R2 and Rz2 in rppd, Rz2*C2 = 80 ns (40 kOhm, 2 pF), R2*C2 = 200 ns (100 kOhm).
+     - Loop bench at every corner, with OUT1 and OUT2 extremes. Built. The model sweep of r and the
+       fast, hot, 1.08 V crossing are not run yet.
+   * - R2
+     - At fast the planned mirror overdrives leave the output cascode in triode at 0.35 V.
+     - Fatal
+     - Mirror bottoms 120/10 um (1200 um^2), cascodes 100/2 um, and a Vds equalizer on the output
+       cascode's gate. VCM1 is a fraction of VDD (second review, case 2).
+     - Mirror bench at every corner. Met at tt and slow. Missed at fast (ratio change 0.255%), listed.
+   * - R3
+     - Flicker noise of small DAC and reference units takes SNDR to 75.0 dB.
+     - Serious
+     - DAC and reference units 1200 um^2, pedestal chain at least 170 um^2, mirror units 1200 um^2.
+     - Model bench (sndr row). Not built; listed.
+   * - R4
+     - A 10 MOhm shunt on the IREF source makes every bias 0.4% high.
+     - Serious
+     - The IREF source has 1 GOhm and 1 pF, and every bench prints the IREF current it delivered.
+     - Every bench prints iref_ua; 12.500 to 12.501 uA in every run made.
+   * - R5
+     - Reset leaves OUT1 at VCM1, 0.13 V below its running mean, which costs -0.30% FS.
+     - Serious
+     - Budgeted in the function row. The model must start from the same reset state.
+     - Agreement bench. Not built; listed.
+   * - R6
+     - The phase-margin benches have no DC operating point, so OTA1 rails and the margin flatters.
+     - Serious
+     - A bench-only DC servo and a balancing current. The bench prints the operating-point errors
+       and prints the margin only when they are within 10 mV (output) and 5 mV (input).
+     - ota1_loop and ota2_loop benches. Built.
+   * - R7
+     - The pulse is the CLK high time, so a 49/51% tester clock reads -2% FS of gain.
+     - Serious
+     - The datasheet requires a duty cycle of 50 +- 0.1%.
+     - Transfer case with high times of 24.9 and 25.1 ns. Not built yet.
+   * - R8
+     - With R2*C2 = 100 ns, OUT2 leaves OTA2's range after reset.
+     - Minor
+     - R2*C2 = 200 ns.
+     - Loop bench prints the OUT2 extremes. Agreement runs at 10% and 90% are not built.
+   * - R9
+     - OTA1 needs more than its budget, and a photodiode returned through VDD would read 200 uA high.
+     - Minor
+     - OTA1 budgeted at 180 uA. The photodiode model returns to its own source in every bench.
+     - Supply bench.
+   * - R10
+     - A 530-clock loop run costs about 9 minutes of one core.
+     - Minor
+     - Benches save only what they measure. The first loop run's CPU time is in the README.
+     - CI log.
+   * - R11
+     - An NMOS swap switch has no drive at slow.
+     - Minor
+     - One NMOS of 200/1 um (L = 1 um for a low threshold), 20 fingers.
+     - pin_voltage row at slow: 0.331 V at 200 uA.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 1
+     - The mirror's gate line (about 100 pF) is charged by the photocurrent, and its square-root law
+       puts a second harmonic into the mirrored current that the SNDR model cannot see.
+     - Serious
+     - None yet. Held in simulation: bench mirror_sine gives -63.9 dBc of second harmonic at 19 kHz
+       at tt, against -74.5 dBc from the static transfer. A buffered or smaller gate line is needed,
+       and the loop model must carry the gate-charging current.
+     - Row mirror_harmonic (at most -80 dBc). Missed; listed.
+   * - 2
+     - VCM1 one PMOS drop below VDD falls to about 0.30 V at slow, below the mirror's range.
+     - Serious
+     - Held in simulation: bench vcm1_drop gives 0.30 V at slow and 0.58 V at fast for a drop sized
+       for 0.43 V at tt. VCM1 and VCM2 are taps of an rppd string at 0.35 and 0.45 of VDD.
+     - Rows sum_low (at least 0.35 V, every corner) and sum_high (at most 0.50 V at slow) on the loop
+       bench.
+   * - 3
+     - The integrators' finite speed acts as excess loop delay and can use up the loop's margin.
+     - Fatal
+     - Held in simulation: the first whole-circuit run at tt limit-cycled with growing runs of equal
+       bits. The OTAs were redesigned for speed (see the failure note on integrator lag). The loop
+       model with the OTAs' simulated response is not built.
+     - Loop bench at every corner; model/loop_lag.py for the budget of lags.
+   * - 4
+     - No bench runs test mode, and the test currents have no accuracy budget.
+     - Serious
+     - Test mode through the whole circuit at tt (row test_mode). The test currents are held to
+       0.1% FS at 20 uA and 0.2% FS at 180 uA of the external input's reading, at every corner and
+       under mismatch. The test units' gates leave VBP in normal mode.
+     - Rows test_mode, test_current_low, test_current_high and their mismatch rows.
