@@ -11,6 +11,8 @@ xc1e SUM OUT1 cap_cmim w=40.82u l=40.82u
 xc1f SUM OUT1 cap_cmim w=40.82u l=40.82u
 
 * R2, 100 kOhm in five 20 kOhm rppd units
+* Draw every unit at the minimum width of 0.5 um. The strips' capacitance to the substrate
+* loads S2, and at 1 um width it cost the second integrator about 10 degrees at 50 MHz.
 xr2a OUT1 R2A VSS rppd w=0.5u l=39.12u
 xr2b R2A R2B VSS rppd w=0.5u l=39.12u
 xr2c R2B R2C VSS rppd w=0.5u l=39.12u

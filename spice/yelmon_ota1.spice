@@ -5,13 +5,15 @@
 * bias reference diode, 12.5 uA in from IB1
 xmb0 IB1 IB1 VSS VSS sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* tail gate bias, 12.5 uA through a PMOS diode
+* tail and output source gate bias, 12.5 uA through a PMOS diode
 * Keep the copy narrower than the reference diode, because its drain sits near 0.77 V and
 * drain-induced barrier lowering adds about 20% at L = 1 um.
 xmb1 VBT IB1 VSS VSS sg13_lv_nmos w=4.2u l=1u as=1.428p ad=1.428p ps=9.08u pd=9.08u
-xmb2 VBT VBT VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.28u pd=41.52u
+xmb2 VBT VBT VDD VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
 * NMOS cascode gate bias
+* Set VBNC with a cascode replica over a triode device, so that the folding nodes track the
+* sinks' Vdsat over the corners.
 xmb3 VBNC VBT VDD VDD sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmb4 VBNC VBNC NCX VSS sg13_lv_nmos w=1.25u l=0.3u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 xmb5 NCX VBNC VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -22,32 +24,43 @@ xmb7 VBPC VBPC PCX VDD sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u p
 xmb8 PCX VBPC VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tail, 80 uA
-xmt TAIL VBT VDD VDD sg13_lv_pmos w=260u l=1u ng=26 as=51.4p ad=49.4p ps=284.2u pd=270.4u
+xmt TAIL VBT VDD VDD sg13_lv_pmos w=260u l=1u ng=26 as=47.6p ad=44.2p ps=289.5u pd=268.8u
 
-* input pair, INN on the mirror side so the first stage does not invert from INN
-xm1 FA INN TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 as=25.4p ad=22.4p ps=142.2u pd=124.8u
-xm2 FB INP TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 as=25.4p ad=22.4p ps=142.2u pd=124.8u
+* input pair
+* Use a wide pair near weak inversion, so that the source-gate drop stays below 0.5 V at slow.
+* Its wells are tied to the tail node to remove the body effect. INN drives the mirror side,
+* so that the first stage is non-inverting from INN and the output stage inverts.
+xm1 FA INN TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+xm2 FB INP TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
 
-* folding current sinks, about 55 uA each
-xm3 FA IB1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=5.4p ad=4.8p ps=32.5u pd=26.7u
-xm4 FB IB1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=5.4p ad=4.8p ps=32.5u pd=26.7u
+* folding current sinks, about 58 uA each
+xm3 FA IB1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+xm4 FB IB1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
 
 * NMOS cascodes
-xm5 MD VBNC FA VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xm6 Y VBNC FB VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm5 MD VBNC FA VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xm6 Y VBNC FB VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 
-* low-voltage cascode mirror load
+* low-voltage cascode mirror load, about 18 uA each at rest
 xm7 PA MD VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm8 PB MD VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm9 MD VBPC PA VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm10 Y VBPC PB VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* output stage, 60 uA PMOS source and an NMOS sink driven from Y
-xm11 OUT VBT VDD VDD sg13_lv_pmos w=200u l=1u ng=20 as=37p ad=34p ps=237u pd=220u
-xm12 OUT Y VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2 as=5.1p ad=3.4p ps=30.7u pd=20.7u
+* output source, 63 uA, enough for the 28 uA that SUM can sink between pulses
+xm11 OUT VBT VDD VDD sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u
 
-* Miller compensation
+* output sink
+* Drive the sink from Y, so that the DAC pulse is taken by a common-source NMOS whose current
+* is not limited by a bias. Its length holds Y at 0.28 V at fast, 90 mV above FB. A wider or
+* shorter sink pulls Y lower, takes that cascode further below its Vdsat and costs loop gain
+* and offset at fast.
+xm12 OUT Y VSS VSS sg13_lv_nmos w=16u l=0.7u ng=2 as=4.08p ad=2.72p ps=24.68u pd=16.68u
+
+* Miller compensation, 1.5 pF with a 2.4 kOhm zero resistor
+* The resistor is above 1/gm of the sink, so the zero sits in the left half plane and lifts
+* the margin at fast.
 xcc OUT CZ cap_cmim w=31.6u l=31.6u
-xrz CZ Y VSS rppd w=1u l=5u
+xrz CZ Y VSS rppd w=1u l=9u
 
 .ends yelmon_ota1

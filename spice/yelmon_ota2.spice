@@ -6,7 +6,7 @@
 xmb0a IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb0b IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* tail, 6 units of 6.25 uA
+* tail, six units for 37.5 uA
 xmt1 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt2 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt3 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -15,14 +15,19 @@ xmt5 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.6
 xmt6 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * input pair
-xm1 DM INP TAIL VSS sg13_lv_nmos w=16u l=0.6u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xm2 OUT INN TAIL VSS sg13_lv_nmos w=16u l=0.6u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+* Keep the gate area small, because S2 sees the pair through R2 parallel Rz2 (28.6 kOhm) and
+* its capacitance sets a pole near the loop's crossover. L = 0.6 um leaves the tail 0.085 V
+* at slow, below its Vdsat, where it carries about 16% less.
+xm1 DM INP TAIL VSS sg13_lv_nmos w=8u l=0.6u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2 OUT INN TAIL VSS sg13_lv_nmos w=8u l=0.6u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * mirror load
-xm3 DM DM VDD VDD sg13_lv_pmos w=4.2u l=1u as=1.428p ad=1.428p ps=9.08u pd=9.08u
-xm4 OUT DM VDD VDD sg13_lv_pmos w=4.2u l=1u as=1.428p ad=1.428p ps=9.08u pd=9.08u
+* The width centres the systematic offset, about -4.8 mV at slow and +4.6 mV at fast, where
+* the mirror node sits 0.1 V below and above VCM2.
+xm3 DM DM VDD VDD sg13_lv_pmos w=3.9u l=1u as=1.326p ad=1.326p ps=8.48u pd=8.48u
+xm4 OUT DM VDD VDD sg13_lv_pmos w=3.9u l=1u as=1.326p ad=1.326p ps=8.48u pd=8.48u
 
-* output compensation
-xcc OUT VSS cap_cmim w=8u l=8u
+* output compensation, 0.22 pF
+xcc OUT VSS cap_cmim w=12u l=12u
 
 .ends yelmon_ota2
