@@ -164,5 +164,9 @@ xeqn1 eq_d eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xeqn2 mo_g eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge, and through the
+* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output
+* current averaged 7.5% low at 20 uA in the running loop.
+xcmog mo_g VSS cap_cmim w=25.82u l=25.82u
 
 .ends yelmon_core

@@ -6,4 +6,8 @@ about 40 uA after 10 ns, SUM rose 60 to 80 mV and OUT1 first jumped up by 60 mV 
 capacitor. OTA2's proportional step reached the latch attenuated by 40 to 60%. Because the latch decides
 at the edge that ends the pulse, every lag past the pulse is excess loop delay. A time-stepped model of
 the ideal loop reproduces the growing runs with a 15 to 20 ns lag of OUT1, or a 10 to 20 ns lag of OUT2,
-and converts with lags of 5 ns.
+and converts with lags of 5 ns (model/loop_lag.py).
+
+Fix: OTA1 gained an output stage that sinks the pulse, and OTA2 was made faster (see the notes on
+OTA1's sink and OTA2's gain). At tt the loop now settles into the same 0011 pattern as the circuit with
+ideal OTAs. At fast it still makes runs of 6 to 7, which is open.
