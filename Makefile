@@ -5,18 +5,22 @@ CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
 BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop
 
-.PHONY: test unit signoff pending $(BENCHES)
+.PHONY: test unit generate signoff pending $(BENCHES)
 
 # Run one bench at one corner, e.g. make loop CORNER=slow
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Write the generated cells again, for the rebuilt check
+generate:
+	python3 spice/generate_core.py build/generated
 
 # Test the project's own measurement code
 unit:
 	python3 -m pytest -q tests
 
 # Sign off every configuration
-signoff:
+signoff: generate
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -2,8 +2,11 @@
 # Core and test-source netlist writer
 
 import os
+import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+# Write beside this script, or into the folder given
+HERE = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+os.makedirs(HERE, exist_ok=True)
 
 # Junction areas and perimeters by the kit's formula for several fingers
 Z1, Z2 = 0.34, 0.38
@@ -98,6 +101,7 @@ A("xcmog mo_g VSS cap_cmim w=25.82u l=25.82u")
 A("")
 A(".ends yelmon_core")
 open(os.path.join(HERE, 'yelmon_core.spice'), 'w').write("\n".join(L) + "\n")
+print(f"wrote {os.path.join(HERE, 'yelmon_core.spice')}")
 
 # ------------------------------------------------------------------ test source
 L = []
@@ -138,3 +142,4 @@ A(mos('sh2', 'IIN_INT', 'TSELB', 'th_s', 'VDD', 'pmos', 100, 0.3, 10))
 A("")
 A(".ends yelmon_testsrc")
 open(os.path.join(HERE, 'yelmon_testsrc.spice'), 'w').write("\n".join(L) + "\n")
+print(f"wrote {os.path.join(HERE, 'yelmon_testsrc.spice')}")
