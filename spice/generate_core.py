@@ -26,6 +26,16 @@ def pstack(name, d, g, top, w, l, ng, mid):
     # two long PMOS in series, the pair acting as one device of twice the length
     return mos(name + 'a', mid, g, top, 'VDD', 'pmos', w, l, ng) + "\n" + mos(name + 'b', d, g, mid, 'VDD', 'pmos', w, l, ng)
 
+def equalizer(prefix, reference, sensed, gate):
+    # five-transistor amplifier that drives gate until sensed equals reference; 2.5 uA tail from VBP
+    return "\n".join([
+        pstack(prefix + 't', prefix + '_s', 'VBP', 'VDD', 12, 10, 2, prefix + 't_m'),
+        mos(prefix + 'p1', prefix + '_d', reference, prefix + '_s', 'VDD', 'pmos', 4, 10, 1),
+        mos(prefix + 'p2', gate, sensed, prefix + '_s', 'VDD', 'pmos', 4, 10, 1),
+        mos(prefix + 'n1', prefix + '_d', prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
+        mos(prefix + 'n2', gate, prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
+    ])
+
 # ------------------------------------------------------------------ core
 L = []
 A = L.append
@@ -64,11 +74,7 @@ A(mos('po', 'po_x', 'pref', 'VSS', 'VSS', 'nmos', 17, 10, 2))
 A(mos('poc', 'SUM', 'po_g', 'po_x', 'VSS', 'nmos', 17, 10, 2))
 A("")
 A("* pedestal Vds equalizer, as in the mirror below")
-A(pstack('pqt', 'pq_s', 'VBP', 'VDD', 12, 10, 2, 'pqt_m'))
-A(mos('pqp1', 'pq_d', 'pr1_x', 'pq_s', 'VDD', 'pmos', 4, 10, 1))
-A(mos('pqp2', 'po_g', 'po_x', 'pq_s', 'VDD', 'pmos', 4, 10, 1))
-A(mos('pqn1', 'pq_d', 'pq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
-A(mos('pqn2', 'po_g', 'pq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
+A(equalizer('pq', 'pr1_x', 'po_x', 'po_g'))
 A("")
 A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt")
 A(pstack('nb', 'VBNC', 'VBP', 'VDD', 12, 10, 2, 'nb_m'))
@@ -89,11 +95,7 @@ A("* Vds equalizer: drives the output cascode gate so that the output bottom dev
 A("* drain voltage of the first input unit. A fixed VBNC alone leaves the input cascodes in triode")
 A("* below about 100 uA (the long NMOS threshold is near 0.08 V at fast), and the plain cascode's")
 A("* output resistance (gm*ro near 40) gives about 0.3% over the output range.")
-A(pstack('eqt', 'eq_s', 'VBP', 'VDD', 12, 10, 2, 'eqt_m'))
-A(mos('eqp1', 'eq_d', 'mi1_x', 'eq_s', 'VDD', 'pmos', 4, 10, 1))
-A(mos('eqp2', 'mo_g', 'mo_x', 'eq_s', 'VDD', 'pmos', 4, 10, 1))
-A(mos('eqn1', 'eq_d', 'eq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
-A(mos('eqn2', 'mo_g', 'eq_d', 'VSS', 'VSS', 'nmos', 4, 10, 1))
+A(equalizer('eq', 'mi1_x', 'mo_x', 'mo_g'))
 A("* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge, and through the")
 A("* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output")
 A("* current averaged 7.5% low at 20 uA in the running loop.")
