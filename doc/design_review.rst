@@ -21,14 +21,15 @@ First review
      - Rz2 in rhigh takes r = Rz2*C2/T to 0.84 at fast, where the loop limit-cycles.
      - Fatal
      - R2 and Rz2 in rppd, Rz2*C2 = 80 ns (40 kOhm, 2 pF), R2*C2 = 200 ns (100 kOhm).
-     - Loop bench at every corner, with OUT1 and OUT2 extremes. Built. The model sweep of r and the
-       fast, hot, 1.08 V crossing are not run yet.
+     - Loop bench at every corner, with OUT1 and OUT2 extremes. Met at tt and slow (0.00% FS), missed
+       at fast (+1.46% FS), listed. The model sweep of r and the fast, hot, 1.08 V crossing are not
+       run yet.
    * - R2
      - At fast the planned mirror overdrives leave the output cascode in triode at 0.35 V.
      - Fatal
      - Mirror bottoms 120/10 um (1200 um^2), cascodes 100/2 um, and a Vds equalizer on the output
        cascode's gate. VCM1 is a fraction of VDD (second review, case 2).
-     - Mirror bench at every corner. Met at tt and slow. Missed at fast (ratio change 0.255%), listed.
+     - Mirror bench at every corner. Met at tt and slow. Missed at fast (ratio change 0.289%), listed.
    * - R3
      - Flicker noise of small DAC and reference units takes SNDR to 75.0 dB.
      - Serious
@@ -49,7 +50,8 @@ First review
      - Serious
      - A bench-only DC servo and a balancing current. The bench prints the operating-point errors
        and prints the margin only when they are within 10 mV (output) and 5 mV (input).
-     - ota1_loop and ota2_loop benches. Built.
+     - ota1_loop and ota2_loop benches. Shown closed: 74.4 to 92.6 deg (OTA1) and 63.3 to 67.5 deg
+       (OTA2) over the three corners.
    * - R7
      - The pulse is the CLK high time, so a 49/51% tester clock reads -2% FS of gain.
      - Serious
@@ -63,13 +65,15 @@ First review
    * - R9
      - OTA1 needs more than its budget, and a photodiode returned through VDD would read 200 uA high.
      - Minor
-     - OTA1 budgeted at 180 uA. The photodiode model returns to its own source in every bench.
-     - Supply bench.
+     - OTA1 budgeted at 180 uA; as built, with its output stage, it takes about 195 uA. The photodiode
+       model returns to its own source in every bench.
+     - Supply bench. Shown closed: 377.9 uA at tt against 400 uA.
    * - R10
      - A 530-clock loop run costs about 9 minutes of one core.
      - Minor
      - Benches save only what they measure. The first loop run's CPU time is in the README.
-     - CI log.
+     - CI log. The first loop run at tt took 496 s of wall time in the CI run that the README's
+       results give; the whole spec check took 1163 s on 8 cores.
    * - R11
      - An NMOS swap switch has no drive at slow.
      - Minor
@@ -92,7 +96,7 @@ Second review
      - The mirror's gate line (about 100 pF) is charged by the photocurrent, and its square-root law
        puts a second harmonic into the mirrored current that the SNDR model cannot see.
      - Serious
-     - None yet. Held in simulation: bench mirror_sine gives -63.9 dBc of second harmonic at 19 kHz
+     - None yet. Held in simulation: bench mirror_sine gives -63.2 dBc of second harmonic at 19 kHz
        at tt, against -74.5 dBc from the static transfer. A buffered or smaller gate line is needed,
        and the loop model must carry the gate-charging current.
      - Row mirror_harmonic (at most -80 dBc). Missed; listed.
