@@ -2,6 +2,7 @@ yelmon input mirror with a -6 dBFS sine: harmonics from the gate line's charging
 
 .include spice/yelmon_core.spice
 .include spice/yelmon_bias.spice
+.include spice/yelmon_testsrc.spice
 .param fin=19k
 
 vdd vdd 0 {vdd}
@@ -18,25 +19,42 @@ ipd pdsupply iin sin(100u 50u {fin})
 cpd iin pdsupply 2p
 vparam_fin pfin 0 {fin}
 
-* core with the DAC on the dump node and SUM held at VCM1's typical value
-xcore vdd 0 iref iin sum 0 dacon daconb vbp vbpc yelmon_core
+* mode pins low through 50 Ohm, so the input reaches the mirror through the swap switch
+vtest testsource 0 0
+rtest testsource test 50
+vtsel tselsource 0 0
+rtsel tselsource tsel 50
+
+* test source and core with the DAC on the dump node
+xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
+xcore vdd 0 iref iin_int sum 0 dacon daconb vbp vbpc yelmon_core
 xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
-xib1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xib2 ib2 ib2 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 rdacon dacon 0 50
 vdaconb daconbsource 0 {vdd}
 rdaconb daconbsource daconb 50
-vsum sum 0 0.42
+
+* OTA bias outputs into diodes like the OTAs' own: OTA1's 5/1, OTA2's two 8/2
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xib2a ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xib2b ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* the top level's estimated wire loads on the mirror's nets
+xw_iin iin_int 0 cparasitic c=40f
+xw_vbp vbp 0 cparasitic c=80f
+xw_vbpc vbpc 0 cparasitic c=60f
+
+* SUM held at VCM1 of the corner, standing in for the first integrator's virtual ground
+esum sum 0 vcm1 0 1
 
 .control
 set num_threads=1
-save i(vsum) v(pfin) i(viref)
+save esum#branch v(pfin) i(viref)
 tran 20n 160u 0 50n
 
 * correlate the last of three periods with the first three harmonics
 let f = v(pfin)[0]
 let tstart = 160u - 1/f
-let iout = -i(vsum)
+let iout = -i(esum)
 let s1 = iout*sin(2*pi*f*time)
 let c1 = iout*cos(2*pi*f*time)
 let s2 = iout*sin(4*pi*f*time)

@@ -35,9 +35,22 @@ xw_clks CLKS 0 cparasitic c=20f
 xw_bit BIT 0 cparasitic c=25f
 xw_rstb RSTB 0 cparasitic c=40f
 
-* OTA bias outputs into diodes like the OTAs' own
+* the top level's estimated wire loads on the nets that this bench keeps
+xw_iin IIN_INT 0 cparasitic c=40f
+xw_vbp VBP 0 cparasitic c=80f
+xw_vbpc VBPC 0 cparasitic c=60f
+xw_vcm1 VCM1 0 cparasitic c=30f
+xw_vcm2 VCM2 0 cparasitic c=40f
+xw_clk CLK 0 cparasitic c=20f
+xw_dacon DACON 0 cparasitic c=30f
+xw_daconb DACONB 0 cparasitic c=30f
+xw_q Q 0 cparasitic c=10f
+xw_rst RST 0 cparasitic c=40f
+
+* OTA bias outputs into diodes like the OTAs' own: OTA1's 5/1, OTA2's two 8/2
 xib1 IB1 IB1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xib2 IB2 IB2 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xib2a IB2 IB2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xib2b IB2 IB2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * SUM held at VCM1, standing in for the first integrator's virtual ground
 esum SUM 0 VCM1 0 1

@@ -26,6 +26,22 @@ def pstack(name, d, g, top, w, l, ng, mid):
     # two long PMOS in series, the pair acting as one device of twice the length
     return mos(name + 'a', mid, g, top, 'VDD', 'pmos', w, l, ng) + "\n" + mos(name + 'b', d, g, mid, 'VDD', 'pmos', w, l, ng)
 
+def pmos_unit(prefix, drain):
+    # 12.5 uA source from VBP: two 60/10 PMOS in series (1200 um^2) under an 85/2 cascode on VBPC
+    return (pstack(prefix, prefix + '_c', 'VBP', 'VDD', 60, 10, 10, prefix + '_m') + "\n" +
+            mos(prefix + 'c', drain, 'VBPC', prefix + '_c', 'VDD', 'pmos', 85, 2, 10))
+
+def nmos_inputs(prefix, count, line, bottom, cascode):
+    # input units of a cascoded NMOS mirror, their bottoms on the gate line and their drains joined to it
+    return "\n".join(mos(f'{prefix}{i}', f'{prefix}{i}_x', line, 'VSS', 'VSS', 'nmos', *bottom) + "\n" +
+                     mos(f'{prefix}{i}c', line, 'VBNC', f'{prefix}{i}_x', 'VSS', 'nmos', *cascode)
+                     for i in range(1, count + 1))
+
+def nmos_output(prefix, line, out, bottom, cascode):
+    # output unit of that mirror; its cascode gate PREFIX_g is driven by an equalizer
+    return (mos(prefix, prefix + '_x', line, 'VSS', 'VSS', 'nmos', *bottom) + "\n" +
+            mos(prefix + 'c', out, prefix + '_g', prefix + '_x', 'VSS', 'nmos', *cascode))
+
 def equalizer(prefix, reference, sensed, gate):
     # five-transistor amplifier that drives gate until sensed equals reference; 2.5 uA tail from VBP
     return "\n".join([
@@ -43,17 +59,15 @@ A("* yelmon converter core")
 A("* Written by spice/generate_core.py; change the script, not this file.")
 A(".subckt yelmon_core VDD VSS IREF IIN_INT SUM DUMP DACON DACONB VBP VBPC")
 A("")
-A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2")
-A(pstack('ref', 'ref_c', 'VBP', 'VDD', 60, 10, 10, 'ref_m'))
-A("* cascode, 170 um^2 so that the pedestal copy can stay a twin")
-A(mos('refc', 'IREF', 'VBPC', 'ref_c', 'VDD', 'pmos', 85, 2, 10))
+A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,")
+A("* and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin")
+A(pmos_unit('ref', 'IREF'))
 A("* join IREF and VBP, the unit's gate line")
 A("xtie IREF VBP VSS rppd w=2u l=1u")
 A("")
 A("* DAC units, twins of the reference unit")
 for i in range(1, 6):
-    A(pstack(f'dac{i}', f'dac{i}_c', 'VBP', 'VDD', 60, 10, 10, f'dac{i}_m'))
-    A(mos(f'dac{i}c', 'steer', 'VBPC', f'dac{i}_c', 'VDD', 'pmos', 85, 2, 10))
+    A(pmos_unit(f'dac{i}', 'steer'))
 A("")
 A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
 A(mos('sws', 'SUM', 'DACONB', 'steer', 'VDD', 'pmos', 100, 0.3, 10))
@@ -61,17 +75,13 @@ A(mos('swd', 'DUMP', 'DACON', 'steer', 'VDD', 'pmos', 100, 0.3, 10))
 A("xcsteer steer VSS cparasitic c=30f")
 A("")
 A("* pedestal copy, a twin of a DAC unit")
-A(pstack('ped', 'ped_c', 'VBP', 'VDD', 60, 10, 10, 'ped_m'))
-A(mos('pedc', 'pref', 'VBPC', 'ped_c', 'VDD', 'pmos', 85, 2, 10))
+A(pmos_unit('ped', 'pref'))
 A("")
 A("* pedestal reference, four units of 3.125 uA; bottoms 17/10 and cascodes 85/2, 170 um^2 each")
-for i in range(1, 5):
-    A(mos(f'pr{i}', f'pr{i}_x', 'pref', 'VSS', 'VSS', 'nmos', 17, 10, 2))
-    A(mos(f'pr{i}c', 'pref', 'VBNC', f'pr{i}_x', 'VSS', 'nmos', 85, 2, 10))
+A(nmos_inputs('pr', 4, 'pref', (17, 10, 2), (85, 2, 10)))
 A("")
 A("* pedestal output unit, 3.125 uA out of SUM; a 17/10 cascode keeps its gate inside the equalizer's range")
-A(mos('po', 'po_x', 'pref', 'VSS', 'VSS', 'nmos', 17, 10, 2))
-A(mos('poc', 'SUM', 'po_g', 'po_x', 'VSS', 'nmos', 17, 10, 2))
+A(nmos_output('po', 'pref', 'SUM', (17, 10, 2), (17, 10, 2)))
 A("")
 A("* pedestal Vds equalizer, as in the mirror below")
 A(equalizer('pq', 'pr1_x', 'po_x', 'po_g'))
@@ -82,14 +92,11 @@ A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', 1, 2, 1))
 A("xcvbnc VBNC VSS cparasitic c=30f")
 A("")
 A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2")
-for i in range(1, 9):
-    A(mos(f'mi{i}', f'mi{i}_x', 'IIN_INT', 'VSS', 'VSS', 'nmos', 120, 10, 12))
-    A(mos(f'mi{i}c', 'IIN_INT', 'VBNC', f'mi{i}_x', 'VSS', 'nmos', 100, 2, 10))
+A(nmos_inputs('mi', 8, 'IIN_INT', (120, 10, 12), (100, 2, 10)))
 A("xcgate IIN_INT VSS cparasitic c=50f")
 A("")
 A("* mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range")
-A(mos('mo', 'mo_x', 'IIN_INT', 'VSS', 'VSS', 'nmos', 120, 10, 12))
-A(mos('moc', 'SUM', 'mo_g', 'mo_x', 'VSS', 'nmos', 20, 2, 2))
+A(nmos_output('mo', 'IIN_INT', 'SUM', (120, 10, 12), (20, 2, 2)))
 A("")
 A("* Vds equalizer: drives the output cascode gate so that the output bottom device sits at the")
 A("* drain voltage of the first input unit. A fixed VBNC alone leaves the input cascodes in triode")
@@ -122,8 +129,9 @@ A("* swap switch, on while TEST is low; L = 1 um keeps the threshold low at slow
 A(mos('swap', 'IIN_INT', 'TESTB', 'IIN', 'VSS', 'nmos', 200, 1, 20))
 A("")
 A("* test-unit gate line, on VBP in test mode and on VDD otherwise")
-A("* The units hold 60% of the gate area on VBP. Their gate tunnelling current would come out of the")
-A("* reference diode in normal mode and lower the DAC current against IREF by about 0.8% at tt.")
+A("* On VBP the units would hold about two thirds of its gate area. Their gate tunnelling current")
+A("* would come out of the reference diode in normal mode and lower the DAC current against IREF")
+A("* by about 0.8% at tt.")
 A("* In test mode every current is a copy of the same line, so the leakage cancels in the density.")
 A(mos('tgn', 'VBT', 'TEST', 'VBP', 'VSS', 'nmos', 10, 0.13))
 A(mos('tgp', 'VBT', 'TESTB', 'VBP', 'VDD', 'pmos', 10, 0.13))

@@ -3,8 +3,9 @@
 .subckt yelmon_bias VDD VSS VBP VBPC IB1 IB2 VCM1 VCM2
 
 * OTA bias currents, about 12.3 uA each
-* Same W/L as the reference stack at 1/24 of its area: their gate tunnelling current is drawn out of
-* the reference diode and lowers the DAC current against IREF, and the OTAs need no better than 5%.
+* W/L 3.15 against the reference stack's 3, at 1/24 of its area, so the short copy carries about
+* 12.3 uA: their gate tunnelling current is drawn out of the reference diode and lowers the DAC
+* current against IREF, and the OTAs need no better than 5%.
 xmib1 ib1x VBP VDD VDD sg13_lv_pmos w=12.6u l=4u ng=2 as=2.394p ad=2.394p ps=14.68u pd=13.36u
 xmib1c IB1 VBPC ib1x VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=22.12u pd=20.76u
 xmib2 ib2x VBP VDD VDD sg13_lv_pmos w=12.6u l=4u ng=2 as=2.394p ad=2.394p ps=14.68u pd=13.36u
@@ -21,7 +22,8 @@ xmcd VBPC VBPC VDD VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.
 * common-mode references
 * rppd string of 10 kOhm units, 6 uA: VCM1 = 0.35 VDD, VCM2 = 0.45 VDD
 * A fraction of VDD keeps SUM inside the mirror's range at fast and OTA1's input range at slow,
-* where a PMOS gate-source drop below VDD spreads from about 0.26 to 0.60 V over the corners.
+* where a PMOS gate-source drop below VDD spreads from about 0.30 to 0.58 V over the corners
+* (bench vcm1_drop).
 xrs1 VDD s1 VSS rppd w=1u l=38.6u
 xrs2 s1 s2 VSS rppd w=1u l=38.6u
 xrs3 s2 s3 VSS rppd w=1u l=38.6u

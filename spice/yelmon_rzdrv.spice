@@ -48,8 +48,8 @@ XB1P DACONBN PULSEB VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u
 XB2P DACONBN DACONN VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * DACONB driver, NMOS 7 um and PMOS 21 um against 10 and 15 um in the DACON driver
-* The skew delays its fall and speeds its rise, which trims both overlaps to about 45 ps at
-* typical and keeps the crossing of the two gates within about 20 ps of each DACON edge.
+* The skew delays its fall and speeds its rise, so that both steering gates are low together only
+* briefly at each edge; the rzdrv bench prints the shortest overlap, 33 ps at typical.
 XB3N DACONB DACONBN VSS VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XB3P DACONB DACONBN VDD VDD sg13_lv_pmos w=21u l=0.13u ng=3 as=5.04p ad=5.04p ps=29.44u pd=29.44u
 

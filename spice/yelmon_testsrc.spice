@@ -17,8 +17,9 @@ xswap IIN_INT TESTB IIN VSS sg13_lv_nmos w=200u l=1u ng=20
 + as=41p ad=38p ps=228.2u pd=207.6u
 
 * test-unit gate line, on VBP in test mode and on VDD otherwise
-* The units hold 60% of the gate area on VBP. Their gate tunnelling current would come out of the
-* reference diode in normal mode and lower the DAC current against IREF by about 0.8% at tt.
+* On VBP the units would hold about two thirds of its gate area. Their gate tunnelling current
+* would come out of the reference diode in normal mode and lower the DAC current against IREF
+* by about 0.8% at tt.
 * In test mode every current is a copy of the same line, so the leakage cancels in the density.
 xtgn VBT TEST VBP VSS sg13_lv_nmos w=10u l=0.13u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
