@@ -72,8 +72,8 @@ First review
      - A 530-clock loop run costs about 9 minutes of one core.
      - Minor
      - Benches save only what they measure. The first loop run's CPU time is in the README.
-     - CI log. The first loop run at tt took 496 s of wall time in the CI run that the README's
-       results give; the whole spec check took 1163 s on 8 cores.
+     - CI log. The first loop run at tt took 417 s of wall time in the CI run that the README's
+       results give; the whole spec check took 970 s on 8 cores.
    * - R11
      - An NMOS swap switch has no drive at slow.
      - Minor
@@ -96,7 +96,7 @@ Second review
      - The mirror's gate line (about 100 pF) is charged by the photocurrent, and its square-root law
        puts a second harmonic into the mirrored current that the SNDR model cannot see.
      - Serious
-     - None yet. Held in simulation: bench mirror_sine gives -63.2 dBc of second harmonic at 19 kHz
+     - None yet. Held in simulation: bench mirror_sine gives -62.9 dBc of second harmonic at 19 kHz
        at tt, against -74.5 dBc from the static transfer. A buffered or smaller gate line is needed,
        and the loop model must carry the gate-charging current.
      - Row mirror_harmonic (at most -80 dBc). Missed; listed.

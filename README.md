@@ -33,7 +33,7 @@ edge, so the pulse is bounded by the two edges of one high phase. Charge balance
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/yelmon.toml`, called by `make test` in the
-CI run of 2026-12-25 on a clean clone of commit ba74b8c (the circuit as it stands here). All come from
+CI run of 2026-12-25 on a clean clone of commit 4f2535c (the circuit as it stands here). All come from
 the schematic: transistors with the kit's models, junction areas and perimeters, and estimated wire
 loads. No layout is drawn or extracted, and the loop model is not built. That run ended with
 `SIGNOFF OPEN`, not signed off: 12 of 27 specification items passed, and every item that did not pass
@@ -43,8 +43,8 @@ is on the open list, signoff/pending. Mismatch rows are mean plus and minus 3 si
 |---|---|---|---|---|---|
 | function_tt: bitstream mean error at 100 uA, 512 clocks | +-1 %FS | 0.00 | | | met |
 | function: the same at every corner | +-1 %FS | 0.00 | 0.00 | +1.46 | missed at fast |
-| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.58 to +0.66 | | | met, stretch met |
-| offset, 30 samples | +-0.5 %FS | -0.18 to +0.27 | | | met |
+| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.63 to +0.60 | | | met, stretch met |
+| offset, 30 samples | +-0.5 %FS | -0.12 to +0.21 | | | met |
 | mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.032 | 0.024 | 0.289 | missed at fast |
 | pin_voltage at 200 uA | 0.9 V | | 0.331 | | met |
 | ota1_phase_margin | 60 deg | 90.1 | 92.6 | 74.4 | met |
@@ -57,15 +57,15 @@ is on the open list, signoff/pending. Mismatch rows are mean plus and minus 3 si
 | sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.363 | 0.326 | 0.395 | missed at slow |
 | sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.444 | | met |
 | pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -7.1 | -13.5 | -14.7 | met |
-| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.049 | -0.015 | -0.386 | missed at fast |
-| test_current_high (own row): the same at 180 uA | +-0.2 %FS | +0.156 | -0.001 | +0.171 | met |
-| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.032 to -0.066 | | | met |
-| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | +0.047 to +0.266 | | | missed |
-| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -63.2 | -67.6 | -58.3 | missed |
+| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.050 | -0.014 | -0.385 | missed at fast |
+| test_current_high (own row): the same at 180 uA | +-0.2 %FS | +0.153 | +0.001 | +0.173 | met |
+| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.035 to -0.067 | | | met |
+| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | +0.025 to +0.261 | | | missed |
+| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -62.9 | -67.0 | -58.1 | missed |
 
-The spec check took 1163 s of wall time on 8 cores. Each 530-clock loop run is one single-thread ngspice
-process; in that run the first one at tt took 496 s of wall time from its deck being written to its
-last output (413 to 568 s for the five loop runs), while other benches ran beside it. Its own CPU time
+The spec check took 970 s of wall time on 8 cores. Each 530-clock loop run is one single-thread ngspice
+process; in that run the first one at tt took 417 s of wall time from its deck being written to its
+last output (336 to 474 s for the five loop runs), while other benches ran beside it. Its own CPU time
 was not printed by that run; an earlier run of the loop bench at tt on this machine took 1446 s of user
 CPU for three runs, about 8 minutes each.
 

@@ -44,15 +44,15 @@ falling edge.
 |---|---|---|---|---|
 | Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | 0.00 / 0.00 / +1.46% FS | +-1% FS | loop bench |
 | Test mode, 20 and 180 uA | 512 clocks after reset, tt | -0.28 / +0.04% FS | +-1% FS | loop bench |
-| Gain error | tt, nominal; 30 samples | +0.01% FS; -0.58 to +0.66% FS | 1.5% FS (3 sigma) | transfer bench |
-| Offset | tt, nominal; 30 samples | +0.04% FS; -0.18 to +0.27% FS | 0.5% FS (3 sigma) | transfer bench |
+| Gain error | tt, nominal; 30 samples | +0.00% FS; -0.63 to +0.60% FS | 1.5% FS (3 sigma) | transfer bench |
+| Offset | tt, nominal; 30 samples | +0.04% FS; -0.12 to +0.21% FS | 0.5% FS (3 sigma) | transfer bench |
 | Mirror ratio change, 0.35 to 0.75 V | tt / slow / fast | 0.032 / 0.024 / 0.289% | 0.2% | mirror bench |
 | Input pin at 200 uA | slow | 0.33 V | 0.9 V | mirror bench |
 | OTA1 phase margin | tt / slow / fast | 90.1 / 92.6 / 74.4 deg | 60 deg | ota1_loop bench |
 | OTA2 phase margin | tt / slow / fast | 64.7 / 63.3 / 67.5 deg | 60 deg | ota2_loop bench |
 | Supply current at 200 uA | tt | 377.9 uA | 400 uA | supply bench |
 | DAC pulse width error | tt / slow / fast | -7 / -14 / -15 ps | +-100 ps | rzdrv bench |
-| Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -63.2 / -67.6 / -58.3 dBc | -80 dBc | mirror_sine bench |
+| Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -62.9 / -67.0 / -58.1 dBc | -80 dBc | mirror_sine bench |
 
 The corner figures are those of the `signoff run` in CI that the README's results table gives, with
 its mismatch figures. Gain error and offset at tt without mismatch are printed by the same run's
