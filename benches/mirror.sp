@@ -33,12 +33,13 @@ vib IBX 0 0.3
 vsum SUM 0 0.55
 
 xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
-xcore VDD 0 IREF IIN_INT SUM 0 DACON DACONB VBP VBPC yelmon_core
+xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM yelmon_core
+xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM 0 DACON DACONB yelmon_support
 xbias VDD 0 VBP VBPC IBX IBX VCM1 VCM2 yelmon_bias
 
 .control
 set num_threads=1
-save vsum#branch viref#branch v(IIN) v(IREF) v(VBPC) v(xcore.VBNC)
+save vsum#branch viref#branch v(IIN) v(IREF) v(VBPC) v(VBNC)
 
 * check the operating point
 op

@@ -56,13 +56,14 @@ xib2b IB2 IB2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 esum SUM 0 VCM1 0 1
 
 xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
-xcore VDD 0 IREF IIN_INT SUM 0 DACON DACONB VBP VBPC yelmon_core
+xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM yelmon_core
+xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM 0 DACON DACONB yelmon_support
 xbias VDD 0 VBP VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 xrzdrv VDD 0 CLK RST Q CLKS DACON DACONB BIT RSTB yelmon_rzdrv
 
 .control
 set num_threads=1
-save esum#branch viref#branch v(IREF) v(VCM1) v(VDD) v(xcore.steer)
+save esum#branch viref#branch v(IREF) v(VCM1) v(VDD) v(STEER)
 
 * static SUM currents come from operating points with CLK low, so the DAC is on the dump node
 * and the mirror gate line (about 100 pF) needs no settling time
@@ -95,7 +96,7 @@ tran 20p 850n
 let isink = -i(esum)
 meas tran qone integ isink from=40n to=440n
 meas tran qzero integ isink from=440n to=840n
-meas tran steer_min min v(xcore.steer) from=40n to=440n
+meas tran steer_min min v(STEER) from=40n to=440n
 let qpulse = (qzero - qone)/8
 let qpulse_fc = qpulse*1e15
 echo "qpulse_fc = $&qpulse_fc"

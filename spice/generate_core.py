@@ -31,10 +31,10 @@ def pmos_unit(prefix, drain):
     return (pstack(prefix, prefix + '_c', 'VBP', 'VDD', 60, 10, 10, prefix + '_m') + "\n" +
             mos(prefix + 'c', drain, 'VBPC', prefix + '_c', 'VDD', 'pmos', 85, 2, 10))
 
-def nmos_inputs(prefix, count, line, bottom, cascode):
-    # input units of a cascoded NMOS mirror, their bottoms on the gate line and their drains joined to it
+def nmos_inputs(prefix, count, drain, line, bottom, cascode):
+    # input units of a cascoded NMOS mirror, their bottoms on the gate line and their drains joined
     return "\n".join(mos(f'{prefix}{i}', f'{prefix}{i}_x', line, 'VSS', 'VSS', 'nmos', *bottom) + "\n" +
-                     mos(f'{prefix}{i}c', line, 'VBNC', f'{prefix}{i}_x', 'VSS', 'nmos', *cascode)
+                     mos(f'{prefix}{i}c', drain, 'VBNC', f'{prefix}{i}_x', 'VSS', 'nmos', *cascode)
                      for i in range(1, count + 1))
 
 def nmos_output(prefix, line, out, bottom, cascode):
@@ -52,12 +52,23 @@ def equalizer(prefix, reference, sensed, gate):
         mos(prefix + 'n2', gate, prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
     ])
 
+# gate-line driver sizes
+FOLLOWER = (20, 10, 2)
+SINK = (3, 2, 1)
+CFF_COUNT, CFF_SIDE = 2, 129.1
+FOLLOWER_NOTE = "above IGATE by 0.25 to 0.4 V."
+SINK_NOTE = "about 7.5 uA on VBNC"
+CFF_NOTE = "the loop needs 100 pF across the follower to keep its phase margin."
+
+SWAP_P = (100, 0.13, 10)
+SWAP_N = (10, 0.5, 1)
+
 # ------------------------------------------------------------------ core
 L = []
 A = L.append
 A("* yelmon converter core")
 A("* Written by spice/generate_core.py; change the script, not this file.")
-A(".subckt yelmon_core VDD VSS IREF IIN_INT SUM DUMP DACON DACONB VBP VBPC")
+A(".subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM")
 A("")
 A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,")
 A("* and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin")
@@ -67,50 +78,78 @@ A("xtie IREF VBP VSS rppd w=2u l=1u")
 A("")
 A("* DAC units, twins of the reference unit")
 for i in range(1, 6):
-    A(pmos_unit(f'dac{i}', 'steer'))
-A("")
-A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
-A(mos('sws', 'SUM', 'DACONB', 'steer', 'VDD', 'pmos', 100, 0.3, 10))
-A(mos('swd', 'DUMP', 'DACON', 'steer', 'VDD', 'pmos', 100, 0.3, 10))
-A("xcsteer steer VSS cparasitic c=30f")
+    A(pmos_unit(f'dac{i}', 'STEER'))
 A("")
 A("* pedestal copy, a twin of a DAC unit")
 A(pmos_unit('ped', 'pref'))
 A("")
 A("* pedestal reference, four units of 3.125 uA; bottoms 17/10 and cascodes 85/2, 170 um^2 each")
-A(nmos_inputs('pr', 4, 'pref', (17, 10, 2), (85, 2, 10)))
+A(nmos_inputs('pr', 4, 'pref', 'pref', (17, 10, 2), (85, 2, 10)).replace('pr1_x', 'PR_X'))
 A("")
 A("* pedestal output unit, 3.125 uA out of SUM; a 17/10 cascode keeps its gate inside the equalizer's range")
-A(nmos_output('po', 'pref', 'SUM', (17, 10, 2), (17, 10, 2)))
+A(nmos_output('po', 'pref', 'SUM', (17, 10, 2), (17, 10, 2)).replace('po_x', 'PO_X').replace('po_g', 'PO_G'))
 A("")
-A("* pedestal Vds equalizer, as in the mirror below")
-A(equalizer('pq', 'pr1_x', 'po_x', 'po_g'))
+A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2")
+A("* The cascode drains take the input current and the bottoms' gates hang on IGATE, which the")
+A("* support cell drives.")
+A(nmos_inputs('mi', 8, 'IIN_INT', 'IGATE', (120, 10, 12), (100, 2, 10)).replace('mi1_x', 'MI_X'))
+A("xcin IIN_INT VSS cparasitic c=30f")
+A("xcgate IGATE VSS cparasitic c=50f")
+A("")
+A("* mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range")
+A(nmos_output('mo', 'IGATE', 'SUM', (120, 10, 12), (20, 2, 2)).replace('mo_x', 'MO_X').replace('mo_g', 'MO_G'))
+A("")
+A(".ends yelmon_core")
+open(os.path.join(HERE, 'yelmon_core.spice'), 'w').write("\n".join(L) + "\n")
+print(f"wrote {os.path.join(HERE, 'yelmon_core.spice')}")
+
+# ------------------------------------------------------------------ support
+L = []
+A = L.append
+A("* yelmon core support circuits")
+A("* Written by spice/generate_core.py; change the script, not this file.")
+A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM DUMP")
+A("+ DACON DACONB")
+A("")
+A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
+A(mos('sws', 'SUM', 'DACONB', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('swd', 'DUMP', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
+A("xcsteer STEER VSS cparasitic c=30f")
 A("")
 A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt")
 A(pstack('nb', 'VBNC', 'VBP', 'VDD', 12, 10, 2, 'nb_m'))
 A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', 1, 2, 1))
 A("xcvbnc VBNC VSS cparasitic c=30f")
 A("")
-A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2")
-A(nmos_inputs('mi', 8, 'IIN_INT', (120, 10, 12), (100, 2, 10)))
-A("xcgate IIN_INT VSS cparasitic c=50f")
+A("* gate-line driver")
+A(f"* A source follower from the input node charges IGATE (about 100 pF of gate) from VDD, so the")
+A(f"* input current no longer does. Its Vgs holds the input cascodes' drains {FOLLOWER_NOTE}")
+A(mos('gf', 'VDD', 'IIN_INT', 'IGATE', 'VSS', 'nmos', *FOLLOWER))
+A(f"* sink, {SINK_NOTE}")
+A(mos('gs', 'IGATE', 'VBNC', 'VSS', 'VSS', 'nmos', *SINK))
+A(f"* Feedforward capacitor. IIN_INT integrates the loop error and IGATE is a second pole, so")
+A(f"* {CFF_NOTE}")
+for i in range(1, CFF_COUNT + 1):
+    A(f"xcff{i} IIN_INT IGATE cap_cmim w={CFF_SIDE:g}u l={CFF_SIDE:g}u")
 A("")
-A("* mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range")
-A(nmos_output('mo', 'IIN_INT', 'SUM', (120, 10, 12), (20, 2, 2)))
+A("* pedestal Vds equalizer, as in the mirror below")
+A(equalizer('pq', 'PR_X', 'PO_X', 'PO_G'))
+A("* Hold the cascode gate with 1 pF, as in the mirror. Without it the loop crossed at 3.5 MHz with")
+A("* 40 degrees of margin.")
+A("xcpog PO_G VSS cap_cmim w=25.82u l=25.82u")
 A("")
-A("* Vds equalizer: drives the output cascode gate so that the output bottom device sits at the")
-A("* drain voltage of the first input unit. A fixed VBNC alone leaves the input cascodes in triode")
-A("* below about 100 uA (the long NMOS threshold is near 0.08 V at fast), and the plain cascode's")
-A("* output resistance (gm*ro near 40) gives about 0.3% over the output range.")
-A(equalizer('eq', 'mi1_x', 'mo_x', 'mo_g'))
+A("* mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at")
+A("* the drain voltage of the first input unit, where the plain cascode's output resistance")
+A("* (gm*ro near 40) would give about 0.3% over the output range")
+A(equalizer('eq', 'MI_X', 'MO_X', 'MO_G'))
 A("* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge, and through the")
 A("* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output")
 A("* current averaged 7.5% low at 20 uA in the running loop.")
-A("xcmog mo_g VSS cap_cmim w=25.82u l=25.82u")
+A("xcmog MO_G VSS cap_cmim w=25.82u l=25.82u")
 A("")
-A(".ends yelmon_core")
-open(os.path.join(HERE, 'yelmon_core.spice'), 'w').write("\n".join(L) + "\n")
-print(f"wrote {os.path.join(HERE, 'yelmon_core.spice')}")
+A(".ends yelmon_support")
+open(os.path.join(HERE, 'yelmon_support.spice'), 'w').write("\n".join(L) + "\n")
+print(f"wrote {os.path.join(HERE, 'yelmon_support.spice')}")
 
 # ------------------------------------------------------------------ test source
 L = []
@@ -125,8 +164,16 @@ A(mos('it_p', 'TESTB', 'TEST', 'VDD', 'VDD', 'pmos', 2, 0.13))
 A(mos('is_n', 'TSELB', 'TSEL', 'VSS', 'VSS', 'nmos', 1, 0.13))
 A(mos('is_p', 'TSELB', 'TSEL', 'VDD', 'VDD', 'pmos', 2, 0.13))
 A("")
-A("* swap switch, on while TEST is low; L = 1 um keeps the threshold low at slow")
-A(mos('swap', 'IIN_INT', 'TESTB', 'IIN', 'VSS', 'nmos', 200, 1, 20))
+A("* second inverter, the PMOS switch's gate")
+A(mos('id_n', 'TESTD', 'TESTB', 'VSS', 'VSS', 'nmos', 1, 0.13))
+A(mos('id_p', 'TESTD', 'TESTB', 'VDD', 'VDD', 'pmos', 2, 0.13))
+A("")
+A("* swap switch, a transmission gate on while TEST is low")
+A("* The PMOS carries the current once the input node sits above 0.5 V. The NMOS serves the low")
+A("* input node at fast and low current, and is small because its gate tunnels into the input:")
+A("* 200 um^2 of NMOS gate at VDD leaked about 1 uA at fast.")
+A(mos('swp', 'IIN_INT', 'TESTD', 'IIN', 'VDD', 'pmos', *SWAP_P))
+A(mos('swn', 'IIN_INT', 'TESTB', 'IIN', 'VSS', 'nmos', *SWAP_N))
 A("")
 A("* test-unit gate line, on VBP in test mode and on VDD otherwise")
 A("* On VBP the units would hold about two thirds of its gate area. Their gate tunnelling current")

@@ -1,6 +1,6 @@
 * yelmon converter core
 * Written by spice/generate_core.py; change the script, not this file.
-.subckt yelmon_core VDD VSS IREF IIN_INT SUM DUMP DACON DACONB VBP VBPC
+.subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM
 
 * reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,
 * and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin
@@ -18,39 +18,32 @@ xdac1a dac1_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xdac1b dac1_c VBP dac1_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xdac1c steer VBPC dac1_c VDD sg13_lv_pmos w=85u l=2u ng=10
+xdac1c STEER VBPC dac1_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 xdac2a dac2_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xdac2b dac2_c VBP dac2_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xdac2c steer VBPC dac2_c VDD sg13_lv_pmos w=85u l=2u ng=10
+xdac2c STEER VBPC dac2_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 xdac3a dac3_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xdac3b dac3_c VBP dac3_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xdac3c steer VBPC dac3_c VDD sg13_lv_pmos w=85u l=2u ng=10
+xdac3c STEER VBPC dac3_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 xdac4a dac4_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xdac4b dac4_c VBP dac4_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xdac4c steer VBPC dac4_c VDD sg13_lv_pmos w=85u l=2u ng=10
+xdac4c STEER VBPC dac4_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 xdac5a dac5_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xdac5b dac5_c VBP dac5_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xdac5c steer VBPC dac5_c VDD sg13_lv_pmos w=85u l=2u ng=10
+xdac5c STEER VBPC dac5_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
-
-* steering pair, short and wide so the steering node stays near 0.58 V at slow
-xsws SUM DACONB steer VDD sg13_lv_pmos w=100u l=0.3u ng=10
-+ as=22p ad=19p ps=124.4u pd=103.8u
-xswd DUMP DACON steer VDD sg13_lv_pmos w=100u l=0.3u ng=10
-+ as=22p ad=19p ps=124.4u pd=103.8u
-xcsteer steer VSS cparasitic c=30f
 
 * pedestal copy, a twin of a DAC unit
 xpeda ped_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
@@ -61,9 +54,9 @@ xpedc pref VBPC ped_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 
 * pedestal reference, four units of 3.125 uA; bottoms 17/10 and cascodes 85/2, 170 um^2 each
-xpr1 pr1_x pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
+xpr1 PR_X pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
 + as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpr1c pref VBNC pr1_x VSS sg13_lv_nmos w=85u l=2u ng=10
+xpr1c pref VBNC PR_X VSS sg13_lv_nmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 xpr2 pr2_x pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
 + as=5.78p ad=3.23p ps=35.36u pd=17.76u
@@ -79,94 +72,53 @@ xpr4c pref VBNC pr4_x VSS sg13_lv_nmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 
 * pedestal output unit, 3.125 uA out of SUM; a 17/10 cascode keeps its gate inside the equalizer's range
-xpo po_x pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
+xpo PO_X pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
 + as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpoc SUM po_g po_x VSS sg13_lv_nmos w=17u l=10u ng=2
+xpoc SUM PO_G PO_X VSS sg13_lv_nmos w=17u l=10u ng=2
 + as=5.78p ad=3.23p ps=35.36u pd=17.76u
-
-* pedestal Vds equalizer, as in the mirror below
-xpqta pqt_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xpqtb pq_s VBP pqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xpqp1 pq_d pr1_x pq_s VDD sg13_lv_pmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpqp2 po_g po_x pq_s VDD sg13_lv_pmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpqn1 pq_d pq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpqn2 po_g pq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt
-xnba nb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xnbb VBNC VBP nb_m VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcvbnc VBNC VSS cparasitic c=30f
 
 * mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2
-xmi1 mi1_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+* The cascode drains take the input current and the bottoms' gates hang on IGATE, which the
+* support cell drives.
+xmi1 MI_X IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xmi1c IIN_INT VBNC mi1_x VSS sg13_lv_nmos w=100u l=2u ng=10
+xmi1c IIN_INT VBNC MI_X VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi2 mi2_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi2 mi2_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi2c IIN_INT VBNC mi2_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi3 mi3_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi3 mi3_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi3c IIN_INT VBNC mi3_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi4 mi4_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi4 mi4_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi4c IIN_INT VBNC mi4_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi5 mi5_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi5 mi5_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi5c IIN_INT VBNC mi5_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi6 mi6_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi6 mi6_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi6c IIN_INT VBNC mi6_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi7 mi7_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi7 mi7_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi7c IIN_INT VBNC mi7_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xmi8 mi8_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmi8 mi8_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi8c IIN_INT VBNC mi8_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xcgate IIN_INT VSS cparasitic c=50f
+xcin IIN_INT VSS cparasitic c=30f
+xcgate IGATE VSS cparasitic c=50f
 
 * mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range
-xmo mo_x IIN_INT VSS VSS sg13_lv_nmos w=120u l=10u ng=12
+xmo MO_X IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xmoc SUM mo_g mo_x VSS sg13_lv_nmos w=20u l=2u ng=2
+xmoc SUM MO_G MO_X VSS sg13_lv_nmos w=20u l=2u ng=2
 + as=6.8p ad=3.8p ps=41.36u pd=20.76u
-
-* Vds equalizer: drives the output cascode gate so that the output bottom device sits at the
-* drain voltage of the first input unit. A fixed VBNC alone leaves the input cascodes in triode
-* below about 100 uA (the long NMOS threshold is near 0.08 V at fast), and the plain cascode's
-* output resistance (gm*ro near 40) gives about 0.3% over the output range.
-xeqta eqt_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xeqtb eq_s VBP eqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xeqp1 eq_d mi1_x eq_s VDD sg13_lv_pmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xeqp2 mo_g mo_x eq_s VDD sg13_lv_pmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xeqn1 eq_d eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xeqn2 mo_g eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge, and through the
-* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output
-* current averaged 7.5% low at 20 uA in the running loop.
-xcmog mo_g VSS cap_cmim w=25.82u l=25.82u
 
 .ends yelmon_core

@@ -1,0 +1,72 @@
+* yelmon core support circuits
+* Written by spice/generate_core.py; change the script, not this file.
+.subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM DUMP
++ DACON DACONB
+
+* steering pair, short and wide so the steering node stays near 0.58 V at slow
+xsws SUM DACONB STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
++ as=22p ad=19p ps=124.4u pd=103.8u
+xswd DUMP DACON STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
++ as=22p ad=19p ps=124.4u pd=103.8u
+xcsteer STEER VSS cparasitic c=30f
+
+* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt
+xnba nb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xnbb VBNC VBP nb_m VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcvbnc VBNC VSS cparasitic c=30f
+
+* gate-line driver
+* A source follower from the input node charges IGATE (about 100 pF of gate) from VDD, so the
+* input current no longer does. Its Vgs holds the input cascodes' drains above IGATE by 0.25 to 0.4 V.
+xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=20u l=10u ng=2
++ as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* sink, about 7.5 uA on VBNC
+xgs IGATE VBNC VSS VSS sg13_lv_nmos w=3u l=2u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Feedforward capacitor. IIN_INT integrates the loop error and IGATE is a second pole, so
+* the loop needs 100 pF across the follower to keep its phase margin.
+xcff1 IIN_INT IGATE cap_cmim w=129.1u l=129.1u
+xcff2 IIN_INT IGATE cap_cmim w=129.1u l=129.1u
+
+* pedestal Vds equalizer, as in the mirror below
+xpqta pqt_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xpqtb pq_s VBP pqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xpqp1 pq_d PR_X pq_s VDD sg13_lv_pmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpqp2 PO_G PO_X pq_s VDD sg13_lv_pmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpqn1 pq_d pq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpqn2 PO_G pq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Hold the cascode gate with 1 pF, as in the mirror. Without it the loop crossed at 3.5 MHz with
+* 40 degrees of margin.
+xcpog PO_G VSS cap_cmim w=25.82u l=25.82u
+
+* mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at
+* the drain voltage of the first input unit, where the plain cascode's output resistance
+* (gm*ro near 40) would give about 0.3% over the output range
+xeqta eqt_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xeqtb eq_s VBP eqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xeqp1 eq_d MI_X eq_s VDD sg13_lv_pmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xeqp2 MO_G MO_X eq_s VDD sg13_lv_pmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xeqn1 eq_d eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xeqn2 MO_G eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge, and through the
+* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output
+* current averaged 7.5% low at 20 uA in the running loop.
+xcmog MO_G VSS cap_cmim w=25.82u l=25.82u
+
+.ends yelmon_support
