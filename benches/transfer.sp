@@ -56,8 +56,8 @@ xib2b IB2 IB2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 esum SUM 0 VCM1 0 1
 
 xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
-xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM yelmon_core
-xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM 0 DACON DACONB yelmon_support
+xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM yelmon_core
+xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM 0 DACON DACONB yelmon_support
 xbias VDD 0 VBP VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 xrzdrv VDD 0 CLK RST Q CLKS DACON DACONB BIT RSTB yelmon_rzdrv
 

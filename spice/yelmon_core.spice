@@ -1,6 +1,6 @@
 * yelmon converter core
 * Written by spice/generate_core.py; change the script, not this file.
-.subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM
+.subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM
 
 * reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,
 * and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin
@@ -45,37 +45,22 @@ xdac5b dac5_c VBP dac5_m VDD sg13_lv_pmos w=60u l=10u ng=10
 xdac5c STEER VBPC dac5_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
 
-* pedestal copy, a twin of a DAC unit
-xpeda ped_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
+* pedestal, two twins of a DAC unit into the mirror input, 25 uA that the mirror divides to 3.125 uA
+* The mirror never runs below 25 uA, so its input units stay above their zero-Vgs current at fast
+* (about 2.5 uA each, the long NMOS threshold near 0.08 V at 105 C), where an empty mirror
+* leaves its output unit carrying about 0.5 uA of its own.
+xped1a ped1_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xpedb ped_c VBP ped_m VDD sg13_lv_pmos w=60u l=10u ng=10
+xped1b ped1_c VBP ped1_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xpedc pref VBPC ped_c VDD sg13_lv_pmos w=85u l=2u ng=10
+xped1c IIN_INT VBPC ped1_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
-
-* pedestal reference, four units of 3.125 uA; bottoms 17/10 and cascodes 85/2, 170 um^2 each
-xpr1 PR_X pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpr1c pref VBNC PR_X VSS sg13_lv_nmos w=85u l=2u ng=10
+xped2a ped2_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
++ as=13.2p ad=11.4p ps=76.4u pd=63.8u
+xped2b ped2_c VBP ped2_m VDD sg13_lv_pmos w=60u l=10u ng=10
++ as=13.2p ad=11.4p ps=76.4u pd=63.8u
+xped2c IIN_INT VBPC ped2_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
-xpr2 pr2_x pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpr2c pref VBNC pr2_x VSS sg13_lv_nmos w=85u l=2u ng=10
-+ as=18.7p ad=16.15p ps=106.4u pd=88.8u
-xpr3 pr3_x pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpr3c pref VBNC pr3_x VSS sg13_lv_nmos w=85u l=2u ng=10
-+ as=18.7p ad=16.15p ps=106.4u pd=88.8u
-xpr4 pr4_x pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpr4c pref VBNC pr4_x VSS sg13_lv_nmos w=85u l=2u ng=10
-+ as=18.7p ad=16.15p ps=106.4u pd=88.8u
-
-* pedestal output unit, 3.125 uA out of SUM; a 17/10 cascode keeps its gate inside the equalizer's range
-xpo PO_X pref VSS VSS sg13_lv_nmos w=17u l=10u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
-xpoc SUM PO_G PO_X VSS sg13_lv_nmos w=17u l=10u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
 
 * mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2
 * The cascode drains take the input current and the bottoms' gates hang on IGATE, which the
@@ -118,7 +103,7 @@ xcgate IGATE VSS cparasitic c=50f
 * mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range
 xmo MO_X IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
-xmoc SUM MO_G MO_X VSS sg13_lv_nmos w=20u l=2u ng=2
-+ as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmoc SUM MO_G MO_X VSS sg13_lv_nmos w=40u l=2u ng=4
++ as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 .ends yelmon_core

@@ -1,6 +1,6 @@
 * yelmon core support circuits
 * Written by spice/generate_core.py; change the script, not this file.
-.subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G PR_X PO_X PO_G STEER SUM DUMP
+.subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP
 + DACON DACONB
 
 * steering pair, short and wide so the steering node stays near 0.58 V at slow
@@ -15,39 +15,27 @@ xnba nb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xnbb VBNC VBP nb_m VDD sg13_lv_pmos w=12u l=10u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcvbnc VBNC VSS cparasitic c=30f
 
 * gate-line driver
 * A source follower from the input node charges IGATE (about 100 pF of gate) from VDD, so the
 * input current no longer does. Its Vgs holds the input cascodes' drains above IGATE by 0.25 to 0.4 V.
-xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=20u l=10u ng=2
-+ as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=30u l=10u ng=3
++ as=7.2p ad=7.2p ps=41.44u pd=41.44u
 * sink, about 7.5 uA on VBNC
-xgs IGATE VBNC VSS VSS sg13_lv_nmos w=3u l=2u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgba gb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xgbb gbias VBP gb_m VDD sg13_lv_pmos w=12u l=10u ng=2
++ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xgd gbias gbias VSS VSS sg13_lv_nmos w=40u l=10u ng=4
++ as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xgs IGATE gbias VSS VSS sg13_lv_nmos w=120u l=10u ng=12
++ as=25.8p ad=22.8p ps=145.2u pd=124.6u
 * Feedforward capacitor. IIN_INT integrates the loop error and IGATE is a second pole, so
 * the loop needs 100 pF across the follower to keep its phase margin.
 xcff1 IIN_INT IGATE cap_cmim w=129.1u l=129.1u
-xcff2 IIN_INT IGATE cap_cmim w=129.1u l=129.1u
-
-* pedestal Vds equalizer, as in the mirror below
-xpqta pqt_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xpqtb pq_s VBP pqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xpqp1 pq_d PR_X pq_s VDD sg13_lv_pmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpqp2 PO_G PO_X pq_s VDD sg13_lv_pmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpqn1 pq_d pq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpqn2 PO_G pq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Hold the cascode gate with 1 pF, as in the mirror. Without it the loop crossed at 3.5 MHz with
-* 40 degrees of margin.
-xcpog PO_G VSS cap_cmim w=25.82u l=25.82u
 
 * mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at
 * the drain voltage of the first input unit, where the plain cascode's output resistance
