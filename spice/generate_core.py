@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Core and test-source netlist writer
+# Core, support and test-source netlist writer
 
 import os
 import sys
@@ -52,15 +52,14 @@ def equalizer(prefix, reference, sensed, gate):
         mos(prefix + 'n2', gate, prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
     ])
 
-# gate-line driver sizes
+# ------------------------------------------------------------------ sizes
+# gate-line follower, its sink and diode, and the feedforward capacitor's side (one 25 pF plate)
 FOLLOWER = (30, 10, 3)
 SINK_DIODE = (40, 10, 4)
 SINK = (120, 10, 12)
-CFF_COUNT, CFF_SIDE = 1, 129.1
-FOLLOWER_NOTE = "above IGATE by 0.25 to 0.4 V."
-SINK_NOTE = "about 7.5 uA on VBNC"
-CFF_NOTE = "the loop needs 100 pF across the follower to keep its phase margin."
+CFF_SIDE = 129.1
 
+# cascode bias diode length, output cascode, and the swap gate's PMOS and NMOS
 NBD_L = 4
 OUTPUT_CASCODE = (40, 2, 4)
 SWAP_P = (100, 0.13, 10)
@@ -97,7 +96,7 @@ A(nmos_inputs('mi', 8, 'IIN_INT', 'IGATE', (120, 10, 12), (100, 2, 10)).replace(
 A("xcin IIN_INT VSS cparasitic c=30f")
 A("xcgate IGATE VSS cparasitic c=50f")
 A("")
-A("* mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range")
+A("* mirror output unit, Iin/8 out of SUM, its 40/2 cascode on the equalizer")
 A(nmos_output('mo', 'IGATE', 'SUM', (120, 10, 12), OUTPUT_CASCODE).replace('mo_x', 'MO_X').replace('mo_g', 'MO_G'))
 A("")
 A(".ends yelmon_core")
@@ -117,23 +116,30 @@ A(mos('sws', 'SUM', 'DACONB', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
 A(mos('swd', 'DUMP', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
 A("xcsteer STEER VSS cparasitic c=30f")
 A("")
-A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt")
+A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast")
+A("* The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's")
+A("* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.")
 A(pstack('nb', 'VBNC', 'VBP', 'VDD', 12, 10, 2, 'nb_m'))
 A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', 1, NBD_L, 1))
 A("xcvbnc VBNC VSS cparasitic c=30f")
 A("")
-A("* gate-line driver")
-A(f"* A source follower from the input node charges IGATE (about 100 pF of gate) from VDD, so the")
-A(f"* input current no longer does. Its Vgs holds the input cascodes' drains {FOLLOWER_NOTE}")
+A("* gate-line driver: a source follower from the input node charges IGATE (about 100 pF of gate)")
+A("* from VDD, and its Vgs lifts the cascode drains 0.19 V (fast) to 0.36 V (slow) above IGATE")
 A(mos('gf', 'VDD', 'IIN_INT', 'IGATE', 'VSS', 'nmos', *FOLLOWER))
-A(f"* sink, {SINK_NOTE}")
+A("")
+A("* follower sink, 7.5 uA from a 2.5 uA copy into its own wide diode")
+A("* Wide and long so that it stays near saturation with IGATE at 0.07 V at fast. A 3/2 sink on")
+A("* VBNC sat in triode there, and its current followed IGATE into the follower's Vgs.")
 A(pstack('gb', 'gbias', 'VBP', 'VDD', 12, 10, 2, 'gb_m'))
 A(mos('gd', 'gbias', 'gbias', 'VSS', 'VSS', 'nmos', *SINK_DIODE))
 A(mos('gs', 'IGATE', 'gbias', 'VSS', 'VSS', 'nmos', *SINK))
-A(f"* Feedforward capacitor. IIN_INT integrates the loop error and IGATE is a second pole, so")
-A(f"* {CFF_NOTE}")
-for i in range(1, CFF_COUNT + 1):
-    A(f"xcff{i} IIN_INT IGATE cap_cmim w={CFF_SIDE:g}u l={CFF_SIDE:g}u")
+A("")
+A("* feedforward capacitor, 25 pF over the array")
+A("* IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.")
+A("* The capacitor makes a zero above that pole and keeps 65 degrees of margin. It carries the")
+A("* follower's Vgs swing, which the body effect ties to IGATE, so it is kept small: 100 pF gave")
+A("* -68 dBc of second harmonic at tt and 25 pF gives -81.")
+A(f"xcff IIN_INT IGATE cap_cmim w={CFF_SIDE:g}u l={CFF_SIDE:g}u")
 A("")
 A("* mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at")
 A("* the drain voltage of the first input unit, where the plain cascode's output resistance")

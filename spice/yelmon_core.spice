@@ -100,7 +100,7 @@ xmi8c IIN_INT VBNC mi8_x VSS sg13_lv_nmos w=100u l=2u ng=10
 xcin IIN_INT VSS cparasitic c=30f
 xcgate IGATE VSS cparasitic c=50f
 
-* mirror output unit, Iin/8 out of SUM; the 20/2 cascode keeps its gate inside the equalizer's range
+* mirror output unit, Iin/8 out of SUM, its 40/2 cascode on the equalizer
 xmo MO_X IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmoc SUM MO_G MO_X VSS sg13_lv_nmos w=40u l=2u ng=4

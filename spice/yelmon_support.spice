@@ -10,7 +10,9 @@ xswd DUMP DACON STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
 xcsteer STEER VSS cparasitic c=30f
 
-* cascode gate bias, a 2.5 uA PMOS copy into a 1/2 NMOS diode; about 0.40 V at tt
+* cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast
+* The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
+* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.
 xnba nb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xnbb VBNC VBP nb_m VDD sg13_lv_pmos w=12u l=10u ng=2
@@ -19,12 +21,14 @@ xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcvbnc VBNC VSS cparasitic c=30f
 
-* gate-line driver
-* A source follower from the input node charges IGATE (about 100 pF of gate) from VDD, so the
-* input current no longer does. Its Vgs holds the input cascodes' drains above IGATE by 0.25 to 0.4 V.
+* gate-line driver: a source follower from the input node charges IGATE (about 100 pF of gate)
+* from VDD, and its Vgs lifts the cascode drains 0.19 V (fast) to 0.36 V (slow) above IGATE
 xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=30u l=10u ng=3
 + as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* sink, about 7.5 uA on VBNC
+
+* follower sink, 7.5 uA from a 2.5 uA copy into its own wide diode
+* Wide and long so that it stays near saturation with IGATE at 0.07 V at fast. A 3/2 sink on
+* VBNC sat in triode there, and its current followed IGATE into the follower's Vgs.
 xgba gb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xgbb gbias VBP gb_m VDD sg13_lv_pmos w=12u l=10u ng=2
@@ -33,9 +37,13 @@ xgd gbias gbias VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 + as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xgs IGATE gbias VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
-* Feedforward capacitor. IIN_INT integrates the loop error and IGATE is a second pole, so
-* the loop needs 100 pF across the follower to keep its phase margin.
-xcff1 IIN_INT IGATE cap_cmim w=129.1u l=129.1u
+
+* feedforward capacitor, 25 pF over the array
+* IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.
+* The capacitor makes a zero above that pole and keeps 65 degrees of margin. It carries the
+* follower's Vgs swing, which the body effect ties to IGATE, so it is kept small: 100 pF gave
+* -68 dBc of second harmonic at tt and 25 pF gives -81.
+xcff IIN_INT IGATE cap_cmim w=129.1u l=129.1u
 
 * mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at
 * the drain voltage of the first input unit, where the plain cascode's output resistance
