@@ -70,3 +70,7 @@ Phase margins are the worst of 20, 100 and 200 uA, with a 2 pF and a 20 pF photo
 At 0 uA of input a 20 pF photodiode gives 67, 70 and 83 degrees for the gate-line loop at tt, slow and
 fast, and the equalizer loop keeps 79 to 82 degrees. The pedestal tracks the DAC units, so its 1.3% at
 fast is the DAC's own shortfall from VBP's gate tunnelling and cancels in the density.
+
+A `.noise` run of the mirror bench's circuit at 100 uA, with the DAC on the dump node and SUM at
+0.35 VDD, gives an input-referred white density of 16.4 pA/sqrt(Hz) at tt and 16.5 pA/sqrt(Hz) at
+fast (at 100 kHz). It includes the two pedestal units, which now feed the input.
