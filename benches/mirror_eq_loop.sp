@@ -54,6 +54,7 @@ iprobe 0 mo_g dc 0 ac 0
 .control
 set num_threads=1
 set worst = 1000
+set opok = 1
 * Near 0 uA in the output unit still carries the 3.125 uA pedestal, and a run at 0 uA gave
 * 80 degrees at tt, 82 at slow and 79 at fast.
 foreach iin 20u 100u 200u
@@ -61,11 +62,17 @@ foreach iin 20u 100u 200u
   alter vprobe acmag = 1
   alter iprobe acmag = 0
 
-  * check the operating point: mirror output against its ideal, loop settled
+  * check the operating point: SUM current within 2% of (Iin + 25 uA)/8
   op
+  let iin_a = $iin
   let iout_ua = -1e6*i(esum)
-  let dc_v = v(mo_g)
-  echo "at $iin: sum_current_ua = $&iout_ua, probe_v = $&dc_v, in_v = $&v(iin_int), gate_v = $&v(igate)"
+  let ideal_ua = 1e6*(iin_a + 25u)/8
+  let sum_err_pct = 100*(iout_ua - ideal_ua)/ideal_ua
+  let probe_na = 1e9*i(vprobe)
+  echo "at $iin: sum_current_ua = $&iout_ua, sum_err_pct = $&sum_err_pct, probe_na = $&probe_na, in_v = $&v(iin_int), gate_v = $&v(igate)"
+  if abs(sum_err_pct) gt 2
+    set opok = 0
+  end
 
   * loop gain by Tian's method
   ac dec 40 10 1g
@@ -93,7 +100,11 @@ foreach iin 20u 100u 200u
     set worst = "$&pm"
   end
 end
-echo "pm_deg = $worst"
+if $opok = 1
+  echo "pm_deg = $worst"
+else
+  echo "operating point off target, no phase margin reported"
+end
 .endc
 
 .end
