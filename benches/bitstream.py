@@ -75,10 +75,15 @@ def measure(meta, columns, clocks=CLOCKS):
     first = meta["fall"] + edges * period
 
     # Sample each bit in the high phase that follows its decision
-    ones = 0
-    for k in range(clocks):
-        if value_at(times, bit, first + k * period + 0.75 * period) > high:
-            ones += 1
+    bits = [value_at(times, bit, first + k * period + 0.75 * period) > high for k in range(clocks)]
+    ones = sum(bits)
+
+    # Find the longest runs of equal bits
+    longest = {True: 0, False: 0}
+    length = 0
+    for k, level in enumerate(bits):
+        length = length + 1 if k and level == bits[k - 1] else 1
+        longest[level] = max(longest[level], length)
 
     # Bound the swings over the same window
     start, stop = first, first + clocks * period
@@ -87,6 +92,9 @@ def measure(meta, columns, clocks=CLOCKS):
         "ones": ones,
         "density": ones / clocks,
         "mean_error_pct": (ones / clocks - meta["ideal"]) / FULL_SCALE_SPAN * 100,
+        "longest_run": max(longest.values()),
+        "longest_ones": longest[True],
+        "longest_zeros": longest[False],
     }
     for stem, label in (("out1", "out1"), ("out2", "out2"), ("sum", "sum")):
         try:

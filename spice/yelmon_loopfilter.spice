@@ -10,6 +10,12 @@ xc1d SUM OUT1 cap_cmim w=40.82u l=40.82u
 xc1e SUM OUT1 cap_cmim w=40.82u l=40.82u
 xc1f SUM OUT1 cap_cmim w=40.82u l=40.82u
 
+* SUM load, 1 pF
+* Hold SUM against the DAC's edges. OTA1's output looks like about 1 kOhm for the first 2 ns, so
+* each edge moved SUM and OUT1 together by 50 to 70 mV. More than 1 pF loads OTA1's output stage
+* through C1 and costs its margin at fast.
+xcs SUM VSS cap_cmim w=25.82u l=25.82u
+
 * R2, 100 kOhm in five 20 kOhm rppd units
 * Draw every unit at the minimum width of 0.5 um. The strips' capacitance to the substrate
 * loads S2, and at 1 um width it cost the second integrator about 10 degrees at 50 MHz.
@@ -19,11 +25,14 @@ xr2c R2B R2C VSS rppd w=0.5u l=39.12u
 xr2d R2C R2D VSS rppd w=0.5u l=39.12u
 xr2e R2D S2 VSS rppd w=0.5u l=39.12u
 
-* Rz2, 40 kOhm in two units of the same kind
+* Rz2, 60 kOhm in three units of the same kind
 * Keep Rz2 in rppd. Its Rz2*C2 product sets the loop zero, and rhigh's temperature
 * coefficient would move that zero out of the stable range at fast.
+* Rz2 is 1.5 times the ideal-loop value of 40 kOhm, because OTA2 delivers only 0.79 to 0.85
+* of the zero's step into Rz2, and r = Rz2*C2/T below about 1.3 made runs of 6 at fast.
 xrz2a S2 RZA VSS rppd w=0.5u l=39.12u
-xrz2b RZA C2T VSS rppd w=0.5u l=39.12u
+xrz2b RZA RZB VSS rppd w=0.5u l=39.12u
+xrz2c RZB C2T VSS rppd w=0.5u l=39.12u
 
 * C2, 2 pF in two 1 pF plates, bottom plates on OUT2
 xc2a C2T OUT2 cap_cmim w=25.82u l=25.82u

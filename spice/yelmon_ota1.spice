@@ -57,10 +57,10 @@ xm11 OUT VBT VDD VDD sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=34p ps=227.5u pd
 * and offset at fast.
 xm12 OUT Y VSS VSS sg13_lv_nmos w=16u l=0.7u ng=2 as=4.08p ad=2.72p ps=24.68u pd=16.68u
 
-* Miller compensation, 1.5 pF with a 2.4 kOhm zero resistor
+* Miller compensation, 1.8 pF with a 2.4 kOhm zero resistor
 * The resistor is above 1/gm of the sink, so the zero sits in the left half plane and lifts
-* the margin at fast.
-xcc OUT CZ cap_cmim w=31.6u l=31.6u
+* the margin at fast. The capacitor is sized for the 1 pF at SUM, which loads OUT1 through C1.
+xcc OUT CZ cap_cmim w=34.64u l=34.64u
 xrz CZ Y VSS rppd w=1u l=9u
 
 .ends yelmon_ota1

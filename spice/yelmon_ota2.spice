@@ -27,7 +27,9 @@ xm2 OUT INN TAIL VSS sg13_lv_nmos w=8u l=0.6u as=2.72p ad=2.72p ps=16.68u pd=16.
 xm3 DM DM VDD VDD sg13_lv_pmos w=3.9u l=1u as=1.326p ad=1.326p ps=8.48u pd=8.48u
 xm4 OUT DM VDD VDD sg13_lv_pmos w=3.9u l=1u as=1.326p ad=1.326p ps=8.48u pd=8.48u
 
-* output compensation, 0.22 pF
-xcc OUT VSS cap_cmim w=12u l=12u
+* output compensation, 0.27 pF
+* Rz2 of 60 kOhm raises the impedance at S2, so the pole of the pair's gate capacitance drops.
+* This capacitor keeps the margin near 65 degrees at slow.
+xcc OUT VSS cap_cmim w=13.4u l=13.4u
 
 .ends yelmon_ota2

@@ -51,6 +51,18 @@ def test_known_density():
     assert figures["mean_error_pct"] == pytest.approx((sum(bits) / 512 - 0.5) / 0.8 * 100)
 
 
+
+def test_known_run_lengths():
+    # Runs before the release and after the window must not count
+    bits = [1, 1, 0] * 100 + [0] * 6 + [1] * 4 + [0, 1] * 101
+    figures = bitstream.measure(meta(), synthetic(bits, before=0, after=0))
+    assert figures["longest_zeros"] == 7
+    assert figures["longest_ones"] == 4
+    assert figures["longest_run"] == 7
+    figures = bitstream.measure(meta(), synthetic([0, 1] * 256, before=1, after=1))
+    assert figures["longest_run"] == 1
+
+
 def test_window_edges_excluded():
     # Ones before the release and after the window must not count
     figures = bitstream.measure(meta(), synthetic([0] * 512, before=1, after=1))
