@@ -19,4 +19,4 @@ A capacitor at SUM loads OTA1's output in series with C1, so it costs margin tha
 capacitor must buy back.
 
 Fix: 1 pF at SUM, the Miller capacitor 1.5 to 1.8 pF, and VCM1 raised from 0.35 to 0.3625 of VDD.
-The 100-clock run at slow then gave 0.3645 to 0.4275 V.
+The 512-clock loop run at slow then gave 0.365 to 0.428 V, and OTA1 kept 65.6 degrees at fast.
