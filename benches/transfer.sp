@@ -6,7 +6,8 @@
 set num_threads=1
 save v(OUT1) v(IREF) v(VCM1) v(VDD)
 
-* cases: normal mode at 20 and 180 uA, test mode low and high
+* list the cases: normal mode at 20 and 180 uA, test mode low and high
+* The photocurrent is off in test mode, because the open swap switch leaves it nowhere to go.
 compose case_iin values 20e-6 180e-6 0 0
 compose case_test values 0 0 1 1
 compose case_tsel values 0 0 0 1
@@ -63,8 +64,8 @@ repeat 4
     let missed = 1
   end
 
-  * slopes per clock at densities 1/6 and 1/5 (5/6 and 4/5 for hi = 1); where the slope would be
-  * zero, the bit density balances the input
+  * find the slopes per clock at densities 1/6 and 1/5 (5/6 and 4/5 for hi = 1); the density
+  * that would give zero slope balances the input, and C1 cancels
   let slope_a = (out1_b - out1_a)/12
   let slope_b = (out1_c - out1_b)/10
   let p_a = 1/6 + (4/6)*$hi_now
@@ -87,7 +88,7 @@ repeat 4
   let index = index + 1
 end
 
-* OUT1 must stay inside the first integrator's linear range
+* check that OUT1 stayed inside the first integrator's linear range
 let out1_min_v = vecmin(out1_low)
 let out1_max_v = vecmax(out1_high)
 echo "out1_min_v = $&out1_min_v"
@@ -97,7 +98,7 @@ if out1_min_v lt 0.3 | out1_max_v gt 0.8
   echo "transfer: OUT1 left 0.3 to 0.8 V, no figures"
 end
 
-* line through 10% and 90% of full scale
+* fit the line through 10% and 90% of full scale
 let d10 = density[0]
 let d90 = density[1]
 let slope = (d90 - d10)/0.8
@@ -105,7 +106,7 @@ let intercept = d10 - 0.1*slope
 let gain_error_pct = (slope/0.8 - 1)*100
 let offset_pct = (intercept - 0.1)/0.8*100
 
-* test-mode readings against the external input at the same nominal current
+* compare the test-mode readings with the external input at the same nominal current
 let dlo = density[2]
 let dhi = density[3]
 let test_lo_err_pct = (dlo - 0.18)/0.8*100

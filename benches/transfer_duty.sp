@@ -6,7 +6,7 @@
 set num_threads=1
 save v(OUT1) v(IREF) v(VCM1) v(VDD)
 
-* cases: 20 and 180 uA in normal mode, at each high time
+* list the cases: 20 and 180 uA in normal mode, at each high time
 compose case_high values 24.9e-9 24.9e-9 25.1e-9 25.1e-9
 compose case_iin values 20e-6 180e-6 20e-6 180e-6
 compose case_hi values 0 1 0 1
@@ -60,8 +60,8 @@ repeat 4
     let missed = 1
   end
 
-  * slopes per clock at densities 1/6 and 1/5 (5/6 and 4/5 for hi = 1); where the slope would be
-  * zero, the bit density balances the input
+  * find the slopes per clock at densities 1/6 and 1/5 (5/6 and 4/5 for hi = 1); the density
+  * that would give zero slope balances the input, and C1 cancels
   let slope_a = (out1_b - out1_a)/12
   let slope_b = (out1_c - out1_b)/10
   let p_a = 1/6 + (4/6)*$hi_now
@@ -84,7 +84,7 @@ repeat 4
   let index = index + 1
 end
 
-* OUT1 must stay inside the first integrator's linear range
+* check that OUT1 stayed inside the first integrator's linear range
 let out1_min_v = vecmin(out1_low)
 let out1_max_v = vecmax(out1_high)
 echo "out1_min_v = $&out1_min_v"
@@ -94,7 +94,7 @@ if out1_min_v lt 0.3 | out1_max_v gt 0.8
   echo "transfer_duty: OUT1 left 0.3 to 0.8 V, no figures"
 end
 
-* gain error at each high time, and its change per 100 ps
+* find the gain error at each high time, and its change per 100 ps
 let d10 = density[0]
 let d90 = density[1]
 let gain_short = ((d90 - d10)/0.8/0.8 - 1)*100
