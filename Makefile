@@ -3,9 +3,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
-BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop
+BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop noise
 
-.PHONY: test unit generate signoff pending $(BENCHES)
+.PHONY: test unit generate signoff pending crossings $(BENCHES)
 
 # Run one bench at one corner, e.g. make loop CORNER=slow
 $(BENCHES):
@@ -22,6 +22,10 @@ unit:
 # Sign off every configuration
 signoff: generate
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Run each block's shortest bench at the crossed corners, outside CI, and write doc/crossings.md
+crossings:
+	python3 crossings/run.py
 
 pending:
 	@echo "Open items (signoff/pending):"

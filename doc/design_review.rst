@@ -121,3 +121,76 @@ Second review
        0.1% FS at 20 uA and 0.2% FS at 180 uA of the external input's reading, at every corner and
        under mismatch. The test units' gates leave VBP in normal mode.
      - Rows test_mode, test_current_low, test_current_high and their mismatch rows.
+
+Third review
+------------
+
+The first whole circuit was reviewed on its benches. Figures are from the schematic at the corner
+named, from the runs given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 3.1
+     - The function row's mean error at fast (+1.46% FS) comes from the static transfer. At fast
+       the transfer bench printed a pedestal of 3.72 uA, a mirror output of 2.06 uA at 20 uA and
+       21.71 uA at 180 uA, and 1521 fC of DAC charge. Operating points at fast showed three causes.
+       With no input the gate line fell to 6.6 mV and the equalizer could not follow, so the mirror's
+       output unit carried 0.64 uA that was booked as pedestal. At 20 uA the input bottoms sat at a
+       Vds of 68 mV, 8 mV from the output's, a ratio error of 4.2%. The NMOS swap switch tunnelled
+       about 1 uA of gate current into the input node.
+     - Serious
+     - FIX_3_1
+     - COVER_3_1
+   * - 3.2
+     - OTA2's gain of about 7 at fast shortens the loop zero's proportional step. The bitstream at
+       half scale had runs of up to 6 equal bits at fast, and OUT1 swung from 0.35 to 0.85 V.
+     - Serious
+     - FIX_3_2
+     - COVER_3_2
+   * - 3.3
+     - A monitor is used untrimmed over its whole range, but gain error and offset were judged at
+       typical alone.
+     - Serious
+     - Project rows gain_error_corners and offset_corners hold the nominal gain error within
+       1.5% FS and the offset within 0.5% FS at slow and fast.
+     - COVER_3_3
+   * - 3.4
+     - The transfer bench held SUM with an ideal source in place of OTA1.
+     - Serious
+     - The transfer bench holds SUM with OTA1 and C1, released from the loop filter's reset, and
+       reads the pulse charge and the input current from OUT1's steps, where C1 cancels.
+     - COVER_3_4
+   * - 3.5
+     - The photocurrent charged the mirror's 100 pF gate line, a second harmonic of about
+       C*w*Vov*a/(8*I0), -62.9 dBc at 19 kHz. Gate tunnelling into VBP leaves the reference unit's
+       drain short of IREF (12.47 uA at tt, 12.38 uA at fast), so the DAC reads low by the same ratio.
+     - Serious
+     - FIX_3_5
+     - COVER_3_5
+   * - 3.6
+     - The two Vds equalizers are feedback amplifiers, and no bench showed their stability.
+     - Serious
+     - FIX_3_6
+     - COVER_3_6
+   * - 3.7
+     - The 180 uA test current read +0.153% FS high against the external input at tt, cause not
+       found.
+     - Minor
+     - FIX_3_7
+     - COVER_3_7
+   * - 3.8
+     - The front end's noise leaves no margin for the SNDR. The noise bench (.noise, DAC once on
+       the dump node and once on SUM, its share weighted by its 0.25 on-time) gave 8.1 nA rms in band
+       at tt and 9.9 nA at fast for the first circuit, against 6.3 nA for the whole 75 dB. The
+       reference unit's noise, which the five DAC units copy coherently, was 72% of the noise power
+       with the DAC on SUM, and the mirror's output unit 55% with it on the dump node.
+     - Serious
+     - FIX_3_8
+     - COVER_3_8
