@@ -64,6 +64,18 @@ clocks), runs of 5 and OUT1 from 0.330 to 0.733 V at tt (256 clocks), and the lo
 slow (100 clocks). The fast mean error includes the static
 transfer error of the mirror and pedestal, about +1.65% FS at half scale.
 
+Near the ends of the range the loop makes longer runs, as the ideal loop does. Hand runs of 256
+clocks at fast gave these figures, against the circuit before the changes:
+
+| Figure at fast | 10% FS, now | 10% FS, before | 90% FS, now | 90% FS, before |
+|---|---|---|---|---|
+| Ones of 256 | 48 | 48 | 215 | 213 |
+| Longest run of equal bits | 10 | 18 | 13 | 17 |
+| OUT1, V | 0.435 to 0.749 | 0.329 to 0.845 | 0.421 to 0.799 | 0.362 to 0.853 |
+| OUT2, V | 0.533 to 0.709 | 0.518 to 0.865 | 0.440 to 0.652 | 0.406 to 0.667 |
+
+In test mode at tt (180 uA, density 0.82) the loop bench gave runs of up to 10.
+
 ## Rows that the loop filter and bias can move
 
 | Change | Rows |

@@ -10,4 +10,6 @@ and converts with lags of 5 ns (model/loop_lag.py).
 
 Fix: OTA1 gained an output stage that sinks the pulse, and OTA2 was made faster (see the notes on
 OTA1's sink and OTA2's gain). At tt the loop now settles into the same 0011 pattern as the circuit with
-ideal OTAs. At fast it still makes runs of 6 to 7, which is open.
+ideal OTAs. At fast it still made runs of 6 to 7, because OTA2's loaded gain delivers only about
+0.76 of the zero's step. Rz2 of 60 kOhm makes up for it, and the runs at half scale are now at most
+4 at every corner (see the note on OTA2's gain).
