@@ -20,12 +20,20 @@ xid_p TESTD TESTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * swap switch, a transmission gate on while TEST is low
 * The PMOS carries the current once the input node sits above 0.5 V. The NMOS serves the low
-* input node at fast and low current, and is small because its gate tunnels into the input:
-* 200 um^2 of NMOS gate at VDD leaked about 1 uA at fast.
+* input node at fast and low current. It is small because its gate tunnels into the input (200 um^2
+* of NMOS gate at VDD leaked about 1 uA at fast), and of minimum length because a 10/0.5 um device
+* leaked about 240 nA from the input node into the pin in test mode at fast.
 xswp IIN_INT TESTD IIN VDD sg13_lv_pmos w=100u l=0.13u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xswn IIN_INT TESTB IIN VSS sg13_lv_nmos w=10u l=0.5u ng=1
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xswn IIN_INT TESTB IIN VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pin shunt, on in test mode
+* Hold IIN near VSS while the swap switch is open. Left alone, the photocurrent lifts the pin above
+* VDD and the switch's PMOS, its gate at VDD, conducts it into the input node. A minimum-length
+* device has the highest threshold, so it leaks 1.5 nA in normal mode at fast.
+xshunt IIN TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * test-unit gate line, on VBP in test mode and on VDD otherwise
 * On VBP the units would hold about two thirds of its gate area. Their gate tunnelling current
