@@ -17,5 +17,10 @@ input is absolute, while the gate current of every device on VBP in normal mode 
 at fast) comes out of the reference diode and lowers the DAC current below IREF by 0.26% at tt and
 1.0% at fast. The external input then reads high by that fraction of its share of the density. The
 test currents are copies of the same gate line, track the DAC current to 0.02%, and do not see it.
-This is still open: it needs a change in the core (a gate line whose tunnelling current does not
+From the operating points, the gate line gives -0.23% FS of the -0.256% FS at tt. At fast the row
+reads -1.11% FS, of which -0.90% FS comes from the gate line and -0.20% FS from the swap switch's gate
+current into the input node (0.40 uA at 180 uA in normal mode). Under mismatch at tt the row reads -0.371 to -0.131% FS
+(mean -0.251, sigma 0.040, 30 samples), against +0.025 to +0.261% FS from the old bench.
+
+This is still open. It needs a change in the core (a gate line whose tunnelling current does not
 pass through the reference diode), not in the bench.
