@@ -29,7 +29,7 @@ xr2e R2D S2 VSS rppd w=0.5u l=39.12u
 * Keep Rz2 in rppd. Its Rz2*C2 product sets the loop zero, and rhigh's temperature
 * coefficient would move that zero out of the stable range at fast.
 * Rz2 is 1.5 times the ideal-loop value of 40 kOhm, because OTA2 delivers only 0.79 to 0.85
-* of the zero's step into Rz2, and r = Rz2*C2/T below about 1.3 made runs of 6 at fast.
+* of the zero's step, and an effective r below about 1.3 made runs of 6 at fast.
 xrz2a S2 RZA VSS rppd w=0.5u l=39.12u
 xrz2b RZA RZB VSS rppd w=0.5u l=39.12u
 xrz2c RZB C2T VSS rppd w=0.5u l=39.12u

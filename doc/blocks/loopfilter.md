@@ -46,8 +46,7 @@ quarter unit of the bias string above 0.35, so that the lowest SUM clears 0.35 V
 
 ## Loop bench figures
 
-Half scale (100 uA), 512 clocks after reset. The tt figures are from `signoff sim` of the loop
-bench. The slow and fast figures are from the same deck and corner models, run by hand.
+Half scale (100 uA), 512 clocks after reset, from `signoff sim` of the loop bench at each corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
