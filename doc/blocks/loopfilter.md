@@ -83,6 +83,10 @@ In test mode at tt (180 uA, density 0.82) the loop bench gave runs of up to 10.
 | 1 pF at SUM, Miller capacitor 1.8 pF | ota1_phase_margin, sum_low, sum_high, function, test_mode |
 | Rz2 of 60 kOhm, OTA2's 0.27 pF | ota2_phase_margin, function, test_mode; the loop model must use the same Rz2 |
 
+The transfer bench with VCM1 at 0.3625 VDD gave test_current_low of -0.050, -0.014 and -0.386% FS
+and test_current_high of +0.153, +0.000 and +0.179% FS at tt, slow and fast, within 0.006% FS of
+its figures with VCM1 at 0.35 VDD. Its mismatch samples were not run.
+
 ## Phase margins
 
 | Bench | tt | slow | fast |
