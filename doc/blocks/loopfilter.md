@@ -46,8 +46,7 @@ quarter unit of the bias string above 0.35, so that the lowest SUM clears 0.35 V
 
 ## Loop bench figures
 
-Half scale (100 uA), 512 clocks after reset. The tt figures are from `signoff sim` of the loop
-bench. The slow and fast figures are from the same deck and corner models, run by hand.
+Half scale (100 uA), 512 clocks after reset, from `signoff sim` of the loop bench at each corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -83,6 +82,10 @@ In test mode at tt (180 uA, density 0.82) the loop bench gave runs of up to 10.
 | VCM1 at 0.3625 VDD | every bench that holds SUM at VCM1: transfer (gain, offset, test currents), mirror_sine, rzdrv; the OTA benches' operating point |
 | 1 pF at SUM, Miller capacitor 1.8 pF | ota1_phase_margin, sum_low, sum_high, function, test_mode |
 | Rz2 of 60 kOhm, OTA2's 0.27 pF | ota2_phase_margin, function, test_mode; the loop model must use the same Rz2 |
+
+The transfer bench with VCM1 at 0.3625 VDD gave test_current_low of -0.050, -0.014 and -0.386% FS
+and test_current_high of +0.153, +0.000 and +0.179% FS at tt, slow and fast, within 0.006% FS of
+its figures with VCM1 at 0.35 VDD. Its mismatch samples were not run.
 
 ## Phase margins
 
