@@ -194,3 +194,83 @@ named, from the runs given in the last column.
      - Serious
      - FIX_3_8
      - COVER_3_8
+
+Review of the changed input path
+--------------------------------
+
+The input path was changed during the third review: a source follower drives the mirror's gate line,
+with a 25 pF feedforward capacitor, the pedestal comes from two PMOS twins of a DAC unit through the
+mirror, the swap switch became a transmission gate, and the support circuits moved into their own cell.
+A reviewer who had no part in the change read the specification, the plan and a description of the
+change, and worked the cases below on the schematic with hand decks and the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 4.1
+     - A -6 dBFS sine at 19 kHz with a 2 pF photodiode gives -72.2 dBc of second harmonic at fast,
+       against -80 dBc. The static transfer gives -89 dBc, so it is dynamic: the feedforward
+       capacitor carries the follower's Vgs swing, which the body effect ties to the gate line, and
+       the follower's sink runs in triode at fast (6.0 uA at 0.066 V, 8.0 uA at 200 uA).
+     - Fatal
+     - None yet. A flipped voltage follower would hold the follower's current and so its Vgs.
+     - Row mirror_harmonic: -80.6 dBc at tt and -82.8 dBc at slow, missed at fast; listed.
+   * - 4.2
+     - With a 20 pF photodiode the input node still moves with the gate line (0.357 to 0.448 V over
+       50 to 150 uA at fast), and its capacitance takes C*dV/dt from the mirrored current: -64.9 dBc
+       at fast, -69.7 at tt, -72.1 at slow.
+     - Serious
+     - None yet. A regulated input node would hold it. The datasheet gives the harmonic for a 2 pF
+       photodiode.
+     - Reviewer's hand decks only; no row. Listed.
+   * - 4.3
+     - In test mode the transmission gate's PMOS, its gate at VDD, passed the photocurrent: the pin
+       floated to VDD + 0.19 V, and 198 of 200 uA reached the input at tt.
+     - Serious
+     - A 1/0.13 um NMOS shunts the pin to VSS in test mode, and the switch's NMOS became 2/0.13 um.
+     - Operating points: 0 and 200 uA at the pin in test mode move the summing-node current by
+       0.004 nA at tt and 0.4 nA at fast; the shunt leaks 1.5 nA in normal mode at fast.
+   * - 4.4
+     - The input path's own noise is 4.1 nA at tt, about 1.5 times the plan's mirror and pedestal
+       budget, so with the plan's DAC figure the SNDR budget at tt has no margin against the
+       second harmonic.
+     - Serious
+     - The noise bench now measures the DAC instead of taking the plan's figure, and its row holds
+       the total to 4.5 nA. The harmonic row is not tightened.
+     - Row front_end_noise. Missed; listed.
+   * - 4.5
+     - The function row misses at fast (+1.71% FS at 100 uA). The mirror's output in the running loop
+       matches its DC value, while the DAC's charge per pulse is 2.1% below what its current gives,
+       and its current 1.08% below IREF.
+     - Serious
+     - FIX_4_5
+     - COVER_4_5
+   * - 4.6
+     - The specification has a fixed NMOS cascode unit sink the pedestal. The changed path feeds
+       25 uA from two PMOS twins of a DAC unit into the mirror's input, whose NMOS cascode output unit
+       sinks the pedestal with the signal.
+     - Serious
+     - Recorded as a departure in the README, with its reason: at fast a 120/10 NMOS unit carries
+       about 2.5 uA at Vgs = 0, so an empty mirror cannot hold its input units saturated, and its
+       output unit then carries about 0.5 uA of its own.
+     - Mirror bench at fast: pedestal 3.085 uA, ratio change 0.037%. Open for acceptance.
+   * - 4.7
+     - At power-up, while VBNC is still low, the follower lifts the gate line to 1.06 V at slow; the
+       input node collapses and the line can only fall through the 7.5 uA sink. The mirror output is
+       within 0.1% FS 13.4 us after a 1 us ramp of VDD and IREF at slow, 10.5 us at fast.
+     - Minor
+     - The datasheet asks for 15 us after power-up before RST is released.
+     - Reviewer's transient decks only; no bench. Listed.
+   * - 4.8
+     - At fast the input cascodes run in triode below about 50 uA (6 mV across them at 0 uA), and the
+       follower's sink loses 25% of its current.
+     - Minor
+     - None. No row fails from it: the equalizer holds the output unit at the input units' drain
+       voltage, and the loop's gain at 0 uA is still 28.7 dB.
+     - Rows mirror_ratio_change and gate_driver_phase_margin at fast.
