@@ -66,6 +66,13 @@ SWAP_P = (100, 0.13, 10)
 SWAP_N = (2, 0.13, 1)
 SHUNT = (1, 0.13, 1)
 
+# VBP driver: follower, lengths of its series and sink resistors (rhigh, 0.5 um wide, 1.2 and
+# 1.5 MOhm at tt), and the feedforward capacitor's side (one 30 pF plate)
+VBP_FOLLOWER = (80, 10, 8)
+VBP_SERIES_L = 400
+VBP_SINK_L = 510
+VBP_CFF_SIDE = 141.4
+
 # ------------------------------------------------------------------ core
 L = []
 A = L.append
@@ -75,9 +82,8 @@ A(".subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G S
 A("")
 A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,")
 A("* and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin")
+A("* Its drain is IREF and its gates are on VBP, which the support cell's follower drives from IREF.")
 A(pmos_unit('ref', 'IREF'))
-A("* join IREF and VBP, the unit's gate line")
-A("xtie IREF VBP VSS rppd w=2u l=1u")
 A("")
 A("* DAC units, twins of the reference unit")
 for i in range(1, 6):
@@ -109,7 +115,7 @@ L = []
 A = L.append
 A("* yelmon core support circuits")
 A("* Written by spice/generate_core.py; change the script, not this file.")
-A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP")
+A(".subckt yelmon_support VDD VSS IREF VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP")
 A("+ DACON DACONB")
 A("")
 A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
@@ -150,6 +156,31 @@ A("* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge,
 A("* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output")
 A("* current averaged 7.5% low at 20 uA in the running loop.")
 A("xcmog MO_G VSS cap_cmim w=25.82u l=25.82u")
+A("")
+A("* VBP driver: a source follower from the reference unit's drain (IREF) supplies the gate line,")
+A("* so the gate tunnelling current of every device on VBP (41 nA at tt, up to 270 nA at fast in")
+A("* test mode) no longer comes out of the reference unit. Wide and long for a small Vgs in weak")
+A("* inversion, which keeps the reference cascode saturated at slow.")
+A(mos('bf', 'VDD', 'IREF', 'bf_s', 'VSS', 'nmos', *VBP_FOLLOWER))
+A("")
+A("* follower sink, 0.13 to 0.45 uA over the corners")
+A("* A resistor and not a copy of VBP, so the chip has no state with every current off.")
+A(f"xbr bf_s VSS VSS rhigh w=0.5u l={VBP_SINK_L:g}u")
+A("")
+A("* start-up pull-down, on only while IREF sits far below VBP")
+A("* At power-up the pin's current drags IREF below ground and cuts the follower off, and VBP then")
+A("* fell only as fast as the sink resistors let it, about 0.5 ms at slow. Its gate takes no current")
+A("* from IREF, and at 0.2 V of Vsg (fast, test mode) it draws a few nA from VBP.")
+A(mos('bk', 'VSS', 'IREF', 'VBP', 'VDD', 'pmos', 2, 1, 1))
+A("")
+A("* series resistor and feedforward capacitor")
+A("* IREF integrates the loop error on about 1.3 pF, and VBP (about 100 pF of gate, 300 pF in test")
+A("* mode) is a second pole behind the follower. The 30 pF capacitor makes a zero, and the series")
+A("* resistor lowers the drive's conductance to about 1 uS, which puts that zero near 5 kHz, far")
+A("* below the crossover. The gate line's leakage flows through it, so VBP sits up to 0.23 V above")
+A("* bf_s at fast.")
+A(f"xbd bf_s VBP VSS rhigh w=0.5u l={VBP_SERIES_L:g}u")
+A(f"xbcff IREF VBP cap_cmim w={VBP_CFF_SIDE:g}u l={VBP_CFF_SIDE:g}u")
 A("")
 A(".ends yelmon_support")
 open(os.path.join(HERE, 'yelmon_support.spice'), 'w').write("\n".join(L) + "\n")
