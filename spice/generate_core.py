@@ -52,6 +52,31 @@ def equalizer(prefix, reference, sensed, gate):
         mos(prefix + 'n2', gate, prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
     ])
 
+def dump_hold():
+    # two-stage amplifier that holds the dump node at SUM and sinks the DAC current into DUMP
+    return "\n".join([
+        "* dump node held at the level of SUM",
+        "* With the dump node at ground the steering node sat one source-gate drop above ground in the",
+        "* dump state. At fast that is below SUM, so the node rose 51 mV at each pulse and the charge",
+        "* for the rise went to the dump (1.7% of the pulse). Both switches now see the same drain",
+        "* voltage, so the node stays put. The pair senses SUM itself because the cell has no VCM1.",
+        "* tail, a short 5 uA copy that adds little gate to VBP",
+        mos('dht', 'dump_tail', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_TAIL),
+        "* pair in its own well, for headroom at slow",
+        mos('dhp1', 'dump_load', 'dump_hold', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
+        mos('dhp2', 'dump_gate', 'SUM', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
+        mos('dhn1', 'dump_load', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
+        mos('dhn2', 'dump_gate', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
+        "* standing 5 uA into the dump node",
+        "* Keep the loop closed while the pulse is on. Without it the sink pulled the dump node to",
+        "* -0.26 V during each pulse.",
+        mos('dhb', 'dump_hold', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
+        "* sink, 25 load devices wide, so the load mirror is balanced near the dump current",
+        mos('dhs', 'dump_hold', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
+        "* Miller capacitor, 0.15 pF for a 20 to 29 MHz loop with 65 degrees or more of margin",
+        f"xdhc dump_gate dump_hold cap_cmim w={HOLD_CC_SIDE:g}u l={HOLD_CC_SIDE:g}u",
+    ])
+
 # ------------------------------------------------------------------ sizes
 # gate-line follower, its sink and diode, and the feedforward capacitor's side (one 25 pF plate)
 FOLLOWER = (30, 10, 3)
@@ -64,6 +89,14 @@ NBD_L = 4
 OUTPUT_CASCODE = (40, 2, 4)
 SWAP_P = (100, 0.13, 10)
 SWAP_N = (10, 0.5, 1)
+
+# dump hold amplifier: tail, standing current, pair, load mirror, sink and Miller capacitor side
+HOLD_TAIL = (5, 4, 1)
+HOLD_BIAS = (5, 4, 1)
+HOLD_PAIR = (4, 1, 1)
+HOLD_LOAD = (2, 0.5, 1)
+HOLD_SINK = (50, 0.5, 10)
+HOLD_CC_SIDE = 10
 
 # ------------------------------------------------------------------ core
 L = []
@@ -112,9 +145,12 @@ A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SU
 A("+ DACON DACONB")
 A("")
 A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
+A("* The dump switch drains into dump_hold, which the amplifier below holds at SUM.")
 A(mos('sws', 'SUM', 'DACONB', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
-A(mos('swd', 'DUMP', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('swd', 'dump_hold', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
 A("xcsteer STEER VSS cparasitic c=30f")
+A("")
+A(dump_hold())
 A("")
 A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast")
 A("* The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's")
