@@ -1,33 +1,64 @@
-# The DAC pulse loses 1.7% of its charge at fast
+# The DAC pulse lost 1.7% of its charge at fast
 
-At fast the DAC delivers 1521 fC per pulse, while five units at the reference unit's 12.375 uA for
+At fast the DAC delivered 1521 fC per pulse, while five units at the reference unit's 12.375 uA for
 25 ns would give 1547 fC. The units' own current does not change during the pulse, and the charge that
-misses SUM goes to the dump node. The pulse is only 15 ps short of the clock high time, which
-accounts for 0.9 fC.
+missed SUM went to the dump node.
 
-The cause is the steering node. In the dump state the dump switch is saturated with its drain at
-ground, so the node sits one source-gate drop above ground. With the pulse on, the SUM switch's drain
-is at VCM1. At fast VCM1 (0.462 V) is above that drop (0.450 V), so the SUM switch runs in triode and
-the node must rise by 51 mV to carry the current. The charge for that rise, on the five cascode
-drains, both switch sources and the channel of the switch, is taken from the DAC current at the
-leading edge. At the trailing edge the node falls back while the dump switch is already on, and that
-charge goes to the dump. The measured loss gives about 0.5 pF.
+The cause was the steering node. With the dump node at ground, the dump switch was saturated and the
+node sat one source-gate drop above ground in the dump state. With the pulse on, the SUM switch's
+drain is at VCM1. At fast VCM1 is above that drop, so the SUM switch ran in triode and the node had to
+rise by about 50 mV to carry the current. The charge for that rise (about 0.5 pF on the five cascode
+drains, both switch sources and the channel of the switch) was taken from the DAC current at the
+leading edge. At the trailing edge the node fell back while the dump switch was already on, and that
+charge went to the dump.
 
-These figures come from a transient of the core with SUM held at VCM1 by a source, a hand deck for
-this analysis alone, comparing a clock with a pulse against one without:
+## Fix
 
-| Corner | SUM (V) | Node, dump state (V) | Node, SUM state (V) | Charge per pulse (fC) | 5 units for 25 ns (fC) | Error |
-|---|---|---|---|---|---|---|
-| tt | 0.420 | 0.520 | 0.530 | 1556.1 | 1558.5 | -0.16% |
-| slow | 0.378 | 0.572 | 0.578 | 1561.0 | 1560.9 | +0.01% |
-| fast | 0.462 | 0.450 | 0.501 | 1520.8 | 1546.9 | -1.69% |
+The dump switch now drains into its own node inside the support cell, which a two-stage amplifier
+holds at the level of SUM. A PMOS pair compares the node with SUM, and its output drives an NMOS sink
+that returns the DAC current to the DUMP pin (still tied to VSS at the top level). A standing 5 uA
+keeps the loop closed while the pulse is on, and a 0.15 pF Miller capacitor compensates it. Both
+switches then see the same drain voltage, so the steering node sits at the same voltage in both states
+at every corner. The amplifier adds 10 uA of supply current.
 
-At fast the leading edge delivers 100 fC less than an ideal step at the clock's 50% point and the
-trailing edge 73 fC more. The DAC current crosses half its value 0.58 ns after the clock's rising edge
-and 0.26 ns after its falling edge.
+| Corner | Unity gain, dump state | Phase margin | Unity gain, pulse on | Phase margin |
+|---|---|---|---|---|
+| tt | 28.7 MHz | 81 deg | 27.8 MHz | 66 deg |
+| slow | 29.1 MHz | 83 deg | 28.6 MHz | 68 deg |
+| fast | 26.5 MHz | 76 deg | 20.0 MHz | 71 deg |
 
-This is still open, because the fix belongs in the core and the top level. The steering node must
-sit at the same voltage in both states: the dump node can be held at the level of SUM by a node that
-sinks 62.5 uA (the top level ties DUMP to ground now), or both switch gates can swing to a low level
-that keeps the two switches saturated. The transfer bench measures the loss with the rest of the
-pulse charge, so its gain error includes it.
+The loop gain comes from an `.ac` run of the core, the support cell and the bias cell with the
+steering gates held at their levels and the loop broken at the pair's input by a 1 MH inductor.
+
+## Results
+
+The dac_charge bench runs the core, the support, the bias and the DAC driver cells with the clock fed
+through 50 Ohm and SUM held at VCM1 by a source. It compares four clocks with a pulse against four
+without, and divides the pulse charge by the steady DAC current (the clock held high) times the clock
+high time. VCM1 is the bias cell's tap (0.3625 VDD), so SUM is higher than in the first analysis.
+
+| Corner | SUM (V) | Node, dump state (V) | Node step (mV) | Charge per pulse (fC) | DAC current (uA) | Error | Error with the dump node at ground |
+|---|---|---|---|---|---|---|---|
+| tt | 0.435 | 0.5317 | 0.0 | 1560.5 | 62.32 | +0.16% | -0.23% |
+| slow | 0.392 | 0.5789 | 0.0 | 1564.2 | 62.43 | +0.23% | -0.01% |
+| fast | 0.479 | 0.5111 | 1.1 | 1549.2 | 62.00 | -0.06% | -2.13% |
+
+The steering node now moves by 1.1 mV at most between the two states. What is left at tt and slow
+comes from the edges of the two switches. The dump node at ground used to hide it, because the dump
+switch then had 0.4 V more drain voltage and took more than its share at each edge. The rzdrv bench still
+reads -7.7 ps (tt), -14.7 ps (slow) and -17.2 ps (fast) for the DACON pulse against the clock high
+time, with 32.6, 52.5 and 23.4 ps of overlap. The last 0.2% at slow is still open (see the note on the
+steering edges).
+
+The transfer bench was run at every corner with the dump node at ground and with it held.
+
+| Corner | gain_error_pct, dump node at ground | gain_error_pct, held | offset_pct, held | test_current_hi_pct, held |
+|---|---|---|---|---|
+| tt | +0.29 | -0.06 | -0.05 | -0.28 |
+| slow | -0.14 | -0.36 | -0.08 | -0.20 |
+| fast | no figures | +1.07 | +0.04 | -1.01 |
+
+At fast with the dump node at ground, OUT1 reached 0.806 V and left the bench's range, so the bench gave
+no figures. Most of the +1.07% at fast is the gate tunnelling of VBP. The test_current_high row was
+missed at tt and slow before this change as well (-0.28 and -0.20), and at fast its -1.01 is the
+external input's gain error, which the test mode does not share.
