@@ -60,20 +60,20 @@ def dump_hold():
         "* dump state. At fast that is below SUM, so the node rose 51 mV at each pulse and the charge",
         "* for the rise went to the dump (1.7% of the pulse). Both switches now see the same drain",
         "* voltage, so the node stays put. The pair senses SUM itself because the cell has no VCM1.",
-        "* tail, a short 5 uA copy that adds little gate to VBP",
+        "* tail, a short 2.5 uA copy that adds little gate to VBP",
         mos('dht', 'dump_tail', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_TAIL),
         "* pair in its own well, for headroom at slow",
         mos('dhp1', 'dump_load', 'dump_hold', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
         mos('dhp2', 'dump_gate', 'SUM', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
         mos('dhn1', 'dump_load', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
         mos('dhn2', 'dump_gate', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
-        "* standing 5 uA into the dump node",
+        "* standing 2.5 uA into the dump node",
         "* Keep the loop closed while the pulse is on. Without it the sink pulled the dump node to",
         "* -0.26 V during each pulse.",
         mos('dhb', 'dump_hold', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
         "* sink, 25 load devices wide, so the load mirror is balanced near the dump current",
         mos('dhs', 'dump_hold', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
-        "* Miller capacitor, 0.15 pF for a 20 to 29 MHz loop with 65 degrees or more of margin",
+        "* Miller capacitor, 0.1 pF for a 14 to 28 MHz loop with 56 degrees or more of margin",
         f"xdhc dump_gate dump_hold cap_cmim w={HOLD_CC_SIDE:g}u l={HOLD_CC_SIDE:g}u",
     ])
 
@@ -91,12 +91,12 @@ SWAP_P = (100, 0.13, 10)
 SWAP_N = (10, 0.5, 1)
 
 # dump hold amplifier: tail, standing current, pair, load mirror, sink and Miller capacitor side
-HOLD_TAIL = (5, 4, 1)
-HOLD_BIAS = (5, 4, 1)
+HOLD_TAIL = (2.5, 4, 1)
+HOLD_BIAS = (2.5, 4, 1)
 HOLD_PAIR = (4, 1, 1)
 HOLD_LOAD = (2, 0.5, 1)
 HOLD_SINK = (50, 0.5, 10)
-HOLD_CC_SIDE = 10
+HOLD_CC_SIDE = 8.16
 
 # ------------------------------------------------------------------ core
 L = []

@@ -16,9 +16,9 @@ xcsteer STEER VSS cparasitic c=30f
 * dump state. At fast that is below SUM, so the node rose 51 mV at each pulse and the charge
 * for the rise went to the dump (1.7% of the pulse). Both switches now see the same drain
 * voltage, so the node stays put. The pair senses SUM itself because the cell has no VCM1.
-* tail, a short 5 uA copy that adds little gate to VBP
-xdht dump_tail VBP VDD VDD sg13_lv_pmos w=5u l=4u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* tail, a short 2.5 uA copy that adds little gate to VBP
+xdht dump_tail VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * pair in its own well, for headroom at slow
 xdhp1 dump_load dump_hold dump_tail dump_tail sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -28,16 +28,16 @@ xdhn1 dump_load dump_load VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdhn2 dump_gate dump_load VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* standing 5 uA into the dump node
+* standing 2.5 uA into the dump node
 * Keep the loop closed while the pulse is on. Without it the sink pulled the dump node to
 * -0.26 V during each pulse.
-xdhb dump_hold VBP VDD VDD sg13_lv_pmos w=5u l=4u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdhb dump_hold VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * sink, 25 load devices wide, so the load mirror is balanced near the dump current
 xdhs dump_hold dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
 + as=11p ad=9.5p ps=64.4u pd=53.8u
-* Miller capacitor, 0.15 pF for a 20 to 29 MHz loop with 65 degrees or more of margin
-xdhc dump_gate dump_hold cap_cmim w=10u l=10u
+* Miller capacitor, 0.1 pF for a 14 to 28 MHz loop with 56 degrees or more of margin
+xdhc dump_gate dump_hold cap_cmim w=8.16u l=8.16u
 
 * cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's

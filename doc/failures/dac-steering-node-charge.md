@@ -16,16 +16,16 @@ charge went to the dump.
 
 The dump switch now drains into its own node inside the support cell, which a two-stage amplifier
 holds at the level of SUM. A PMOS pair compares the node with SUM, and its output drives an NMOS sink
-that returns the DAC current to the DUMP pin (still tied to VSS at the top level). A standing 5 uA
-keeps the loop closed while the pulse is on, and a 0.15 pF Miller capacitor compensates it. Both
+that returns the DAC current to the DUMP pin (still tied to VSS at the top level). A standing 2.5 uA
+keeps the loop closed while the pulse is on, and a 0.1 pF Miller capacitor compensates it. Both
 switches then see the same drain voltage, so the steering node sits at the same voltage in both states
-at every corner. The amplifier adds 10 uA of supply current.
+at every corner. The amplifier adds 5 uA of supply current.
 
 | Corner | Unity gain, dump state | Phase margin | Unity gain, pulse on | Phase margin |
 |---|---|---|---|---|
-| tt | 28.7 MHz | 81 deg | 27.8 MHz | 66 deg |
-| slow | 29.1 MHz | 83 deg | 28.6 MHz | 68 deg |
-| fast | 26.5 MHz | 76 deg | 20.0 MHz | 71 deg |
+| tt | 26.7 MHz | 80 deg | 25.1 MHz | 57 deg |
+| slow | 28.4 MHz | 82 deg | 27.3 MHz | 60 deg |
+| fast | 24.2 MHz | 74 deg | 13.9 MHz | 72 deg |
 
 The loop gain comes from an `.ac` run of the core, the support cell and the bias cell with the
 steering gates held at their levels and the loop broken at the pair's input by a 1 MH inductor.

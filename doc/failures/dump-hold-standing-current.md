@@ -8,8 +8,13 @@ charge was the same as with the final circuit (1564.0 fC at slow, 1548.4 fC at f
 only has to be at SUM when the pulse starts. These figures come from a hand-deck transient like the
 dac_charge bench.
 
-Fix: a 5 uA PMOS copy of VBP feeds the node, so the loop stays closed while the pulse is on and the
-node stays above 0.05 V. The loop still has 65 degrees of margin or more in both states.
+Fix: a 2.5 uA PMOS copy of VBP feeds the node, so the loop stays closed while the pulse is on. The
+node now dips to -0.05 V at fast for a moment at the leading edge and stays above 0.07 V at tt and
+slow. The loop has 56 degrees of margin or more in both states.
+
+The amplifier first had a 5 uA tail and a 5 uA standing current. It raised the supply bench's current
+at typical from 398.0 to 408.2 uA, above the specification's 400 uA. Halving both currents, with the
+Miller capacitor cut from 0.15 to 0.1 pF, gave the same pulse charge.
 
 A 1 pF capacitor on the dump node was tried as well, to keep the dump switch's gate edge from kicking
 the node. The charge per pulse at slow did not change (1564.4 fC), so the capacitor was dropped. The
