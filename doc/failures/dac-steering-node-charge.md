@@ -19,7 +19,8 @@ holds at the level of SUM. A PMOS pair compares the node with SUM, and its outpu
 that returns the DAC current to the DUMP pin (still tied to VSS at the top level). A standing 2.5 uA
 keeps the loop closed while the pulse is on, and a 0.1 pF Miller capacitor compensates it. Both
 switches then see the same drain voltage, so the steering node sits at the same voltage in both states
-at every corner. The amplifier adds 5 uA of supply current.
+at every corner. The amplifier adds 5 uA of supply current. The supply bench at typical reads 403.2 uA
+against 398.0 uA with the dump node at ground, so the supply row is now missed by 3.2 uA.
 
 | Corner | Unity gain, dump state | Phase margin | Unity gain, pulse on | Phase margin |
 |---|---|---|---|---|
@@ -37,28 +38,28 @@ through 50 Ohm and SUM held at VCM1 by a source. It compares four clocks with a 
 without, and divides the pulse charge by the steady DAC current (the clock held high) times the clock
 high time. VCM1 is the bias cell's tap (0.3625 VDD), so SUM is higher than in the first analysis.
 
-| Corner | SUM (V) | Node, dump state (V) | Node step (mV) | Charge per pulse (fC) | DAC current (uA) | Error | Error with the dump node at ground |
+| Corner | SUM (V) | Node, dump state (V) | Node step, pulse on (mV) | Charge per pulse (fC) | DAC current (uA) | Error | Error with the dump node at ground |
 |---|---|---|---|---|---|---|---|
-| tt | 0.435 | 0.5317 | 0.0 | 1560.5 | 62.32 | +0.16% | -0.23% |
-| slow | 0.392 | 0.5789 | 0.0 | 1564.2 | 62.43 | +0.23% | -0.01% |
-| fast | 0.479 | 0.5111 | 1.1 | 1549.2 | 62.00 | -0.06% | -2.13% |
+| tt | 0.435 | 0.5323 | -0.6 | 1561.0 | 62.33 | +0.18% | -0.23% |
+| slow | 0.392 | 0.5789 | -0.1 | 1564.2 | 62.43 | +0.23% | -0.01% |
+| fast | 0.479 | 0.5137 | -1.5 | 1550.8 | 62.01 | +0.04% | -2.13% |
 
-The steering node now moves by 1.1 mV at most between the two states. What is left at tt and slow
+The steering node now moves by 1.5 mV at most between the two states. What is left at tt and slow
 comes from the edges of the two switches. The dump node at ground used to hide it, because the dump
 switch then had 0.4 V more drain voltage and took more than its share at each edge. The rzdrv bench still
-reads -7.7 ps (tt), -14.7 ps (slow) and -17.2 ps (fast) for the DACON pulse against the clock high
-time, with 32.6, 52.5 and 23.4 ps of overlap. The last 0.2% at slow is still open (see the note on the
+reads -7.6 ps (tt), -14.6 ps (slow) and -17.3 ps (fast) for the DACON pulse against the clock high
+time, with 32.4, 52.1 and 23.3 ps of overlap. The last 0.2% at slow is still open (see the note on the
 steering edges).
 
 The transfer bench was run at every corner with the dump node at ground and with it held.
 
 | Corner | gain_error_pct, dump node at ground | gain_error_pct, held | offset_pct, held | test_current_hi_pct, held |
 |---|---|---|---|---|
-| tt | +0.29 | -0.06 | -0.05 | -0.28 |
+| tt | +0.29 | -0.09 | -0.05 | -0.28 |
 | slow | -0.14 | -0.36 | -0.08 | -0.20 |
-| fast | no figures | +1.07 | +0.04 | -1.01 |
+| fast | no figures | +0.98 | +0.03 | -1.01 |
 
 At fast with the dump node at ground, OUT1 reached 0.806 V and left the bench's range, so the bench gave
-no figures. Most of the +1.07% at fast is the gate tunnelling of VBP. The test_current_high row was
+no figures. Most of the +0.98% at fast is the gate tunnelling of VBP. The test_current_high row was
 missed at tt and slow before this change as well (-0.28 and -0.20), and at fast its -1.01 is the
 external input's gain error, which the test mode does not share.

@@ -1,7 +1,7 @@
 # The pulse charge at tt and slow follows the steering edges
 
 With the dump node held at SUM, the steering node no longer moves, but the pulse charge is still
-+0.16% (tt) and +0.23% (slow) off the steady DAC current for the clock high time, against -0.06% at
++0.18% (tt) and +0.23% (slow) off the steady DAC current for the clock high time, against +0.04% at
 fast (dac_charge bench). A hand-deck transient places the extra charge at the leading edge, within
 5 ns of the clock edge. Both switches now see the same drain voltage, so they share the DAC current
 while both gates are low, and the interval between the crossings of DACON and DACONB is 44 ps (tt),
