@@ -28,10 +28,9 @@ rdacon dacon_drv dacon 50
 vdaconb daconb_drv 0 {vdd}
 rdaconb daconb_drv daconb 50
 
-* OTA bias outputs into diodes like the OTAs' own: OTA1's 5/1, OTA2's two 8/2
+* OTA bias outputs into diodes like the OTAs' own: OTA1's 5/1, OTA2's 8/2
 xib1 ib1 ib1 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xib2a ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xib2b ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * the top level's estimated wire loads on the mirror's nets
 xw_iin iin_int 0 cparasitic c=40f

@@ -2,9 +2,8 @@
 
 .subckt yelmon_ota2 VDD VSS INP INN OUT IB2
 
-* bias reference diode, 12.5 uA in from IB2
-xmb0a IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmb0b IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* bias reference diode, 6.2 uA in from IB2
+xmb0 IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * tail, six units for 37.5 uA
 xmt1 TAIL IB2 VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
