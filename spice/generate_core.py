@@ -80,7 +80,7 @@ def dump_hold():
 # ------------------------------------------------------------------ sizes
 # gate-line follower, its sink and diode, and the feedforward capacitor's side (one 25 pF plate)
 FOLLOWER = (30, 10, 3)
-SINK_DIODE = (40, 10, 4)
+SINK_DIODE = (20, 10, 2)
 SINK = (120, 10, 12)
 CFF_SIDE = 129.1
 
@@ -170,10 +170,10 @@ A("* gate-line driver: a source follower from the input node charges IGATE (abou
 A("* from VDD, and its Vgs lifts the cascode drains 0.19 V (fast) to 0.36 V (slow) above IGATE")
 A(mos('gf', 'VDD', 'IIN_INT', 'IGATE', 'VSS', 'nmos', *FOLLOWER))
 A("")
-A("* follower sink, 7.5 uA from a 2.5 uA copy into its own wide diode")
+A("* follower sink, 7.5 uA from a 1.25 uA copy into its own wide diode, six times narrower")
 A("* Wide and long so that it stays near saturation with IGATE at 0.07 V at fast. A 3/2 sink on")
 A("* VBNC sat in triode there, and its current followed IGATE into the follower's Vgs.")
-A(pstack('gb', 'gbias', 'VBP', 'VDD', 12, 10, 2, 'gb_m'))
+A(pstack('gb', 'gbias', 'VBP', 'VDD', 6, 10, 1, 'gb_m'))
 A(mos('gd', 'gbias', 'gbias', 'VSS', 'VSS', 'nmos', *SINK_DIODE))
 A(mos('gs', 'IGATE', 'gbias', 'VSS', 'VSS', 'nmos', *SINK))
 A("")

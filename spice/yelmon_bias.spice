@@ -20,33 +20,33 @@ xmcnm VBPC cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcd VBPC VBPC VDD VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * common-mode references
-* rppd string of 20 kOhm units, 3 uA: VCM1 = 0.3625 VDD, VCM2 = 0.45 VDD
+* rppd string of 10 kOhm units, 6 uA: VCM1 = 0.3625 VDD, VCM2 = 0.45 VDD
 * A fraction of VDD keeps SUM inside the mirror's range at fast and OTA1's input range at slow,
 * where a PMOS gate-source drop below VDD spreads from about 0.30 to 0.58 V over the corners
 * (bench vcm1_drop). VCM1 sits a quarter unit above 0.35 VDD, because SUM dips about 25 mV
 * below it at the end of each DAC pulse and must stay above 0.35 V at slow.
-xrs1 VDD s1 VSS rppd w=1u l=77.2u
-xrs2 s1 s2 VSS rppd w=1u l=77.2u
-xrs3 s2 s3 VSS rppd w=1u l=77.2u
-xrs4 s3 s4 VSS rppd w=1u l=77.2u
-xrs5 s4 s5 VSS rppd w=1u l=77.2u
-xrs6 s5 s6 VSS rppd w=1u l=77.2u
-xrs7 s6 s7 VSS rppd w=1u l=77.2u
-xrs8 s7 s8 VSS rppd w=1u l=77.2u
-xrs9 s8 s9 VSS rppd w=1u l=77.2u
-xrs10 s9 s10 VSS rppd w=1u l=77.2u
-xrs11 s10 VCM2 VSS rppd w=1u l=77.2u
-xrs12 VCM2 s12 VSS rppd w=1u l=77.2u
+xrs1 VDD s1 VSS rppd w=1u l=38.6u
+xrs2 s1 s2 VSS rppd w=1u l=38.6u
+xrs3 s2 s3 VSS rppd w=1u l=38.6u
+xrs4 s3 s4 VSS rppd w=1u l=38.6u
+xrs5 s4 s5 VSS rppd w=1u l=38.6u
+xrs6 s5 s6 VSS rppd w=1u l=38.6u
+xrs7 s6 s7 VSS rppd w=1u l=38.6u
+xrs8 s7 s8 VSS rppd w=1u l=38.6u
+xrs9 s8 s9 VSS rppd w=1u l=38.6u
+xrs10 s9 s10 VSS rppd w=1u l=38.6u
+xrs11 s10 VCM2 VSS rppd w=1u l=38.6u
+xrs12 VCM2 s12 VSS rppd w=1u l=38.6u
 * three-quarter and quarter units either side of VCM1
-xrs13 s12 VCM1 VSS rppd w=1u l=57.9u
-xrs14a VCM1 s13 VSS rppd w=1u l=19.3u
-xrs14 s13 s14 VSS rppd w=1u l=77.2u
-xrs15 s14 s15 VSS rppd w=1u l=77.2u
-xrs16 s15 s16 VSS rppd w=1u l=77.2u
-xrs17 s16 s17 VSS rppd w=1u l=77.2u
-xrs18 s17 s18 VSS rppd w=1u l=77.2u
-xrs19 s18 s19 VSS rppd w=1u l=77.2u
-xrs20 s19 VSS VSS rppd w=1u l=77.2u
+xrs13 s12 VCM1 VSS rppd w=1u l=28.95u
+xrs14a VCM1 s13 VSS rppd w=1u l=9.65u
+xrs14 s13 s14 VSS rppd w=1u l=38.6u
+xrs15 s14 s15 VSS rppd w=1u l=38.6u
+xrs16 s15 s16 VSS rppd w=1u l=38.6u
+xrs17 s16 s17 VSS rppd w=1u l=38.6u
+xrs18 s17 s18 VSS rppd w=1u l=38.6u
+xrs19 s18 s19 VSS rppd w=1u l=38.6u
+xrs20 s19 VSS VSS rppd w=1u l=38.6u
 
 * decoupling, 2 pF each against OTA1's input kickback and the latch's
 xcvcm1 VCM1 VSS cap_cmim w=36.5u l=36.5u

@@ -55,15 +55,15 @@ xcvbnc VBNC VSS cparasitic c=30f
 xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=30u l=10u ng=3
 + as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
-* follower sink, 7.5 uA from a 2.5 uA copy into its own wide diode
+* follower sink, 7.5 uA from a 1.25 uA copy into its own wide diode, six times narrower
 * Wide and long so that it stays near saturation with IGATE at 0.07 V at fast. A 3/2 sink on
 * VBNC sat in triode there, and its current followed IGATE into the follower's Vgs.
-xgba gb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xgbb gbias VBP gb_m VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xgd gbias gbias VSS VSS sg13_lv_nmos w=40u l=10u ng=4
-+ as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xgba gb_m VBP VDD VDD sg13_lv_pmos w=6u l=10u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xgbb gbias VBP gb_m VDD sg13_lv_pmos w=6u l=10u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xgd gbias gbias VSS VSS sg13_lv_nmos w=20u l=10u ng=2
++ as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xgs IGATE gbias VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 
