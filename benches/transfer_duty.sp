@@ -29,9 +29,10 @@ repeat 4
 
   * choose the lead-in pulses from OUT1 under reset, which the summing node's sink current pulls
   * up through the reset switch: each clock adds about 0.1 V times the density, each pulse -0.1 V;
-  * aim at 0.59 V, or 0.53 V where the gap clock that follows adds about 0.08 V
+  * aim at 0.59 V, or 0.48 V where the gap clock that follows adds about 0.08 V and the high
+  * densities climb up to 0.07 V over the two groups
   op
-  let lead_pulses = floor((v(OUT1) + 0.18 + 0.64*$hi_now - 0.59 + 0.06*$hi_now)/0.1 + 0.5)
+  let lead_pulses = floor((v(OUT1) + 0.18 + 0.64*$hi_now - 0.59 + 0.11*$hi_now)/0.1 + 0.5)
   let lead_pulses = max(0, min(10, lead_pulses))
   set lead_text = "$&lead_pulses"
   let lead_time = (10 - lead_pulses)*50n + 35n - 500n*(lead_pulses eq 0)
