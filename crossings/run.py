@@ -30,6 +30,9 @@ BENCHES = {
     "ota2_loop": ("second integrator and loop filter", ["pm_deg", "ugf_mhz"]),
     "rzdrv": ("comparator and DAC drive", ["pulse_error_ps"]),
     "noise": ("front-end noise (estimate from .noise)", ["inband_na"]),
+    "gate_loop": ("input mirror's gate-line driver", ["pm_deg"]),
+    "mirror_eq_loop": ("input mirror's Vds equalizer", ["pm_deg"]),
+    "dac_charge": ("DAC charge per pulse with the held dump node", ["charge_error_pct"]),
     "loop": ("whole circuit at half scale", ["mean_error_pct", "longest_run", "out1_min_v", "out1_max_v", "sum_min_v", "sum_max_v"]),
 }
 
@@ -67,7 +70,8 @@ def write_doc(results):
         "This file is written by crossings/run.py (`make crossings`), which runs each block's shortest",
         "bench once at the corners that cross the specification's ranges, on the schematic, with one",
         "nominal sample. These runs are outside CI. A row marked missed here is either kept as an own",
-        "corner of the configuration or listed in signoff/pending.",
+        "corner of the configuration or listed in signoff/pending. The loop bench is not run again at",
+        "slow, which CI runs.",
         "",
         f"Run on {datetime.date.today().isoformat()}.",
         "",
@@ -94,7 +98,9 @@ def write_doc(results):
 def main():
     os.makedirs(OUT, exist_ok=True)
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else max(1, (os.cpu_count() or 2) - 1)
-    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    # The loop bench's slow run is part of CI, so the crossings skip it there
+    jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS
+            if not (bench == "loop" and corner == "slow")]
 
     # Start the long loop runs first
     jobs.sort(key=lambda job: job[0] != "loop")

@@ -4,13 +4,14 @@
 
 * reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,
 * and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin
-* Its drain is IREF and its gates are on VBP, which the support cell's follower drives from IREF.
 xrefa ref_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xrefb ref_c VBP ref_m VDD sg13_lv_pmos w=60u l=10u ng=10
 + as=13.2p ad=11.4p ps=76.4u pd=63.8u
 xrefc IREF VBPC ref_c VDD sg13_lv_pmos w=85u l=2u ng=10
 + as=18.7p ad=16.15p ps=106.4u pd=88.8u
+* join IREF and VBP, the unit's gate line
+xtie IREF VBP VSS rppd w=2u l=1u
 
 * DAC units, twins of the reference unit
 xdac1a dac1_m VBP VDD VDD sg13_lv_pmos w=60u l=10u ng=10

@@ -1,6 +1,6 @@
 * yelmon core support circuits
 * Written by spice/generate_core.py; change the script, not this file.
-.subckt yelmon_support VDD VSS IREF VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP
+.subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP
 + DACON DACONB
 
 * steering pair, short and wide so the steering node stays near 0.58 V at slow
@@ -93,32 +93,5 @@ xeqn2 MO_G eq_d VSS VSS sg13_lv_nmos w=4u l=10u ng=1
 * cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output
 * current averaged 7.5% low at 20 uA in the running loop.
 xcmog MO_G VSS cap_cmim w=25.82u l=25.82u
-
-* VBP driver: a source follower from the reference unit's drain (IREF) supplies the gate line,
-* so the gate tunnelling current of every device on VBP (41 nA at tt, up to 270 nA at fast in
-* test mode) no longer comes out of the reference unit. Wide and long for a small Vgs in weak
-* inversion, which keeps the reference cascode saturated at slow.
-xbf VDD IREF bf_s VSS sg13_lv_nmos w=80u l=10u ng=8
-+ as=18.2p ad=15.2p ps=103.6u pd=83.04u
-
-* follower sink, 0.13 to 0.45 uA over the corners
-* A resistor and not a copy of VBP, so the chip has no state with every current off.
-xbr bf_s VSS VSS rhigh w=0.5u l=510u
-
-* start-up pull-down, on only while IREF sits far below VBP
-* At power-up the pin's current drags IREF below ground and cuts the follower off, and VBP then
-* fell only as fast as the sink resistors let it, about 0.5 ms at slow. Its gate takes no current
-* from IREF, and at 0.2 V of Vsg (fast, test mode) it draws a few nA from VBP.
-xbk VSS IREF VBP VDD sg13_lv_pmos w=2u l=1u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* series resistor and feedforward capacitor
-* IREF integrates the loop error on about 1.3 pF, and VBP (about 100 pF of gate, 300 pF in test
-* mode) is a second pole behind the follower. The 30 pF capacitor makes a zero, and the series
-* resistor lowers the drive's conductance to about 1 uS, which puts that zero near 5 kHz, far
-* below the crossover. The gate line's leakage flows through it, so VBP sits up to 0.23 V above
-* bf_s at fast.
-xbd bf_s VBP VSS rhigh w=0.5u l=400u
-xbcff IREF VBP cap_cmim w=141.4u l=141.4u
 
 .ends yelmon_support
