@@ -19,7 +19,7 @@ def read_meta(path):
             if len(fields) != 2:
                 raise ValueError(f"{path}: unreadable line {line.strip()!r}")
             meta[fields[0]] = float(fields[1])
-    for key in ("release", "period", "fall", "ideal"):
+    for key in ("release", "period", "fall", "ideal", "end"):
         if key not in meta:
             raise ValueError(f"{path}: no {key}")
     return meta
@@ -73,6 +73,11 @@ def measure(meta, columns, clocks=CLOCKS):
     # Find the first decision: the first falling clock edge after the release
     edges = math.floor((meta["release"] - meta["fall"]) / period) + 1
     first = meta["fall"] + edges * period
+
+    # Refuse a transient that stopped before the last bit it must count
+    last = first + (clocks - 1) * period + 0.75 * period
+    if meta["end"] < last:
+        raise ValueError(f"the transient ended at {meta['end']:.4e} s, before the last bit at {last:.4e} s")
 
     # Sample each bit in the high phase that follows its decision
     bits = [value_at(times, bit, first + k * period + 0.75 * period) > high for k in range(clocks)]

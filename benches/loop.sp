@@ -25,6 +25,10 @@ echo "fall $&t_fall" >> loop.meta
 echo "ideal $&ideal" >> loop.meta
 echo "vdd $&supply" >> loop.meta
 
+* record where the transient really ended, because an aborted run is still padded to its stop time
+let t_end = time[length(time) - 1]
+echo "end $&t_end" >> loop.meta
+
 * report the reference current and the supply current of the window
 meas tran iref_a avg i(viref) from=1u to=26.4u
 meas tran idd_a avg i(vdd) from=1u to=26.4u

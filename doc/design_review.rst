@@ -274,3 +274,100 @@ change, and worked the cases below on the schematic with hand decks and the proj
      - None. No row fails from it: the equalizer holds the output unit at the input units' drain
        voltage, and the loop's gain at 0 uA is still 28.7 dB.
      - Rows mirror_ratio_change and gate_driver_phase_margin at fast.
+
+Review of the DAC gate-line driver
+----------------------------------
+
+A source follower from IREF to VBP, with rhigh sink and series resistors, a 30 pF feedforward
+capacitor and a start-up pull-down, was designed to take VBP's gate tunnelling current off the
+reference unit's drain. A reviewer who had no part in it worked the cases below on the schematic. The
+driver was left out of the circuit (doc/failures/vbp-driver-not-built-in.md), so these findings close
+by its removal, and the fault it was meant to mend stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 5.1
+     - In test mode at ff, 1.08 V, 105 C the line's leakage across the resistors cuts the follower
+       off, and IREF falls to 0.204 V (bcs) or 0.11 to 0.15 V (wcs), at or below the reference
+       source's 0.2 V compliance.
+     - Serious
+     - Driver left out.
+     - Reviewer's hand decks. Closed by the removal.
+   * - 5.2
+     - When TEST rises at slow, the test units' gate line, parked at VDD, dumps its charge onto VBP,
+       IREF is pinned near ground, and every copy of VBP stays 20 to 80% low for about 0.5 ms (1%
+       after 672 us, against 17.6 us with the diode connection).
+     - Serious
+     - Driver left out. Parking the test units' line on a copy of VBP would remove the charge step
+       for any driver.
+     - Reviewer's hand decks. Closed by the removal.
+   * - 5.3
+     - The driver makes the reference self-biased through resistors with a start-up device, and no
+       CI bench shows its start-up; the benches' ideal IREF source drags IREF below ground and hides
+       it. With a compliance-limited source, power-up at slow took 510 us to settle within 0.05%.
+     - Minor
+     - Driver left out.
+     - Closed by the removal.
+   * - 5.4
+     - The whole-circuit loop bench at slow stopped at 18.9 us with "timestep too small" at the IREF
+       node, which the driver leaves nearly floating.
+     - Serious
+     - Driver left out.
+     - Loop bench at slow. LOOP_SLOW_STATE
+
+Review of the held dump node
+----------------------------
+
+The dump switch now drains into a node that a two-stage amplifier in the support cell holds at SUM's
+voltage (2.5 uA tail, 4/1 PMOS pair in its own well, 2/0.5 NMOS load, 50/0.5 sink to DUMP, 2.5 uA
+standing current, 0.1 pF Miller capacitor). A reviewer who had no part in it worked the cases below on
+the schematic with the dac_charge bench and hand decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 6.1
+     - The amplifier is a feedback loop, and no bench or row of the project shows its margin. The
+       56 to 82 degrees come from an .ac hand deck.
+     - Serious
+     - None yet. The loop is inside the support cell, so its bench needs a net of the cell to probe.
+     - Listed in signoff/pending.
+   * - 6.2
+     - The loop bench's bitstream measurement counted an aborted transient, which ngspice pads with
+       zeros to its stop time, as if it were measured (density 0.3535 at slow).
+     - Serious
+     - The loop deck records where its transient ended, and the measurement refuses a run that ended
+       before the last bit it counts. signoff also voids a run that ngspice reports as failed.
+     - Known-answer tests test_aborted_run_fails and test_run_ending_after_last_bit_passes.
+   * - 6.3
+     - At ff, 1.08 V, 105 C the loop does not stay closed through the pulse: the sink's gate sits near
+       30 mV, the held node is still 99 mV below SUM at the trailing edge, and the steering node
+       overshoots by 100 mV and settles within 25 ns. The charge per pulse is still within 0.14%.
+     - Minor
+     - None. The failure note no longer claims that the loop stays closed while the pulse is on.
+     - Reviewer's hand decks; dac_charge bench at that corner in doc/crossings.md.
+   * - 6.4
+     - The amplifier's offset becomes gain error at fast: 17 mV (3 sigma, from the kit's mismatch
+       figures) moves the charge per pulse from +0.04% to -0.36% or +0.49% at fast, against +0.11% at
+       tt, where the mismatch row is judged.
+     - Minor
+     - None yet. A larger NMOS load (2/2 um) would halve the offset.
+     - Reviewer's hand decks. Listed.
+   * - 6.5
+     - The steering note still gave the supply current before the savings (403.2 uA).
+     - Minor
+     - Note corrected: 396.9 uA at tt.
+     - Supply bench at tt.

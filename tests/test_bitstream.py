@@ -13,6 +13,7 @@ PERIOD = 50e-9
 FALL = 25.05e-9
 RELEASE = 812.5e-9
 STEP = 1e-9
+END = 26.45e-6
 
 
 def synthetic(bits, before=1, after=1, out1=None):
@@ -41,7 +42,7 @@ def synthetic(bits, before=1, after=1, out1=None):
 
 
 def meta(ideal=0.5):
-    return {"release": RELEASE, "period": PERIOD, "fall": FALL, "ideal": ideal, "vdd": 1.2}
+    return {"release": RELEASE, "period": PERIOD, "fall": FALL, "ideal": ideal, "vdd": 1.2, "end": END}
 
 
 def test_known_density():
@@ -124,7 +125,7 @@ def run_script(folder):
 
 
 def test_script_prints_figures(tmp_path):
-    write_run(tmp_path, synthetic([1, 0] * 256), f"release {RELEASE}\nperiod {PERIOD}\nfall {FALL}\nideal 0.5\nvdd 1.2\n")
+    write_run(tmp_path, synthetic([1, 0] * 256), f"release {RELEASE}\nperiod {PERIOD}\nfall {FALL}\nideal 0.5\nvdd 1.2\nend {END}\n")
     result = run_script(tmp_path)
     assert result.returncode == 0
     assert "mean_error_pct = 0\n" in result.stdout
@@ -137,7 +138,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_data_fails(tmp_path):
-    write_run(tmp_path, synthetic([1, 0] * 256), f"release {RELEASE}\nperiod {PERIOD}\nfall {FALL}\nideal 0.5\n")
+    write_run(tmp_path, synthetic([1, 0] * 256), f"release {RELEASE}\nperiod {PERIOD}\nfall {FALL}\nideal 0.5\nend {END}\n")
     with open(tmp_path / "loop.dat", "a") as handle:
         handle.write("1.0e-6 nan\n")
     result = run_script(tmp_path)
@@ -146,10 +147,25 @@ def test_garbled_data_fails(tmp_path):
 
 
 def test_missing_meta_key_fails(tmp_path):
-    write_run(tmp_path, synthetic([1, 0] * 256), f"release {RELEASE}\nperiod {PERIOD}\nideal 0.5\n")
+    write_run(tmp_path, synthetic([1, 0] * 256), f"release {RELEASE}\nperiod {PERIOD}\nideal 0.5\nend {END}\n")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_short_run_fails():
     with pytest.raises(ValueError):
         bitstream.measure(meta(), synthetic([1, 0] * 100))
+
+
+def test_aborted_run_fails():
+    # An aborted transient is padded to its stop time, so its waves cover the window
+    bits = [1, 0] * 256
+    stopped = {**meta(), "end": RELEASE + 300 * PERIOD}
+    with pytest.raises(ValueError):
+        bitstream.measure(stopped, synthetic(bits))
+
+
+def test_run_ending_after_last_bit_passes():
+    bits = [1, 0] * 256
+    first = FALL + 16 * PERIOD
+    ended = {**meta(), "end": first + 511.8 * PERIOD}
+    assert bitstream.measure(ended, synthetic(bits))["ones"] == 256

@@ -7,81 +7,117 @@ runs from 0.1 to 0.9, with a second-order continuous-time loop, on sg13_lv MOS a
 the chip is mirrored. A test mode swaps the input for 20 or 180 uA derived from the reference, so that
 a production tester can check untrimmed offset and gain.
 
-This is the first circuit: every block is transistors (schematic), and the whole circuit is simulated
-in ngspice. The loop model, the test counter and the drawn core are not built yet.
+Every block is transistors (schematic), and the whole circuit is simulated in ngspice at the three
+corners of the specification. The loop model, the test counter and the drawn core are not built yet.
 
 ## Block diagram
 
 ```
-          TEST, TSEL                                   RST          CLK
-              |                                         |            |
-IIN --[testsrc: swap switch | 20/180 uA from VBP]       |     [rzdrv: clock buffer, strobe,
-              |  IIN_INT                                |      RZ gating, steering drive, BIT]--> BIT
-      [core: 8:1 NMOS cascode mirror] ----------+       |        ^ Q         | DACON, DACONB
-      [core: 5 PMOS DAC units, steered] ------ SUM --||C1--+ OUT1 --R2--+ S2 --Rz2--||C2--+ OUT2
-      [core: pedestal, 3.125 uA] --------------+  [OTA1]   |           [OTA2]             |
-                                        VCM1 ----(+)       |   VCM2 ----(+)               v
-IREF --[core: reference unit]--VBP--[bias: IB1, IB2, VBPC, VCM1, VCM2]     [latch: StrongARM + SR]
+          TEST, TSEL                                        RST          CLK
+              |                                              |            |
+IIN --[testsrc: swap switch, pin shunt | 20/180 uA]          |     [rzdrv: clock buffer, strobe,
+              |  IIN_INT                                     |      RZ gating, steering drive, BIT]--> BIT
+      [core: 2 pedestal units, 25 uA] ---+                   |        ^ Q         | DACON, DACONB
+      [core: 8:1 NMOS cascode mirror] ----------------+      |        |           v
+      [support: gate-line follower, equalizer] -------+      |
+      [core: 5 PMOS DAC units] --[support: steering pair]-- SUM --||C1--+ OUT1 --R2--+ S2 --Rz2--||C2--+ OUT2
+                                 [support: dump hold at SUM]  |  [OTA1]  |           [OTA2]             |
+                                                   VCM1 ----(+)          |   VCM2 ----(+)               v
+IREF --[core: reference unit]--VBP--[bias: IB1, IB2, VBPC, VCM1, VCM2]       [latch: StrongARM + SR]
 ```
 
-The DAC sources 62.5 uA into SUM during the high half of every clock whose bit is 1 and steers it to
-the dump node otherwise, so its sources never switch off. The comparator decides on the falling clock
-edge, so the pulse is bounded by the two edges of one high phase. Charge balance gives
+The photocurrent and 25 uA from two PMOS twins of a DAC unit enter the mirror's input node, and the
+mirror sinks one eighth of their sum from SUM. The DAC sources 62.5 uA into SUM during the high half of
+every clock whose bit is 1 and steers it into a node held at SUM's voltage otherwise, so its sources
+never switch off and its steering node never moves. The comparator decides on the falling clock edge,
+so the pulse is bounded by the two edges of one high phase. Charge balance gives
 
-    d = (Iin/8 + Ipedestal) / Iavg = 0.1 + 0.8 * Iin / 200 uA
+    d = (Iin + 2 Iref) / 8 / Iavg = 0.1 + 0.8 * Iin / 200 uA
+
+with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/yelmon.toml`, called by `make test` in the
-CI run of 2026-12-25 on a clean clone of commit 4f2535c (the circuit as it stands here). All come from
-the schematic: transistors with the kit's models, junction areas and perimeters, and estimated wire
-loads. No layout is drawn or extracted, and the loop model is not built. That run ended with
-`SIGNOFF OPEN`, not signed off: 12 of 27 specification items passed, and every item that did not pass
-is on the open list, signoff/pending. Mismatch rows are mean plus and minus 3 sigma over 30 samples at tt.
+Every figure below comes from one run of `signoff run signoff/yelmon.toml`, as `make test` calls it,
+on the circuit of this commit, with the schematic: transistors with the kit's models, junction areas
+and perimeters, and estimated wire loads. No layout is drawn or extracted, and the loop model is not
+built. The run ends with `SIGNOFF OPEN`, not signed off: every item that does not pass is on the open
+list, signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_tt: bitstream mean error at 100 uA, 512 clocks | +-1 %FS | 0.00 | | | met |
-| function: the same at every corner | +-1 %FS | 0.00 | 0.00 | +1.46 | missed at fast |
-| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.63 to +0.60 | | | met, stretch met |
-| offset, 30 samples | +-0.5 %FS | -0.12 to +0.21 | | | met |
-| mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.032 | 0.024 | 0.289 | missed at fast |
-| pin_voltage at 200 uA | 0.9 V | | 0.331 | | met |
-| ota1_phase_margin | 60 deg | 90.1 | 92.6 | 74.4 | met |
-| ota2_phase_margin | 60 deg | 64.7 | 63.3 | 67.5 | met |
-| supply_current at 200 uA | 400 uA | 377.9 | | | met |
+| function_tt: bitstream mean error at 100 uA, 512 clocks | +-1 %FS | -0.24 | | | met |
+| function: the same at every corner | +-1 %FS | -0.24 | 0.00 | +0.24 | met |
+| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.55 to +0.37 | | | met, stretch met |
+| offset, 30 samples | +-0.5 %FS | -0.19 to +0.08 | | | met |
+| mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.020 | 0.020 | 0.037 | met |
+| pin_voltage at 200 uA | 0.9 V | | 0.721 | | met |
+| ota1_phase_margin | 60 deg | 78.9 | 87.7 | 65.0 | met |
+| ota2_phase_margin | 60 deg | 66.8 | 64.8 | 69.8 | met |
+| supply_current at 200 uA | 400 uA | 395.6 | | | met |
 | sndr | 75 dB | | | | not built (loop model) |
 | model_agreement | 0.5 %FS | | | | not built (loop model) |
 | counter_bench, counter_reset, counter_route, counter setup and hold at slow and fast | 0 failures, 0 ns slack | | | | not built (counter) |
-| test_mode (own row): TEST = 1, TSEL = 0 and 1, 512 clocks | +-1 %FS | -0.28 and +0.04 | | | met |
-| sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.363 | 0.326 | 0.395 | missed at slow |
-| sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.444 | | met |
-| pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -7.1 | -13.5 | -14.7 | met |
-| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.050 | -0.014 | -0.385 | missed at fast |
-| test_current_high (own row): the same at 180 uA | +-0.2 %FS | +0.153 | +0.001 | +0.173 | met |
-| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.035 to -0.067 | | | met |
-| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | +0.025 to +0.261 | | | missed |
-| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -62.9 | -67.0 | -58.1 | missed |
+| gain_error_corners (own row): nominal gain error | +-1.5 %FS | | -0.36 | +0.97 | met |
+| offset_corners (own row): nominal offset | +-0.5 %FS | | -0.08 | +0.03 | met |
+| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.30, -0.50 | | +1.38, +0.57 | met |
+| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.400 | | -0.404 | met |
+| test_mode (own row): TEST = 1, TSEL = 0 and 1, 512 clocks | +-1 %FS | -0.28 and -0.45 | | | met |
+| sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.401 | 0.366 | 0.432 | met |
+| sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.427 | | met |
+| run_length (own row): longest run of equal bits at half scale | 5 bits | 3 | 4 | 4 | met |
+| pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -7.6 | -14.6 | -17.3 | met |
+| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.031 | -0.014 | -0.073 | met |
+| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.274 | -0.202 | -1.002 | missed |
+| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.045 to -0.014 | | | met |
+| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.389 to -0.159 | | | missed |
+| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -80.6 | -83.0 | -71.8 | missed at fast |
+| gate_driver_phase_margin (own row), photodiode 2 and 20 pF | 60 deg | 66.1, 71.7 | 66.2, 71.3 | 68.0, 72.6 | met |
+| mirror_equalizer_phase_margin (own row) | 60 deg | 80.6 | 82.6 | 78.8 | met |
+| front_end_noise (own row): in-band input noise, estimate from .noise | 4.5 nA | 8.05 | 7.89 | 8.24 | missed |
 
-The spec check took 970 s of wall time on 8 cores. Each 530-clock loop run is one single-thread ngspice
-process; in that run the first one at tt took 417 s of wall time from its deck being written to its
-last output (336 to 474 s for the five loop runs), while other benches ran beside it. Its own CPU time
-was not printed by that run; an earlier run of the loop bench at tt on this machine took 1446 s of user
-CPU for three runs, about 8 minutes each.
+The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode
+(0.28% at tt, 1.1% at fast), which the external input does not share. The harmonic at fast and the
+noise are open as well (signoff/pending). The crossed corners, run once outside CI, are in
+doc/crossings.md, and the design reviews of this circuit in doc/design_review.rst.
 
-## Where the circuit departs from the plan
+The spec check took 1032 s of wall time on 8 cores, the whole run 17 minutes. Each 530-clock loop run
+is one single-thread ngspice process of about 8 minutes.
 
+## Where the circuit departs from the plan and the specification
+
+- The pedestal is not a fixed NMOS cascode unit, as the specification describes it. Two PMOS twins of
+  a DAC unit feed 25 uA into the mirror's input node, and the mirror's NMOS cascode output unit sinks
+  one eighth of it, 3.125 uA, from SUM with the signal. At ff and 105 C a 120/10 NMOS unit carries
+  about 2.5 uA at Vgs = 0, so an empty mirror cannot hold its input units saturated, and its output
+  unit then carries about 0.5 uA of its own (doc/failures/empty-mirror-at-fast.md). Carrying the
+  pedestal keeps the mirror at 25 uA or more. A mirror ratio error now shows as gain error and not as
+  offset. This departure from the specification's text is recorded in the design review and awaits
+  acceptance.
+- The mirror's gate line (about 100 pF) is driven by an NMOS source follower from the input node, with
+  a 25 pF feedforward capacitor for its loop, so the photocurrent no longer charges it
+  (doc/blocks/input-mirror.md).
+- The swap switch is a transmission gate, and an NMOS shunts the IIN pin to VSS in test mode, because
+  the NMOS switch's gate at VDD tunnelled about 1 uA into the input at fast.
+- The DAC's dump path ends in a node that a two-stage amplifier holds at SUM's voltage, because with
+  the dump node at ground the steering node moved at each pulse and the pulse lost 1.7 to 2.1% of its
+  charge at fast (doc/failures/dac-steering-node-charge.md). The top level still ties DUMP to VSS.
+- The support circuits (steering pair, dump hold, VBNC bias, gate-line follower, equalizer, hold and
+  feedforward capacitors) are a cell of their own, yelmon_support, so that yelmon_core is the regular
+  array that will be drawn.
 - OTA1 is the planned PMOS-input folded cascode followed by a common-source output stage with Miller
-  compensation (1.5 pF and 2.4 kOhm of rppd), about 195 uA in all. The folded cascode alone could not
-  sink the DAC pulse (doc/failures/ota1-sink.md). The supply row is still met.
-- VCM1 and VCM2 are taps of an rppd string across the supply, at 0.35 and 0.45 of VDD, not a PMOS
+  compensation (1.8 pF and 2.4 kOhm of rppd), about 195 uA in all, because the folded cascode alone
+  could not sink the DAC pulse (doc/failures/ota1-sink.md). A 1 pF capacitor holds SUM at the DAC's
+  edges.
+- Rz2 is 60 kOhm (Rz2*C2 = 120 ns) instead of 40 kOhm, because OTA2, a five-transistor OTA, drives Rz2
+  into a virtual ground with a gain of only 5 to 7, and the loop zero's step reached the latch 20% short
+  (doc/blocks/loopfilter.md).
+- VCM1 and VCM2 are taps of an rppd string across the supply, at 0.3625 and 0.45 of VDD, not a PMOS
   gate-source drop below VDD, which put SUM below the mirror's range at slow
   (doc/failures/vcm1-pmos-drop.md).
-- The core makes its own NMOS cascode bias VBNC and takes no IBM or IBP from the bias cell; its pins
-  are VDD VSS IREF IIN_INT SUM DUMP DACON DACONB VBP VBPC. The top level ties DUMP to VSS.
-- yelmon_core and yelmon_testsrc are written by spice/generate_core.py, because their unit arrays
-  repeat; the generator is committed beside them, and `signoff run` checks that it writes them again
-  unchanged.
+- yelmon_core, yelmon_support and yelmon_testsrc are written by spice/generate_core.py, because their
+  unit arrays repeat. The generator is committed beside them, and `signoff run` checks that it writes
+  them again unchanged.
 
 ## Using the project
 
@@ -94,7 +130,8 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 | `make test` | The test command: the measurement tests, then `signoff run` on every configuration in signoff/, then the open list |
 | `make signoff` | `signoff run` on every configuration |
 | `make BENCH CORNER=tt` | One bench at one corner, for example `make loop CORNER=slow` |
-| `python3 spice/generate_core.py` | Writes spice/yelmon_core.spice and spice/yelmon_testsrc.spice |
+| `make crossings` | Each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.md |
+| `python3 spice/generate_core.py` | Writes spice/yelmon_core.spice, yelmon_support.spice and yelmon_testsrc.spice |
 | `python3 model/loop_lag.py` | The ideal loop with lagging integrators, for the lag budget |
 
 ## Files
@@ -104,6 +141,7 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 | spice/ | One cell a file, and the top level yelmon.spice |
 | benches/ | Plain ngspice decks, one a bench, and the bitstream measurement |
 | signoff/ | The locked limits, the configuration with its benches and own rows, and the open list |
-| doc/ | The design review, the datasheet and a note for every design failure |
+| crossings/ | The crossed corners and the script that runs them |
+| doc/ | The design review, the datasheet, block notes and a note for every design failure |
 | model/ | Loop models |
 | tests/ | Tests of the project's own measurement code |

@@ -19,8 +19,9 @@ holds at the level of SUM. A PMOS pair compares the node with SUM, and its outpu
 that returns the DAC current to the DUMP pin (still tied to VSS at the top level). A standing 2.5 uA
 keeps the loop closed while the pulse is on, and a 0.1 pF Miller capacitor compensates it. Both
 switches then see the same drain voltage, so the steering node sits at the same voltage in both states
-at every corner. The amplifier adds 5 uA of supply current. The supply bench at typical reads 403.2 uA
-against 398.0 uA with the dump node at ground, so the supply row is now missed by 3.2 uA.
+at every corner. The amplifier adds 5 uA of supply current, which the supply bench at typical first
+read as 403.2 uA against the 400 uA limit. OTA2's bias branch at half its current into one diode, and
+the gate-line follower's sink from a smaller copy, brought it back to 396.9 uA (supply bench at tt).
 
 | Corner | Unity gain, dump state | Phase margin | Unity gain, pulse on | Phase margin |
 |---|---|---|---|---|

@@ -8,9 +8,14 @@ charge was the same as with the final circuit (1564.0 fC at slow, 1548.4 fC at f
 only has to be at SUM when the pulse starts. These figures come from a hand-deck transient like the
 dac_charge bench.
 
-Fix: a 2.5 uA PMOS copy of VBP feeds the node, so the loop stays closed while the pulse is on. The
-node now dips to -0.05 V at fast for a moment at the leading edge and stays above 0.07 V at tt and
-slow. The loop has 56 degrees of margin or more in both states.
+Fix, in part: a 2.5 uA PMOS copy of VBP feeds the node, which now dips to -0.05 V at fast for a moment
+at the leading edge and stays above 0.07 V at tt and slow. An .ac hand deck gives the loop 56 degrees
+of margin or more at the operating points of both states. In the transient the loop does not stay
+closed through the whole pulse at the crossing ff, 1.08 V, 105 C: the sink's gate sits near 30 mV from
+5 ns into the pulse to its end, the node slews up on the 2.5 uA alone and is still 99 mV below SUM at
+the trailing edge, and the steering node overshoots by 100 mV and settles within 25 ns, before the
+next pulse can start. The charge per pulse is still within 0.14% there. No bench of the project
+measures this loop's margin yet.
 
 The amplifier first had a 5 uA tail and a 5 uA standing current. It raised the supply bench's current
 at typical from 398.0 to 408.2 uA, above the specification's 400 uA. Halving both currents, with the
