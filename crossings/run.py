@@ -33,7 +33,7 @@ BENCHES = {
     "gate_loop": ("input mirror's gate-line driver", ["pm_deg"]),
     "mirror_eq_loop": ("input mirror's Vds equalizer", ["pm_deg"]),
     "dac_charge": ("DAC charge per pulse with the held dump node", ["charge_error_pct"]),
-    "loop": ("whole circuit at half scale", ["mean_error_pct", "longest_run", "out1_min_v", "out1_max_v", "sum_min_v", "sum_max_v"]),
+    "loop_half": ("whole circuit at half scale", ["mean_error_pct", "longest_run", "out1_min_v", "out1_max_v", "sum_min_v", "sum_max_v"]),
 }
 
 FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?)")
@@ -42,7 +42,9 @@ FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?)")
 def run(bench, corner):
     # Run one bench at one corner in its own log
     log = os.path.join(OUT, f"{bench}.{corner}.txt")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"]
+    folder = os.path.join(OUT, "runs", f"{bench}.{corner}")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", folder]
     print(f"running {bench} at {corner}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     with open(log, "w") as handle:
@@ -100,10 +102,10 @@ def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else max(1, (os.cpu_count() or 2) - 1)
     # The loop bench's slow run is part of CI, so the crossings skip it there
     jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS
-            if not (bench == "loop" and corner == "slow")]
+            if not (bench == "loop_half" and corner == "slow")]
 
     # Start the long loop runs first
-    jobs.sort(key=lambda job: job[0] != "loop")
+    jobs.sort(key=lambda job: job[0] != "loop_half")
     results, failed = {}, 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for bench, corner, code, text in pool.map(lambda job: run(*job), jobs):

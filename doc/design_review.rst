@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit. This table keeps each finding with
-its failing case, its severity, the fix, and the run that covers it. "Shown closed" means the covering
+The plan was reviewed twice before and during the first circuit, the first circuit once on its
+benches, and each later change of the architecture once by a reviewer who had no part in it. These
+tables keep each finding with its failing case, its severity, the fix, and the run that covers it. "Shown closed" means the covering
 run was made on the schematic and met its limit. Figures come from the schematic at the corner named.
 
 First review
@@ -146,45 +147,71 @@ named, from the runs given in the last column.
        Vds of 68 mV, 8 mV from the output's, a ratio error of 4.2%. The NMOS swap switch tunnelled
        about 1 uA of gate current into the input node.
      - Serious
-     - FIX_3_1
-     - COVER_3_1
+     - The mirror's gate line is driven by a source follower from the input node, which keeps the input
+       units' drains above the gate line, and the pedestal comes through the mirror, which never runs
+       below 25 uA (4.6). The swap switch is a transmission gate with a pin shunt in test mode (4.3).
+       Two more causes lay in the DAC. Its pulse lost 1.7 to 2.1% of its charge to the dump node,
+       because the steering node rose at each pulse: the dump node is now held at SUM. VBP's gate
+       tunnelling leaves the DAC 1.1% below IREF at fast: open (section 5).
+     - Transfer bench at fast: gain error +0.97% FS and offset +0.03% FS (rows gain_error_corners and
+       offset_corners); mirror bench at fast: ratio change 0.037%, pedestal 3.085 uA. Loop bench at
+       fast: +0.24% FS (row function). Met.
    * - 3.2
      - OTA2's gain of about 7 at fast shortens the loop zero's proportional step. The bitstream at
        half scale had runs of up to 6 equal bits at fast, and OUT1 swung from 0.35 to 0.85 V.
      - Serious
-     - FIX_3_2
-     - COVER_3_2
+     - OTA2 stays a five-transistor OTA. Its loaded gain into Rz2 and the virtual ground at S2 is only 5
+       to 7, and doubling its current raises its output conductance as much as its transconductance.
+       Rz2 went from 40 to 60 kOhm, so the loop zero's step reaches the latch at about its planned size,
+       a 1 pF capacitor holds SUM at the DAC's edges, OTA1's Miller capacitor is 1.8 pF, and OTA2's
+       output capacitor 0.27 pF.
+     - Row run_length (at most 5 equal bits at half scale): 3, 4 and 4 at tt, slow and fast. OUT1 at fast
+       0.42 to 0.78 V. Rows ota1_phase_margin and ota2_phase_margin met. Met.
    * - 3.3
      - A monitor is used untrimmed over its whole range, but gain error and offset were judged at
        typical alone.
      - Serious
      - Project rows gain_error_corners and offset_corners hold the nominal gain error within
        1.5% FS and the offset within 0.5% FS at slow and fast.
-     - COVER_3_3
+     - Transfer bench: gain error -0.36% FS (slow) and +0.97% FS (fast), offset -0.08% FS (slow) and
+       +0.03% FS (fast). Met.
    * - 3.4
      - The transfer bench held SUM with an ideal source in place of OTA1.
      - Serious
      - The transfer bench holds SUM with OTA1 and C1, released from the loop filter's reset, and
        reads the pulse charge and the input current from OUT1's steps, where C1 cancels.
-     - COVER_3_4
+     - Transfer bench at three corners and 30 samples. On the first circuit it agreed with the old
+       bench within 0.003 to 0.04% FS where the old one was right. Met.
    * - 3.5
      - The photocurrent charged the mirror's 100 pF gate line, a second harmonic of about
        C*w*Vov*a/(8*I0), -62.9 dBc at 19 kHz. Gate tunnelling into VBP leaves the reference unit's
        drain short of IREF (12.47 uA at tt, 12.38 uA at fast), so the DAC reads low by the same ratio.
      - Serious
-     - FIX_3_5
-     - COVER_3_5
+     - A source follower drives the mirror's gate line, with a 25 pF feedforward capacitor for its loop.
+       A driver for VBP was designed and left out (section 5), so VBP's tunnelling stays open.
+     - Row mirror_harmonic: -80.6 dBc at tt, -83.0 at slow, -71.8 at fast, missed at fast and listed
+       (4.1). Rows test_current_high and test_current_high_mismatch carry the DAC's shortfall: missed,
+       listed.
    * - 3.6
      - The two Vds equalizers are feedback amplifiers, and no bench showed their stability.
      - Serious
-     - FIX_3_6
-     - COVER_3_6
+     - Loop-gain benches by Tian's method, the probe on a net between the support cell and the core: the
+       gate-line driver (photodiode 2 and 20 pF, 20 to 200 uA) and the mirror's equalizer. The
+       pedestal's equalizer left with the NMOS pedestal. The dump hold amplifier has no bench yet
+       (6.1).
+     - Rows gate_driver_phase_margin (66.1 to 72.6 deg) and mirror_equalizer_phase_margin (78.8 to
+       82.6 deg) at every corner. Met. The dump hold amplifier is listed.
    * - 3.7
      - The 180 uA test current read +0.153% FS high against the external input at tt, cause not
        found.
      - Minor
-     - FIX_3_7
-     - COVER_3_7
+     - Found. The old bench used the pulse charge of the TSEL = 0 state for the TSEL = 1 case, while with
+       TSEL low the eight idle 20 uA units tunnel 50 nA more into VBP, which read the 180 uA case
+       0.41% FS high. The bench now reads each case with its own charge. The real error, -0.27% FS at
+       tt, is normal mode's DAC shortfall from VBP's tunnelling, which the absolute external input
+       does not share.
+     - Rows test_current_high (-0.27, -0.20 and -1.00% FS) and test_current_high_mismatch (-0.39 to
+       -0.16% FS). Missed; listed.
    * - 3.8
      - The front end's noise leaves no margin for the SNDR. The noise bench (.noise, DAC once on
        the dump node and once on SUM, its share weighted by its 0.25 on-time) gave 8.1 nA rms in band
@@ -192,8 +219,11 @@ named, from the runs given in the last column.
        reference unit's noise, which the five DAC units copy coherently, was 72% of the noise power
        with the DAC on SUM, and the mirror's output unit 55% with it on the dump node.
      - Serious
-     - FIX_3_8
-     - COVER_3_8
+     - A noise bench (.noise of the front end with OTA1, C1 and a DC servo, DAC once on the dump node and
+       once on SUM) and its row at 4.5 nA. Two attempts are recorded in the note on the front end's
+       noise: more overdrive in the PMOS units (8.0 to 7.1 nA at tt), and source degeneration of the
+       core's PMOS units (5.9 nA at tt, not adopted because every copy of VBP must follow).
+     - Row front_end_noise: 8.05, 7.89 and 8.24 nA at tt, slow and fast. Missed; listed.
 
 Review of the changed input path
 --------------------------------
@@ -249,8 +279,9 @@ change, and worked the cases below on the schematic with hand decks and the proj
        matches its DC value, while the DAC's charge per pulse is 2.1% below what its current gives,
        and its current 1.08% below IREF.
      - Serious
-     - FIX_4_5
-     - COVER_4_5
+     - Two faults of the DAC, not of the changed path: the steering node's charge, mended by holding the
+       dump node at SUM (section 6), and VBP's gate tunnelling (section 5, open).
+     - Row function: -0.24, 0.00 and +0.24% FS at tt, slow and fast. Met.
    * - 4.6
      - The specification has a fixed NMOS cascode unit sink the pedestal. The changed path feeds
        25 uA from two PMOS twins of a DAC unit into the mirror's input, whose NMOS cascode output unit
@@ -320,7 +351,8 @@ by its removal, and the fault it was meant to mend stays open.
        node, which the driver leaves nearly floating.
      - Serious
      - Driver left out.
-     - Loop bench at slow. LOOP_SLOW_STATE
+     - Loop bench at slow. Without the driver the loop bench at slow completes: 0.00% FS, SUM 0.366 to
+       0.427 V.
 
 Review of the held dump node
 ----------------------------

@@ -22,6 +22,18 @@ def mos(name, d, g, s, b, kind, w, l, ng=1):
     As, Ad, Ps, Pd = junc(w, ng)
     return (f"x{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:g}u l={l:g}u ng={ng}\n"
             f"+ as={As:.4g}p ad={Ad:.4g}p ps={Ps:.4g}u pd={Pd:.4g}u")
+def header(title):
+    # first lines of a written cell
+    return [f"* {title}", "* Written by spice/generate_core.py; change the script, not this file."]
+
+def write_cell(name, lines):
+    # close the subcircuit and write it beside the script
+    lines += ["", f".ends {name}"]
+    path = os.path.join(HERE, name + '.spice')
+    with open(path, 'w') as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
 def pstack(name, d, g, top, w, l, ng, mid):
     # two long PMOS in series, the pair acting as one device of twice the length
     return mos(name + 'a', mid, g, top, 'VDD', 'pmos', w, l, ng) + "\n" + mos(name + 'b', d, g, mid, 'VDD', 'pmos', w, l, ng)
@@ -68,8 +80,8 @@ def dump_hold():
         mos('dhn1', 'dump_load', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
         mos('dhn2', 'dump_gate', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
         "* standing 2.5 uA into the dump node",
-        "* Keep the loop closed while the pulse is on. Without it the sink pulled the dump node to",
-        "* -0.26 V during each pulse.",
+        "* Feed the node while the pulse is on, when the switch brings it nothing. Without it the sink",
+        "* pulled the dump node to -0.26 V during each pulse.",
         mos('dhb', 'dump_hold', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
         "* sink, 25 load devices wide, so the load mirror is balanced near the dump current",
         mos('dhs', 'dump_hold', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
@@ -100,10 +112,8 @@ HOLD_SINK = (50, 0.5, 10)
 HOLD_CC_SIDE = 8.16
 
 # ------------------------------------------------------------------ core
-L = []
+L = header("yelmon converter core")
 A = L.append
-A("* yelmon converter core")
-A("* Written by spice/generate_core.py; change the script, not this file.")
 A(".subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM")
 A("")
 A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,")
@@ -132,16 +142,11 @@ A("xcgate IGATE VSS cparasitic c=50f")
 A("")
 A("* mirror output unit, Iin/8 out of SUM, its 40/2 cascode on the equalizer")
 A(nmos_output('mo', 'IGATE', 'SUM', (120, 10, 12), OUTPUT_CASCODE).replace('mo_x', 'MO_X').replace('mo_g', 'MO_G'))
-A("")
-A(".ends yelmon_core")
-open(os.path.join(HERE, 'yelmon_core.spice'), 'w').write("\n".join(L) + "\n")
-print(f"wrote {os.path.join(HERE, 'yelmon_core.spice')}")
+write_cell('yelmon_core', L)
 
 # ------------------------------------------------------------------ support
-L = []
+L = header("yelmon core support circuits")
 A = L.append
-A("* yelmon core support circuits")
-A("* Written by spice/generate_core.py; change the script, not this file.")
 A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP")
 A("+ DACON DACONB")
 A("")
@@ -186,16 +191,11 @@ A("* Hold the cascode gate with 1 pF. SUM steps by about 60 mV at each DAC edge,
 A("* cascode's overlap capacitance they pulled the 2.5 uA equalizer's output so far that the output")
 A("* current averaged 7.5% low at 20 uA in the running loop.")
 A("xcmog MO_G VSS cap_cmim w=25.82u l=25.82u")
-A("")
-A(".ends yelmon_support")
-open(os.path.join(HERE, 'yelmon_support.spice'), 'w').write("\n".join(L) + "\n")
-print(f"wrote {os.path.join(HERE, 'yelmon_support.spice')}")
+write_cell('yelmon_support', L)
 
 # ------------------------------------------------------------------ test source
-L = []
+L = header("yelmon test-mode input source")
 A = L.append
-A("* yelmon test-mode input source")
-A("* Written by spice/generate_core.py; change the script, not this file.")
 A(".subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC")
 A("")
 A("* mode inverters")
@@ -243,7 +243,4 @@ A("* select switches: 20 uA with TEST, 160 uA more with TEST and TSEL")
 A(mos('sl', 'IIN_INT', 'TESTB', 'tl_o', 'VDD', 'pmos', 20, 0.3, 2))
 A(mos('sh1', 'th_s', 'TESTB', 'th_o', 'VDD', 'pmos', 100, 0.3, 10))
 A(mos('sh2', 'IIN_INT', 'TSELB', 'th_s', 'VDD', 'pmos', 100, 0.3, 10))
-A("")
-A(".ends yelmon_testsrc")
-open(os.path.join(HERE, 'yelmon_testsrc.spice'), 'w').write("\n".join(L) + "\n")
-print(f"wrote {os.path.join(HERE, 'yelmon_testsrc.spice')}")
+write_cell('yelmon_testsrc', L)

@@ -29,8 +29,8 @@ xdhn1 dump_load dump_load VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xdhn2 dump_gate dump_load VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * standing 2.5 uA into the dump node
-* Keep the loop closed while the pulse is on. Without it the sink pulled the dump node to
-* -0.26 V during each pulse.
+* Feed the node while the pulse is on, when the switch brings it nothing. Without it the sink
+* pulled the dump node to -0.26 V during each pulse.
 xdhb dump_hold VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * sink, 25 load devices wide, so the load mirror is balanced near the dump current
