@@ -56,10 +56,11 @@ def run(bench, corner):
 def parse(bench, corner, text):
     # Read the figures of the first line and the verdict of each row
     figures, rows = {}, []
-    prefix = f"{bench} {corner}:"
+    first = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?:")
     for line in text.splitlines():
-        if line.startswith(prefix):
-            figures.update(dict(FIGURE.findall(line[len(prefix):])))
+        match = first.match(line)
+        if match and not figures:
+            figures.update(dict(FIGURE.findall(line[match.end():])))
         elif line.startswith("row "):
             rows.append(line[4:].strip())
     return figures, rows
@@ -99,10 +100,26 @@ def write_doc(results):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    workers = int(sys.argv[1]) if len(sys.argv) > 1 else max(1, (os.cpu_count() or 2) - 1)
+
     # The loop bench's slow run is part of CI, so the crossings skip it there
     jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS
             if not (bench == "loop_half" and corner == "slow")]
+
+    # Write the file again from the logs of the last runs, with --report
+    if sys.argv[1:] == ["--report"]:
+        results = {}
+        for bench, corner in jobs:
+            log = os.path.join(OUT, f"{bench}.{corner}.txt")
+            if not os.path.exists(log):
+                raise SystemExit(f"no log {log}: run the crossings first")
+            with open(log) as handle:
+                text = handle.read()
+            figures, rows = parse(bench, corner, text)
+            results[(bench, corner)] = (0 if figures or rows else 1, figures, rows)
+        write_doc(results)
+        return
+
+    workers = int(sys.argv[1]) if len(sys.argv) > 1 else max(1, (os.cpu_count() or 2) - 1)
 
     # Start the long loop runs first
     jobs.sort(key=lambda job: job[0] != "loop_half")

@@ -28,3 +28,10 @@ def test_garbled_output_gives_no_figures():
     figures, rows = run.parse("loop", "tt", "ngspice: timestep too small\n\x00\x01")
     assert figures == {}
     assert rows == []
+
+
+def test_figures_of_a_swept_row():
+    text = ("gate_loop slow cpd=2p: pm_deg=66.19, ugf_mhz=3.1\n"
+            "gate_loop slow cpd=20p: pm_deg=71.26, ugf_mhz=1.2\n")
+    figures, rows = run.parse("gate_loop", "slow", text)
+    assert figures["pm_deg"] == "66.19"

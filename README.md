@@ -79,7 +79,9 @@ list, signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 sam
 The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode
 (0.28% at tt, 1.1% at fast), which the external input does not share. The harmonic at fast and the
 noise are open as well (signoff/pending). The crossed corners, run once outside CI, are in
-doc/crossings.md, and the design reviews of this circuit in doc/design_review.rst.
+doc/crossings.md: every block works there, and the loop's lowest SUM at ff, 1.08 V and 105 C (0.346 V
+against the sum_low row's 0.35 V) is listed. The design reviews of this circuit are in
+doc/design_review.rst.
 
 The spec check took 1032 s of wall time on 8 cores, the whole run 17 minutes. Each 530-clock loop run
 is one single-thread ngspice process of about 8 minutes.
