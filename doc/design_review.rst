@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first circuit, the first circuit once on its
-benches, and each later change of the architecture once by a reviewer who had no part in it. These
+benches, and each later change of the architecture once apart from its design. These
 tables keep each finding with its failing case, its severity, the fix, and the run that covers it. "Shown closed" means the covering
 run was made on the schematic and met its limit. Figures come from the schematic at the corner named.
 
@@ -231,8 +231,9 @@ Review of the changed input path
 The input path was changed during the third review: a source follower drives the mirror's gate line,
 with a 25 pF feedforward capacitor, the pedestal comes from two PMOS twins of a DAC unit through the
 mirror, the swap switch became a transmission gate, and the support circuits moved into their own cell.
-A reviewer who had no part in the change read the specification, the plan and a description of the
-change, and worked the cases below on the schematic with hand decks and the project's benches.
+The change was reviewed apart from its design, from the specification, the plan and a description of
+the change alone, and the cases below were worked on the schematic with hand decks and the project's
+benches.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +259,7 @@ change, and worked the cases below on the schematic with hand decks and the proj
      - Serious
      - None yet. A regulated input node would hold it. The datasheet gives the harmonic for a 2 pF
        photodiode.
-     - Reviewer's hand decks only; no row. Listed.
+     - Review's hand decks only; no row. Listed.
    * - 4.3
      - In test mode the transmission gate's PMOS, its gate at VDD, passed the photocurrent: the pin
        floated to VDD + 0.19 V, and 198 of 200 uA reached the input at tt.
@@ -297,7 +298,7 @@ change, and worked the cases below on the schematic with hand decks and the proj
        within 0.1% FS 13.4 us after a 1 us ramp of VDD and IREF at slow, 10.5 us at fast.
      - Minor
      - The datasheet asks for 15 us after power-up before RST is released.
-     - Reviewer's transient decks only; no bench. Listed.
+     - Review's transient decks only; no bench. Listed.
    * - 4.8
      - At fast the input cascodes run in triode below about 50 uA (6 mV across them at 0 uA), and the
        follower's sink loses 25% of its current.
@@ -311,9 +312,9 @@ Review of the DAC gate-line driver
 
 A source follower from IREF to VBP, with rhigh sink and series resistors, a 30 pF feedforward
 capacitor and a start-up pull-down, was designed to take VBP's gate tunnelling current off the
-reference unit's drain. A reviewer who had no part in it worked the cases below on the schematic. The
-driver was left out of the circuit (doc/failures/vbp-driver-not-built-in.md), so these findings close
-by its removal, and the fault it was meant to mend stays open.
+reference unit's drain. It was reviewed apart from its design, with the cases below worked on the
+schematic. The driver was left out of the circuit (doc/failures/vbp-driver-not-built-in.md), so these
+findings close by its removal, and the fault it was meant to mend stays open.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +331,7 @@ by its removal, and the fault it was meant to mend stays open.
        source's 0.2 V compliance.
      - Serious
      - Driver left out.
-     - Reviewer's hand decks. Closed by the removal.
+     - Review's hand decks. Closed by the removal.
    * - 5.2
      - When TEST rises at slow, the test units' gate line, parked at VDD, dumps its charge onto VBP,
        IREF is pinned near ground, and every copy of VBP stays 20 to 80% low for about 0.5 ms (1%
@@ -338,7 +339,7 @@ by its removal, and the fault it was meant to mend stays open.
      - Serious
      - Driver left out. Parking the test units' line on a copy of VBP would remove the charge step
        for any driver.
-     - Reviewer's hand decks. Closed by the removal.
+     - Review's hand decks. Closed by the removal.
    * - 5.3
      - The driver makes the reference self-biased through resistors with a start-up device, and no
        CI bench shows its start-up; the benches' ideal IREF source drags IREF below ground and hides
@@ -359,8 +360,8 @@ Review of the held dump node
 
 The dump switch now drains into a node that a two-stage amplifier in the support cell holds at SUM's
 voltage (2.5 uA tail, 4/1 PMOS pair in its own well, 2/0.5 NMOS load, 50/0.5 sink to DUMP, 2.5 uA
-standing current, 0.1 pF Miller capacitor). A reviewer who had no part in it worked the cases below on
-the schematic with the dac_charge bench and hand decks.
+standing current, 0.1 pF Miller capacitor). It was reviewed apart from its design, with the cases below
+worked on the schematic with the dac_charge bench and hand decks.
 
 .. list-table::
    :header-rows: 1
@@ -390,14 +391,14 @@ the schematic with the dac_charge bench and hand decks.
        overshoots by 100 mV and settles within 25 ns. The charge per pulse is still within 0.14%.
      - Minor
      - None. The failure note no longer claims that the loop stays closed while the pulse is on.
-     - Reviewer's hand decks; dac_charge bench at that corner in doc/crossings.md.
+     - Review's hand decks; dac_charge bench at that corner in doc/crossings.md.
    * - 6.4
      - The amplifier's offset becomes gain error at fast: 17 mV (3 sigma, from the kit's mismatch
        figures) moves the charge per pulse from +0.04% to -0.36% or +0.49% at fast, against +0.11% at
        tt, where the mismatch row is judged.
      - Minor
      - None yet. A larger NMOS load (2/2 um) would halve the offset.
-     - Reviewer's hand decks. Listed.
+     - Review's hand decks. Listed.
    * - 6.5
      - The steering note still gave the supply current before the savings (403.2 uA).
      - Minor
