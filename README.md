@@ -38,9 +38,10 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/yelmon.toml`, as `make test` calls it,
-on the circuit of this commit, with the schematic: transistors with the kit's models, junction areas
-and perimeters, and estimated wire loads. No layout is drawn or extracted, and the loop model is not
+Every figure below comes from one run of `signoff run signoff/yelmon.toml`, called by `make test` in
+`.ci/run` on a clean clone of commit daafce1 with an empty HOME, on 2026-12-25. Later commits change
+documents, scripts and comments, not the circuit. All figures come from the schematic: transistors
+with the kit's models, junction areas and perimeters, and estimated wire loads. No layout is drawn or extracted, and the loop model is not
 built. The run ends with `SIGNOFF OPEN`, not signed off: every item that does not pass is on the open
 list, signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
 
@@ -83,8 +84,8 @@ doc/crossings.md: every block works there, and the loop's lowest SUM at ff, 1.08
 against the sum_low row's 0.35 V) is listed. The design reviews of this circuit are in
 doc/design_review.rst.
 
-The spec check took 1032 s of wall time on 8 cores, the whole run 17 minutes. Each 530-clock loop run
-is one single-thread ngspice process of about 8 minutes.
+The spec check took 1355 s of wall time on 8 cores, and the whole of `.ci/run` 23 minutes. Each
+530-clock loop run is one single-thread ngspice process of about 8 minutes.
 
 ## Where the circuit departs from the plan and the specification
 
