@@ -31,7 +31,7 @@ units and their cascodes. yelmon_support holds the rest.
 
 ## Gate-line driver
 
-The follower (30/10, 7.5 uA from a 120/10 sink on its own 40/10 diode) holds IIN_INT one Vgs above
+The follower (30/10, 7.5 uA from a 120/10 sink on its own 20/10 diode) holds IIN_INT one Vgs above
 IGATE, 0.19 V at fast and 0.36 V at slow, which keeps the input cascodes and bottoms saturated at tt
 and slow. At fast the input cascodes run near triode below about 100 uA, and the equalizer still holds
 the output unit at the input units' drain voltage.
