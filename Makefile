@@ -5,7 +5,7 @@ CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
 BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop noise
 
-.PHONY: test unit generate signoff pending crossings $(BENCHES)
+.PHONY: test unit generate layout signoff pending crossings $(BENCHES)
 
 # Run one bench at one corner, e.g. make loop CORNER=slow
 $(BENCHES):
@@ -15,12 +15,16 @@ $(BENCHES):
 generate:
 	python3 spice/generate_core.py build/generated
 
+# Draw the core into build/gds
+layout:
+	python3 layout/core.py build/gds/yelmon_core.gds
+
 # Test the project's own measurement code
 unit:
 	python3 -m pytest -q tests
 
 # Sign off every configuration
-signoff: generate
+signoff: generate layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Run each block's shortest bench at the crossed corners, outside CI, and write doc/crossings.md

@@ -137,8 +137,6 @@ A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.1
 A("* The cascode drains take the input current and the bottoms' gates hang on IGATE, which the")
 A("* support cell drives.")
 A(nmos_inputs('mi', 8, 'IIN_INT', 'IGATE', (120, 10, 12), (100, 2, 10)).replace('mi1_x', 'MI_X'))
-A("xcin IIN_INT VSS cparasitic c=30f")
-A("xcgate IGATE VSS cparasitic c=50f")
 A("")
 A("* mirror output unit, Iin/8 out of SUM, its 40/2 cascode on the equalizer")
 A(nmos_output('mo', 'IGATE', 'SUM', (120, 10, 12), OUTPUT_CASCODE).replace('mo_x', 'MO_X').replace('mo_g', 'MO_G'))

@@ -97,8 +97,6 @@ xmi8 mi8_x IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 + as=25.8p ad=22.8p ps=145.2u pd=124.6u
 xmi8c IIN_INT VBNC mi8_x VSS sg13_lv_nmos w=100u l=2u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xcin IIN_INT VSS cparasitic c=30f
-xcgate IGATE VSS cparasitic c=50f
 
 * mirror output unit, Iin/8 out of SUM, its 40/2 cascode on the equalizer
 xmo MO_X IGATE VSS VSS sg13_lv_nmos w=120u l=10u ng=12
