@@ -5,7 +5,7 @@ CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
 BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop noise
 
-.PHONY: test unit generate layout signoff pending crossings $(BENCHES)
+.PHONY: test unit generate layout rules signoff pending crossings $(BENCHES)
 
 # Run one bench at one corner, e.g. make loop CORNER=slow
 $(BENCHES):
@@ -15,9 +15,15 @@ $(BENCHES):
 generate:
 	python3 spice/generate_core.py build/generated
 
-# Draw the core into build/gds
+# Draw the core into build/gds, extract it, and join its fingers for the whole-circuit benches
 layout:
 	python3 layout/core.py build/gds/yelmon_core.gds
+	signoff extract signoff/core.toml yelmon_core
+	python3 layout/merge_fingers.py build/extracted/yelmon_core.spice build/extracted/yelmon_core.merged.spice
+
+# Measure LU.b and the wide-metal spacing rules on the drawn core
+rules:
+	python3 layout/rules.py build/gds/yelmon_core.gds
 
 # Test the project's own measurement code
 unit:
@@ -37,4 +43,5 @@ pending:
 
 # Everything CI runs
 test: unit
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status

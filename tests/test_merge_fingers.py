@@ -1,0 +1,65 @@
+"""Known-answer tests of the finger merge of the extracted core."""
+
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "layout", "merge_fingers.py")
+CASE = os.path.join(HERE, "cases", "fingers.spice")
+
+
+def merge(tmp_path, source=CASE):
+    target = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(target)], capture_output=True, text=True)
+    return result, target
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+def test_parallel_fingers_become_one_device(tmp_path):
+    result, target = merge(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = devices(target.read_text())
+    nmos = [line for line in lines if "sg13_lv_nmos" in line]
+    assert len(nmos) == 1
+    assert " w=30u l=10u ng=3 " in nmos[0] + " "
+    # the swapped finger's areas follow its ends: drain A gets 1.9 + 1.9 + 1.9, source VSS 3.4 + 1.9 + 1.9
+    fields = dict(item.split("=") for item in nmos[0].split()[6:])
+    drain, source = nmos[0].split()[1], nmos[0].split()[3]
+    areas = {drain: float(fields["ad"].rstrip("p")), source: float(fields["as"].rstrip("p"))}
+    assert abs(areas["A"] - 5.7) < 1e-9
+    assert abs(areas["VSS"] - 7.2) < 1e-9
+
+
+def test_shorted_dummy_dropped_and_lengths_kept_apart(tmp_path):
+    result, target = merge(tmp_path)
+    text = target.read_text()
+    assert "VSS VSS VSS VSS" not in text
+    pmos = [line for line in devices(text) if "sg13_lv_pmos" in line]
+    assert len(pmos) == 2
+    assert "Cw0 A VSS 1.5e-15" in text
+    assert re.search(r"merged 6 fingers into 3 devices, dropped 1 shorted", result.stdout)
+
+
+def test_garbled_value_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    with open(CASE) as handle:
+        bad.write_text(handle.read().replace("ad=1.9p", "ad=1.9q", 1))
+    result, _ = merge(tmp_path, bad)
+    assert result.returncode != 0
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    bad = tmp_path / "empty.spice"
+    bad.write_text("* nothing here\n")
+    result, _ = merge(tmp_path, bad)
+    assert result.returncode != 0
+
+
+def test_missing_file_fails(tmp_path):
+    result, _ = merge(tmp_path, tmp_path / "absent.spice")
+    assert result.returncode != 0
