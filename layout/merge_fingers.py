@@ -8,6 +8,7 @@ from collections import OrderedDict
 SOURCE = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/yelmon_core.spice"
 TARGET = sys.argv[2] if len(sys.argv) > 2 else "build/extracted/yelmon_core.merged.spice"
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+SUPPLIES = {"VSS", "VDD", "0"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -16,6 +17,37 @@ def number(text):
     if not match:
         raise SystemExit(f"merge_fingers: unreadable value {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def join_floating(lines, devices):
+    wired = {net for key in devices for net in key[1:5]}
+    coupling = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "Xx":
+            wired.update(field for field in fields[1:] if "=" not in field)
+        elif fields[0][0] in "Cc":
+            for net, other in ((fields[1], fields[2]), (fields[2], fields[1])):
+                coupling.setdefault(net, {})
+                coupling[net][other] = coupling[net].get(other, 0.0) + number(fields[3])
+    floating = {net: max(neighbours, key=lambda other: (other not in SUPPLIES, neighbours[other]))
+                for net, neighbours in coupling.items() if net not in wired}
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("Rfloat") and fields[1] in floating:
+            continue
+        if fields and fields[0][0] in "Cc":
+            fields[1], fields[2] = (floating.get(net, net) for net in fields[1:3])
+            if fields[1] == fields[2]:
+                continue
+            line = " ".join(fields)
+        out.append(line)
+    for net, target in floating.items():
+        print(f"joined floating net {net} to {target}")
+    return out
 
 
 def main():
@@ -43,10 +75,19 @@ def main():
             params["as"], params["ad"] = params.get("ad", "0"), params.get("as", "0")
             params["ps"], params["pd"] = params.get("pd", "0"), params.get("ps", "0")
         key = (model, drain, gate, source, bulk, params["w"], params["l"])
-        group = devices.setdefault(key, {"count": 0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "name": name})
+        extra = " ".join(f"{item}={value}" for item, value in params.items()
+                         if item not in ("w", "l", "ng", "as", "ad", "ps", "pd"))
+        group = devices.setdefault(key, {"count": 0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "name": name,
+                                         "extra": extra})
         group["count"] += 1
         for side in ("as", "ad", "ps", "pd"):
             group[side] += number(params.get(side, "0"))
+
+    # join each net that touches no device to its strongest neighbour
+    # Magic gives the poly resistor's body a net of its own, coupled only through capacitance. With no
+    # DC path ngspice's transient operating point failed, so the body is joined to the resistor's end
+    # that it couples to most, which is where its charge really sits.
+    kept = join_floating(kept, devices)
 
     # write one multi-finger device for each group, where Magic's devices stood
     body = []
@@ -54,7 +95,7 @@ def main():
         count = group["count"]
         body.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} w={number(width) * count * 1e6:.6g}u "
                     f"l={length} ng={count} as={group['as'] * 1e12:.6g}p ad={group['ad'] * 1e12:.6g}p "
-                    f"ps={group['ps'] * 1e6:.6g}u pd={group['pd'] * 1e6:.6g}u")
+                    f"ps={group['ps'] * 1e6:.6g}u pd={group['pd'] * 1e6:.6g}u {group['extra']}".rstrip())
     start = next(i for i, line in enumerate(kept) if line.startswith(".subckt")) + 1
     out = kept[:start] + body + kept[start:]
     out.insert(0, f"* Written by layout/merge_fingers.py from {SOURCE}: parallel fingers merged, shorted dummies dropped")

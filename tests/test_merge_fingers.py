@@ -45,6 +45,24 @@ def test_shorted_dummy_dropped_and_lengths_kept_apart(tmp_path):
     assert re.search(r"merged 6 fingers into 3 devices, dropped 1 shorted", result.stdout)
 
 
+def test_floating_body_joined_to_its_strongest_neighbour(tmp_path):
+    result, target = merge(tmp_path)
+    text = target.read_text()
+    netlist = [line for line in text.splitlines() if not line.startswith("*")]
+    assert not any("body" in line.split() for line in netlist)
+    assert "Rfloat0" not in text
+    assert "Cw2 B A 5e-17" in text
+    assert "Cw3 VSS A 2.6e-16" in text
+    assert "Cw1" not in text
+    assert "X6 A B VSS rppd" in text
+    assert "joined floating net body to A" in result.stdout
+
+
+def test_extra_parameters_kept(tmp_path):
+    _, target = merge(tmp_path)
+    assert all("pre_layout=0" in line for line in devices(target.read_text()) if "sg13_lv" in line)
+
+
 def test_garbled_value_fails(tmp_path):
     bad = tmp_path / "bad.spice"
     with open(CASE) as handle:

@@ -52,8 +52,10 @@ signoff/yelmon.toml, layout/merge_fingers.py joins the parallel fingers of each 
 multi-finger device with the summed junction areas, as the schematic writes it, and drops the shorted
 dummies. Every capacitance of the extraction is kept. The kit's model gives the same current for one
 120/10 device of 12 fingers as for twelve 10/10 devices, and its mismatch scales with the total gate
-area, so the merge changes neither the nominal figures nor the spread. signoff/core.toml simulates
-Magic's netlist as it is.
+area, so the merge changes neither the nominal figures nor the spread. Magic also gives the poly
+resistor's body a net of its own, coupled to IREF, VBP and VSS by 0.4 fF in all and with no DC path.
+ngspice's transient operating point of the loop bench failed on it, so the script joins that net to
+IREF, the resistor end it couples to most. signoff/core.toml simulates Magic's netlist as it is.
 
 | Figure | Netlist | tt | slow | fast |
 |---|---|---|---|---|
