@@ -7,8 +7,10 @@ runs from 0.1 to 0.9, with a second-order continuous-time loop, on sg13_lv MOS a
 the chip is mirrored. A test mode swaps the input for 20 or 180 uA derived from the reference, so that
 a production tester can check untrimmed offset and gain.
 
-Every block is transistors (schematic), and the whole circuit is simulated in ngspice at the three
-corners of the specification. The loop model, the test counter and the drawn core are not built yet.
+Every block is transistors, and the whole circuit is simulated in ngspice at the three corners of the
+specification. The core's matched arrays (the input mirror and the PMOS current-source units) are drawn
+by a klayout.db script and simulated from their extracted layout; the other blocks are schematics. The
+loop model and the test counter are not built yet.
 
 ## Block diagram
 
@@ -134,6 +136,8 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 | `make signoff` | `signoff run` on every configuration |
 | `make BENCH CORNER=tt` | One bench at one corner, for example `make loop CORNER=slow` |
 | `make crossings` | Each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.md |
+| `make layout` | Draws the core into build/gds/yelmon_core.gds, extracts it with `signoff extract`, and joins its fingers for the whole-circuit benches |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn core (layout/rules.py) |
 | `python3 spice/generate_core.py` | Writes spice/yelmon_core.spice, yelmon_support.spice and yelmon_testsrc.spice |
 | `python3 model/loop_lag.py` | The ideal loop with lagging integrators, for the lag budget |
 
@@ -142,9 +146,10 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 | Path | Contents |
 |---|---|
 | spice/ | One cell a file, and the top level yelmon.spice |
+| layout/ | The core's layout script, its picture, the rule measurement and the finger merge of its extraction |
 | benches/ | Plain ngspice decks, one a bench, and the bitstream measurement |
 | signoff/ | The locked limits, the configuration with its benches and own rows, and the open list |
 | crossings/ | The crossed corners and the script that runs them |
 | doc/ | The design review, the datasheet, block notes and a note for every design failure |
 | model/ | Loop models |
-| tests/ | Tests of the project's own measurement code |
+| tests/ | Tests of the project's own measurement code, their cases, and the planted faults |
