@@ -56,12 +56,17 @@ tran 20n 160u 0 50n
 let f = v(pfin)[0]
 let tstart = 160u - 1/f
 let iout = -i(esum)
-let s1 = iout*sin(2*pi*f*time)
-let c1 = iout*cos(2*pi*f*time)
-let s2 = iout*sin(4*pi*f*time)
-let c2 = iout*cos(4*pi*f*time)
-let s3 = iout*sin(6*pi*f*time)
-let c3 = iout*cos(6*pi*f*time)
+
+* remove the mean first, because tstart is printed to six digits and the window is then not exactly
+* one period, which let the mean leak into the harmonics (a floor near -87 dBc)
+meas tran idc avg iout from=$&tstart to=160u
+let iac = iout - idc
+let s1 = iac*sin(2*pi*f*time)
+let c1 = iac*cos(2*pi*f*time)
+let s2 = iac*sin(4*pi*f*time)
+let c2 = iac*cos(4*pi*f*time)
+let s3 = iac*sin(6*pi*f*time)
+let c3 = iac*cos(6*pi*f*time)
 meas tran a1 integ s1 from=$&tstart to=160u
 meas tran b1 integ c1 from=$&tstart to=160u
 meas tran a2 integ s2 from=$&tstart to=160u
