@@ -92,9 +92,16 @@ def dump_hold():
 # ------------------------------------------------------------------ sizes
 # gate-line follower, its sink and diode, and the feedforward capacitor's side (one 25 pF plate)
 FOLLOWER = (30, 10, 3)
-SINK_DIODE = (20, 10, 2)
-SINK = (120, 10, 12)
+SINK_DIODE = (160, 10, 16)
+SINK = (960, 10, 96)
 CFF_SIDE = 129.1
+
+# follower current shaping: stack diode, gate-line replica, translinear device, its resistor length, PMOS pair
+SHAPE_TOP = (10, 10, 1)
+SHAPE_REPLICA = (5, 10, 1)
+SHAPE_DEVICE = (5, 10, 1)
+SHAPE_RESISTOR_L = 18.38
+SHAPE_PMOS = (4, 4, 1)
 
 # cascode bias diode length, output cascode, and the swap gate's PMOS and NMOS
 NBD_L = 4
@@ -173,6 +180,24 @@ A("* VBNC sat in triode there, and its current followed IGATE into the follower'
 A(pstack('gb', 'gbias', 'VBP', 'VDD', 6, 10, 1, 'gb_m'))
 A(mos('gd', 'gbias', 'gbias', 'VSS', 'VSS', 'nmos', *SINK_DIODE))
 A(mos('gs', 'IGATE', 'gbias', 'VSS', 'VSS', 'nmos', *SINK))
+A("")
+A("* follower current shaping, a sink share inversely proportional to the mirror current")
+A("* The body effect raises the follower's Vgs with IGATE, so the input node bent more than the")
+A("* gate line and Cff carried that bend into the input as second harmonic. The loop below lowers")
+A("* the follower current as IGATE rises: gx sees the stack's top minus IGATE, and the stack holds")
+A("* a 5/10 replica of a mirror unit at 0.625 uA (15 uA a unit), so its current is that of the")
+A("* replica times I_unit(15 uA)/I_unit. Six times its copy joins the sink. The Vgs then falls a")
+A("* little as IGATE rises and the input node bends less than IGATE, which cancels the bend of the")
+A("* input node's own capacitance and of the input cascodes at fast. The 25 kOhm resistor limits")
+A("* the share near zero input, where the loop's positive feedback would otherwise approach the")
+A("* follower's own gm.")
+A(pstack('gt', 'gtop', 'VBP', 'VDD', 3, 10, 1, 'gt_m'))
+A(mos('gtd', 'gtop', 'gtop', 'gmid', 'VSS', 'nmos', *SHAPE_TOP))
+A(mos('gtr', 'gmid', 'gmid', 'VSS', 'VSS', 'nmos', *SHAPE_REPLICA))
+A(mos('gx', 'gx_d', 'gtop', 'gx_s', 'VSS', 'nmos', *SHAPE_DEVICE))
+A(f"xgxr gx_s IGATE VSS rhigh w=1u l={SHAPE_RESISTOR_L:g}u")
+A(mos('gxp', 'gx_d', 'gx_d', 'VDD', 'VDD', 'pmos', *SHAPE_PMOS))
+A(mos('gxm', 'gbias', 'gx_d', 'VDD', 'VDD', 'pmos', *SHAPE_PMOS))
 A("")
 A("* feedforward capacitor, 25 pF over the array")
 A("* IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.")

@@ -62,10 +62,36 @@ xgba gb_m VBP VDD VDD sg13_lv_pmos w=6u l=10u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xgbb gbias VBP gb_m VDD sg13_lv_pmos w=6u l=10u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xgd gbias gbias VSS VSS sg13_lv_nmos w=20u l=10u ng=2
-+ as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xgs IGATE gbias VSS VSS sg13_lv_nmos w=120u l=10u ng=12
-+ as=25.8p ad=22.8p ps=145.2u pd=124.6u
+xgd gbias gbias VSS VSS sg13_lv_nmos w=160u l=10u ng=16
++ as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xgs IGATE gbias VSS VSS sg13_lv_nmos w=960u l=10u ng=96
++ as=185.4p ad=182.4p ps=1017u pd=996.5u
+
+* follower current shaping, a sink share inversely proportional to the mirror current
+* The body effect raises the follower's Vgs with IGATE, so the input node bent more than the
+* gate line and Cff carried that bend into the input as second harmonic. The loop below lowers
+* the follower current as IGATE rises: gx sees the stack's top minus IGATE, and the stack holds
+* a 5/10 replica of a mirror unit at 0.625 uA (15 uA a unit), so its current is that of the
+* replica times I_unit(15 uA)/I_unit. Six times its copy joins the sink. The Vgs then falls a
+* little as IGATE rises and the input node bends less than IGATE, which cancels the bend of the
+* input node's own capacitance and of the input cascodes at fast. The 25 kOhm resistor limits
+* the share near zero input, where the loop's positive feedback would otherwise approach the
+* follower's own gm.
+xgta gt_m VBP VDD VDD sg13_lv_pmos w=3u l=10u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgtb gtop VBP gt_m VDD sg13_lv_pmos w=3u l=10u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgtd gtop gtop gmid VSS sg13_lv_nmos w=10u l=10u ng=1
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xgtr gmid gmid VSS VSS sg13_lv_nmos w=5u l=10u ng=1
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xgx gx_d gtop gx_s VSS sg13_lv_nmos w=5u l=10u ng=1
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xgxr gx_s IGATE VSS rhigh w=1u l=18.38u
+xgxp gx_d gx_d VDD VDD sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgxm gbias gx_d VDD VDD sg13_lv_pmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * feedforward capacitor, 25 pF over the array
 * IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.
