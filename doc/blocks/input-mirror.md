@@ -31,10 +31,10 @@ units and their cascodes. yelmon_support holds the rest.
 
 ## Gate-line driver
 
-The follower (30/10, 7.5 uA from a 120/10 sink on its own 20/10 diode) holds IIN_INT one Vgs above
-IGATE, 0.19 V at fast and 0.36 V at slow, which keeps the input cascodes and bottoms saturated at tt
-and slow. At fast the input cascodes run near triode below about 100 uA, and the equalizer still holds
-the output unit at the input units' drain voltage.
+The follower (30/10) holds IIN_INT one Vgs above IGATE and charges IGATE from VDD, so the input
+current no longer charges it. Its sink is a 960/10 device on its own 160/10 diode, deep in weak
+inversion, so that it stays close to saturation with IGATE at 0.07 V at fast. The diode takes
+1.25 uA from VBP, which gives 7.5 uA, plus six times the current of the shaping branch below.
 
 IIN_INT integrates the loop error on the photodiode and wiring capacitance C_in, and IGATE is a second
 pole at the follower's transconductance over C_G = 100 pF. The 25 pF capacitor Cff from IIN_INT to IGATE
@@ -47,30 +47,64 @@ IGATE follows IIN_INT through the divider Cff / (Cff + C_G), and the loop crosse
 g_m Cff / (2 pi (Cff + C_G) (C_in + Cff C_G / (Cff + C_G))), 1.1 to 7.6 MHz over the corners, inputs
 and photodiodes below.
 
-The input current no longer charges IGATE, but Cff still carries Cff times the rate of change of the
-follower's Vgs. Through the body effect that Vgs moves with IGATE, by about 0.2 V per volt at tt and
-more at fast, where IGATE sits at 0.07 to 0.2 V. This sets the second harmonic at fast.
+### Follower current shaping
+
+Every capacitance on IIN_INT draws a current from the input, so the input node's bend against the input
+current turns into second harmonic. At fast three parts of the same size add up: Cff, which carries the
+follower's Vgs as the body effect lifts it with IGATE, the photodiode and input-node capacitance, and the
+input cascodes, which run near triode there and pass the input node's swing into their sources.
+
+The shaping branch makes the input node bend less than IGATE. Its stack holds a 10/10 diode on a 5/10
+replica of a mirror unit at I_t = 0.625 uA, and the 5/10 device gx has its gate on the top of the stack
+and its source on IGATE through 25 kOhm. In weak inversion the replica sits at the gate voltage of a
+unit carrying I_u0 = I_t 120/5 = 15 uA, so
+
+    I_x = I_t (W_x / W_top) (I_u0 / I_u)
+
+with I_u the current of one mirror unit. Six times I_x joins the sink and I_x itself enters IGATE, so
+the follower carries 7.5 uA + 5 I_x. The follower current now falls as the input rises, its Vgs falls a
+little against the body effect, and IGATE moves more than IIN_INT (about 1.2 times at fast). Cff then
+carries a harmonic current of the opposite sign that cancels the rest. The 25 kOhm resistor keeps the
+loop's positive feedback (six times gx's transconductance against the follower's) below one near
+zero input, where I_x is largest. At 100 uA the follower carries 9.9 uA at tt and 14.4 uA at fast
+(hand deck), against 7.7 and 7.8 uA before. The branch adds 2.1 uA to the supply at tt.
+
+The correlation window of the mirror_sine bench starts at a rounded time (107.368 us), so about
+0.27 nA of the mean output current leaks into its second harmonic, a floor near -87 dBc. Resampled over
+exactly one period, the same runs give -83.6 dBc (tt) and -85.7 dBc (slow) for the circuit before this
+change, where the bench printed -80.5 and -83.0.
 
 ## Results
 
-From `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0 -j 1` on the schematic.
-Phase margins are the worst of 20, 100 and 200 uA, with a 2 pF and a 20 pF photodiode.
+From `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0 -j 1`, with the drawn core
+extracted and the support cell on its schematic. Phase margins are the worst of 20, 100 and 200 uA,
+with a 2 pF and a 20 pF photodiode.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| mirror.ratio_change_pct | 0.2 % | 0.020 | 0.020 | 0.037 |
-| mirror.ratio_20, ratio_100, ratio_200 | | 8.024, 8.021, 8.021 | 8.026, 8.023, 8.022 | 8.030, 8.024, 8.022 |
-| mirror.pedestal_ua | | 3.106 | 3.110 | 3.085 |
-| mirror.pin_v (200 uA) | 0.9 V at slow | 0.607 | 0.721 | 0.478 |
-| mirror_sine.hd2_dbc | -80 dBc | -80.6 | -82.8 | -72.2 |
-| gate_loop.pm_deg, 2 pF and 20 pF | 60 deg | 66.1, 68.8 | 66.2, 70.8 | 68.2, 71.7 |
-| mirror_eq_loop.pm_deg | 60 deg | 80.6 | 82.6 | 78.8 |
-| transfer.mirror20_ua, mirror180_ua | | 2.492, 22.44 | 2.492, 22.44 | 2.491, 22.44 |
+| mirror.ratio_change_pct | 0.2 % | 0.020 | 0.020 | 0.046 |
+| mirror.ratio_20, ratio_100, ratio_200 | | 8.024, 8.021, 8.021 | 8.026, 8.023, 8.022 | 8.025, 8.021, 8.021 |
+| mirror.pedestal_ua | | 3.105 | 3.110 | 3.080 |
+| mirror.pin_v (200 uA) | 0.9 V at slow | 0.623 | 0.727 | 0.530 |
+| mirror_sine.hd2_dbc | -80 dBc | -84.6 | -90.5 | -82.1 |
+| gate_loop.pm_deg, 2 pF and 20 pF | 60 deg | 63.9, 67.7 | 64.8, 68.4 | 64.0, 66.4 |
+| mirror_eq_loop.pm_deg | 60 deg | 80.7 | 82.6 | 78.8 |
+| transfer.test_current_lo_pct | 0.1 %FS | -0.031 | -0.015 | -0.074 |
+| supply.idd_ua (200 uA) | 400 uA at tt | 397.7 | | |
 
-At 0 uA of input a 20 pF photodiode gives 67, 70 and 83 degrees for the gate-line loop at tt, slow and
-fast, and the equalizer loop keeps 79 to 82 degrees. The pedestal tracks the DAC units, so its 1.3% at
-fast is the DAC's own shortfall from VBP's gate tunnelling and cancels in the density.
+Resampled over exactly one period, the mirror_sine runs give -86.2 dBc at tt, -90.9 at slow and -88.6
+at fast (hand deck). With a 20 pF photodiode, which the bench does not cover, the same hand deck gives
+-77.5 dBc at tt and -72.2 dBc at fast, against -70.0 and -63.8 before the shaping branch. The
+photodiode's own capacitance then dominates.
+
+The shaping branch lowers the gate-line loop's margin by 2 to 4 degrees, because the follower's
+effective conductance falls. A hand copy of the gate_loop bench at 0 uA of input gives 62.1 degrees at
+tt and 63.4 at slow with 2 pF, and 79 to 81 degrees at fast. A power-up hand deck (VDD, IREF and the
+input ramped over 10 us) settles by 40 us at every corner to the static output current at 0, 100 and
+200 uA. The pedestal tracks the DAC units, so its 1.5% at fast is the DAC's own shortfall from VBP's
+gate tunnelling and cancels in the density.
 
 A `.noise` run of the mirror bench's circuit at 100 uA, with the DAC on the dump node and SUM at
-0.35 VDD, gives an input-referred white density of 16.4 pA/sqrt(Hz) at tt and 16.5 pA/sqrt(Hz) at
-fast (at 100 kHz). It includes the two pedestal units, which now feed the input.
+0.35 VDD, gave an input-referred white density of 16.4 pA/sqrt(Hz) at tt and 16.5 pA/sqrt(Hz) at
+fast (at 100 kHz) before the shaping branch was added, and was not run again. It includes the two
+pedestal units, which feed the input.
