@@ -51,7 +51,7 @@ xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xcvbnc VBNC VSS cparasitic c=30f
 
 * gate-line driver: a source follower from the input node charges IGATE (about 100 pF of gate)
-* from VDD, and its Vgs lifts the cascode drains 0.19 V (fast) to 0.36 V (slow) above IGATE
+* from VDD, and its Vgs lifts the cascode drains 0.29 V (fast) to 0.37 V (slow) above IGATE at 100 uA
 xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=30u l=10u ng=3
 + as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
@@ -68,15 +68,11 @@ xgs IGATE gbias VSS VSS sg13_lv_nmos w=960u l=10u ng=96
 + as=185.4p ad=182.4p ps=1017u pd=996.5u
 
 * follower current shaping, a sink share inversely proportional to the mirror current
-* The body effect raises the follower's Vgs with IGATE, so the input node bent more than the
-* gate line and Cff carried that bend into the input as second harmonic. The loop below lowers
-* the follower current as IGATE rises: gx sees the stack's top minus IGATE, and the stack holds
-* a 5/10 replica of a mirror unit at 0.625 uA (15 uA a unit), so its current is that of the
-* replica times I_unit(15 uA)/I_unit. Six times its copy joins the sink. The Vgs then falls a
-* little as IGATE rises and the input node bends less than IGATE, which cancels the bend of the
-* input node's own capacitance and of the input cascodes at fast. The 25 kOhm resistor limits
-* the share near zero input, where the loop's positive feedback would otherwise approach the
-* follower's own gm.
+* The body effect lifts the follower's Vgs with IGATE, and Cff carried that bend into the input
+* as second harmonic. gx sees a replica unit's gate voltage at 15 uA against IGATE, so six times
+* its current joins the sink in inverse proportion to the mirror current, the Vgs falls slightly
+* as IGATE rises, and Cff's current cancels the bend of the input node's other capacitance.
+* The 25 kOhm resistor keeps this positive feedback well below the follower's gm near zero input.
 xgta gt_m VBP VDD VDD sg13_lv_pmos w=3u l=10u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xgtb gtop VBP gt_m VDD sg13_lv_pmos w=3u l=10u ng=1
@@ -95,9 +91,9 @@ xgxm gbias gx_d VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 
 * feedforward capacitor, 25 pF over the array
 * IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.
-* The capacitor makes a zero above that pole and keeps 65 degrees of margin. It carries the
-* follower's Vgs swing, which the body effect ties to IGATE, so it is kept small: 100 pF gave
-* -68 dBc of second harmonic at tt and 25 pF gives -81.
+* The capacitor makes a zero above that pole and keeps 64 degrees of margin. It carries the
+* follower's Vgs swing into the input, so it is kept small: 100 pF gave -68 dBc of second
+* harmonic at tt.
 xcff IIN_INT IGATE cap_cmim w=129.1u l=129.1u
 
 * mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at
