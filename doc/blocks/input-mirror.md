@@ -63,16 +63,18 @@ unit carrying I_u0 = I_t 120/5 = 15 uA, so
 
 with I_u the current of one mirror unit. Six times I_x joins the sink and I_x itself enters IGATE, so
 the follower carries 7.5 uA + 5 I_x. The follower current now falls as the input rises, its Vgs falls a
-little against the body effect, and IGATE moves more than IIN_INT (about 1.2 times at fast). Cff then
-carries a harmonic current of the opposite sign that cancels the rest. The 25 kOhm resistor keeps the
+little against the body effect, and IGATE moves more than IIN_INT. At fast and 100 uA its swing is 4%
+larger and the input node's second harmonic 13% smaller than IGATE's (hand deck). Cff then carries a
+harmonic current of the opposite sign that cancels the rest. The 25 kOhm resistor keeps the
 loop's positive feedback (six times gx's transconductance against the follower's) below one near
 zero input, where I_x is largest. At 100 uA the follower carries 9.9 uA at tt and 14.4 uA at fast
-(hand deck), against 7.7 and 7.8 uA before. The branch adds 2.1 uA to the supply at tt.
+(hand deck), against 7.7 and 7.8 uA before. The wide sink and the branch add 2.1 uA to the supply
+at tt.
 
 The correlation window of the mirror_sine bench starts at a rounded time (107.368 us), so about
 0.27 nA of the mean output current leaks into its second harmonic, a floor near -87 dBc. Resampled over
 exactly one period, the same runs give -83.6 dBc (tt) and -85.7 dBc (slow) for the circuit before this
-change, where the bench printed -80.5 and -83.0.
+change, where the bench printed -80.5 and -82.9.
 
 ## Results
 
