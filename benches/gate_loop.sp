@@ -54,10 +54,9 @@ iprobe 0 igate dc 0 ac 0
 set num_threads=1
 set worst = 1000
 set opok = 1
-* Near 0 uA in the mirror still carries the 25 uA pedestal, so the loop stays close to its
-* 20 uA state. With 20 pF of photodiode a run at 0 uA gave 67 degrees at tt, 70 at slow and
-* 83 at fast.
-foreach iin 20u 100u 200u
+* Near 0 uA the mirror still carries the 25 uA pedestal, but the follower's current shaping is
+* strongest there, so the bottom of the range is swept as well.
+foreach iin 0 5u 20u 100u 200u
   alter ipd dc = $iin
   alter vprobe acmag = 1
   alter iprobe acmag = 0
