@@ -90,11 +90,11 @@ def dump_hold():
     ])
 
 # ------------------------------------------------------------------ sizes
-# gate-line follower, its sink and diode, and the feedforward capacitor's side (one 37.5 pF plate)
+# gate-line follower, its sink and diode, and the feedforward capacitor's side (one 30 pF plate)
 FOLLOWER = (30, 10, 3)
 SINK_DIODE = (160, 10, 16)
 SINK = (960, 10, 96)
-CFF_SIDE = 158.1
+CFF_SIDE = 141.4
 
 # follower current shaping: stack diode, gate-line replica, translinear device, its resistor length, PMOS pair
 SHAPE_TOP = (10, 10, 1)
@@ -195,12 +195,12 @@ A(f"xgxr gx_s IGATE VSS rhigh w=1u l={SHAPE_RESISTOR_L:g}u")
 A(mos('gxp', 'gx_d', 'gx_d', 'VDD', 'VDD', 'pmos', *SHAPE_PMOS))
 A(mos('gxm', 'gbias', 'gx_d', 'VDD', 'VDD', 'pmos', *SHAPE_PMOS))
 A("")
-A("* feedforward capacitor, 37.5 pF over the array")
+A("* feedforward capacitor, 30 pF over the array")
 A("* IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.")
 A("* The capacitor makes a zero above that pole. With the current shaping, whose positive feedback")
 A("* lowers the follower's effective gm near zero input, 25 pF left 58.8 degrees at ff and -40 C;")
-A("* 37.5 pF gives 65.5 there. It carries the follower's Vgs swing into the input, so it is not")
-A("* larger: 100 pF gave -68 dBc of second harmonic at tt before the shaping.")
+A("* 30 pF gives 62.1 there. It also sets the balance of the shaping's cancellation: 37.5 pF gave")
+A("* 65.5 degrees but only -81.7 dBc of second harmonic at tt, against -84.2 with 30 pF.")
 A(f"xcff IIN_INT IGATE cap_cmim w={CFF_SIDE:g}u l={CFF_SIDE:g}u")
 A("")
 A("* mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at")

@@ -89,13 +89,13 @@ xgxp gx_d gx_d VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 xgxm gbias gx_d VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* feedforward capacitor, 37.5 pF over the array
+* feedforward capacitor, 30 pF over the array
 * IIN_INT integrates the loop error and IGATE is a second pole at the follower's gm over 100 pF.
 * The capacitor makes a zero above that pole. With the current shaping, whose positive feedback
 * lowers the follower's effective gm near zero input, 25 pF left 58.8 degrees at ff and -40 C;
-* 37.5 pF gives 65.5 there. It carries the follower's Vgs swing into the input, so it is not
-* larger: 100 pF gave -68 dBc of second harmonic at tt before the shaping.
-xcff IIN_INT IGATE cap_cmim w=158.1u l=158.1u
+* 30 pF gives 62.1 there. It also sets the balance of the shaping's cancellation: 37.5 pF gave
+* 65.5 degrees but only -81.7 dBc of second harmonic at tt, against -84.2 with 30 pF.
+xcff IIN_INT IGATE cap_cmim w=141.4u l=141.4u
 
 * mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at
 * the drain voltage of the first input unit, where the plain cascode's output resistance
