@@ -39,7 +39,7 @@ vsum SUM 0 0.55
 
 xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
 xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM yelmon_core
-xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM 0 DACON DACONB yelmon_support
+xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM 0 DACON DACONB HOLD HOLD yelmon_support
 xbias VDD 0 VBP VBPC IBX IBX VCM1 VCM2 yelmon_bias
 
 .control

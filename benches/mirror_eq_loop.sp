@@ -43,7 +43,7 @@ esum sum 0 vcm1 0 1
 * blocks, with MO_G split at the probe
 xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mogs steer sum 0 dacon daconb yelmon_support
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mogs steer sum 0 dacon daconb hold hold yelmon_support
 xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 
 * Tian probe between the support cell's output and the core

@@ -29,7 +29,7 @@ rtsel tselsource tsel 50
 * test source and core with the DAC on the dump node
 xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb yelmon_support
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold yelmon_support
 xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 rdacon dacon 0 50
 vdaconb daconbsource 0 {vdd}

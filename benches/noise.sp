@@ -38,7 +38,7 @@ rclks clksd clks 50
 * blocks
 xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb yelmon_support
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold yelmon_support
 xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 xota1 vdd 0 vcm1 sum out1 ib1 yelmon_ota1
 xfilter sum out1 s2 out2 rst rstb vdd 0 yelmon_loopfilter

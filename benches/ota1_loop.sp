@@ -40,7 +40,7 @@ ibal 0 sum 15.625u
 
 * blocks
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb yelmon_support
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold yelmon_support
 xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 xota1 vdd 0 vcm1 sum o1x ib1 yelmon_ota1
 xfilter sum out1 s2 out2 rst rstb vdd 0 yelmon_loopfilter

@@ -11,7 +11,7 @@ cirefsource irefsource 0 1p
 
 * bias block and the core that makes VBP
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb yelmon_support
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold yelmon_support
 xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 vsum sum 0 0.42
 vdacon dacon 0 0

@@ -75,18 +75,26 @@ def dump_hold():
         "* tail, a short 2.5 uA copy that adds little gate to VBP",
         mos('dht', 'dump_tail', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_TAIL),
         "* pair in its own well, for headroom at slow",
-        mos('dhp1', 'dump_load', 'dump_hold', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
+        "* The pair senses the held node through HOLD_SENSE, which every netlist joins to HOLD outside",
+        "* the cell, so that the loop bench can open the loop there.",
+        mos('dhp1', 'dump_load', 'HOLD_SENSE', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
         mos('dhp2', 'dump_gate', 'SUM', 'dump_tail', 'dump_tail', 'pmos', *HOLD_PAIR),
+        "* load mirror 2/2, long to halve the offset: 9.6 mV at 3 sigma against 20.8 mV at 2/0.5",
         mos('dhn1', 'dump_load', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
         mos('dhn2', 'dump_gate', 'dump_load', 'VSS', 'VSS', 'nmos', *HOLD_LOAD),
         "* standing 2.5 uA into the dump node",
         "* Feed the node while the pulse is on, when the switch brings it nothing. Without it the sink",
         "* pulled the dump node to -0.26 V during each pulse.",
-        mos('dhb', 'dump_hold', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
-        "* sink, 25 load devices wide, so the load mirror is balanced near the dump current",
-        mos('dhs', 'dump_hold', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
-        "* Miller capacitor, 0.1 pF for a 14 to 28 MHz loop with 56 degrees or more of margin",
-        f"xdhc dump_gate dump_hold cap_cmim w={HOLD_CC_SIDE:g}u l={HOLD_CC_SIDE:g}u",
+        mos('dhb', 'HOLD', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
+        "* sink, short and wide for the 65 uA of the dump state at a low gate voltage",
+        mos('dhs', 'HOLD', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
+        "* Miller capacitor, 0.1 pF, with a 30 kOhm rppd in series",
+        "* While the pulse is on, the sink carries only the standing 2.5 uA, and its gm puts the",
+        "* capacitor's right-half-plane zero near twice the unity-gain frequency: 55 degrees of margin",
+        "* at tt. The resistor, above 1/gm of the sink in both states, moves the zero into the left",
+        "* half plane.",
+        f"xdhc dump_gate dump_zero cap_cmim w={HOLD_CC_SIDE:g}u l={HOLD_CC_SIDE:g}u",
+        f"xdhr dump_zero HOLD VSS rppd w=0.5u l={HOLD_RZ_LENGTH:g}u",
     ])
 
 # ------------------------------------------------------------------ sizes
@@ -107,9 +115,10 @@ SHUNT = (1, 0.13, 1)
 HOLD_TAIL = (2.5, 4, 1)
 HOLD_BIAS = (2.5, 4, 1)
 HOLD_PAIR = (4, 1, 1)
-HOLD_LOAD = (2, 0.5, 1)
+HOLD_LOAD = (2, 2, 1)
 HOLD_SINK = (50, 0.5, 10)
 HOLD_CC_SIDE = 8.16
+HOLD_RZ_LENGTH = 57.69
 
 # ------------------------------------------------------------------ core
 L = header("yelmon converter core")
@@ -146,12 +155,12 @@ write_cell('yelmon_core', L)
 L = header("yelmon core support circuits")
 A = L.append
 A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP")
-A("+ DACON DACONB")
+A("+ DACON DACONB HOLD HOLD_SENSE")
 A("")
 A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
-A("* The dump switch drains into dump_hold, which the amplifier below holds at SUM.")
+A("* The dump switch drains into HOLD, which the amplifier below holds at SUM.")
 A(mos('sws', 'SUM', 'DACONB', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
-A(mos('swd', 'dump_hold', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('swd', 'HOLD', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
 A("xcsteer STEER VSS cparasitic c=30f")
 A("")
 A(dump_hold())

@@ -5,7 +5,7 @@
 * input path
 xtestsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
 xcore VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM yelmon_core
-xsupport VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM VSS DACON DACONB
+xsupport VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM VSS DACON DACONB HOLD HOLD
 + yelmon_support
 xbias VDD VSS VBP VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 

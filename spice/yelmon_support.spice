@@ -1,13 +1,13 @@
 * yelmon core support circuits
 * Written by spice/generate_core.py; change the script, not this file.
 .subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP
-+ DACON DACONB
++ DACON DACONB HOLD HOLD_SENSE
 
 * steering pair, short and wide so the steering node stays near 0.58 V at slow
-* The dump switch drains into dump_hold, which the amplifier below holds at SUM.
+* The dump switch drains into HOLD, which the amplifier below holds at SUM.
 xsws SUM DACONB STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xswd dump_hold DACON STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
+xswd HOLD DACON STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
 xcsteer STEER VSS cparasitic c=30f
 
@@ -20,24 +20,32 @@ xcsteer STEER VSS cparasitic c=30f
 xdht dump_tail VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * pair in its own well, for headroom at slow
-xdhp1 dump_load dump_hold dump_tail dump_tail sg13_lv_pmos w=4u l=1u ng=1
+* The pair senses the held node through HOLD_SENSE, which every netlist joins to HOLD outside
+* the cell, so that the loop bench can open the loop there.
+xdhp1 dump_load HOLD_SENSE dump_tail dump_tail sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdhp2 dump_gate SUM dump_tail dump_tail sg13_lv_pmos w=4u l=1u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdhn1 dump_load dump_load VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* load mirror 2/2, long to halve the offset: 9.6 mV at 3 sigma against 20.8 mV at 2/0.5
+xdhn1 dump_load dump_load VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdhn2 dump_gate dump_load VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xdhn2 dump_gate dump_load VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * standing 2.5 uA into the dump node
 * Feed the node while the pulse is on, when the switch brings it nothing. Without it the sink
 * pulled the dump node to -0.26 V during each pulse.
-xdhb dump_hold VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
+xdhb HOLD VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* sink, 25 load devices wide, so the load mirror is balanced near the dump current
-xdhs dump_hold dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
+* sink, short and wide for the 65 uA of the dump state at a low gate voltage
+xdhs HOLD dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
 + as=11p ad=9.5p ps=64.4u pd=53.8u
-* Miller capacitor, 0.1 pF for a 14 to 28 MHz loop with 56 degrees or more of margin
-xdhc dump_gate dump_hold cap_cmim w=8.16u l=8.16u
+* Miller capacitor, 0.1 pF, with a 30 kOhm rppd in series
+* While the pulse is on, the sink carries only the standing 2.5 uA, and its gm puts the
+* capacitor's right-half-plane zero near twice the unity-gain frequency: 55 degrees of margin
+* at tt. The resistor, above 1/gm of the sink in both states, moves the zero into the left
+* half plane.
+xdhc dump_gate dump_zero cap_cmim w=8.16u l=8.16u
+xdhr dump_zero HOLD VSS rppd w=0.5u l=57.69u
 
 * cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
