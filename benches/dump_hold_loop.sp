@@ -78,7 +78,7 @@ set num_threads=1
 set worst = 1000
 set opok = 1
 
-* dump state (DACON low), then pulse state (DACON high, the dump switch open)
+* run the dump state (DACON low), then the pulse state (DACON high, the dump switch open)
 set names = ( dump pulse )
 foreach index 1 2
   set state = $names[$index]
