@@ -88,7 +88,7 @@ def dump_hold():
         mos('dhb', 'HOLD', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
         "* sink, short and wide for the 65 uA of the dump state at a low gate voltage",
         mos('dhs', 'HOLD', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
-        "* Miller capacitor, 0.1 pF, with a 30 kOhm rppd in series",
+        "* Miller capacitor, 0.1 pF, with a 40 kOhm rppd in series",
         "* While the pulse is on, the sink carries only the standing 2.5 uA, and its gm puts the",
         "* capacitor's right-half-plane zero near twice the unity-gain frequency: 55 degrees of margin",
         "* at tt. The resistor, above 1/gm of the sink in both states, moves the zero into the left",
@@ -118,7 +118,7 @@ HOLD_PAIR = (4, 1, 1)
 HOLD_LOAD = (2, 2, 1)
 HOLD_SINK = (50, 0.5, 10)
 HOLD_CC_SIDE = 8.16
-HOLD_RZ_LENGTH = 57.69
+HOLD_RZ_LENGTH = 76.92
 
 # ------------------------------------------------------------------ core
 L = header("yelmon converter core")

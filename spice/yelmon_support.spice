@@ -39,13 +39,13 @@ xdhb HOLD VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
 * sink, short and wide for the 65 uA of the dump state at a low gate voltage
 xdhs HOLD dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
 + as=11p ad=9.5p ps=64.4u pd=53.8u
-* Miller capacitor, 0.1 pF, with a 30 kOhm rppd in series
+* Miller capacitor, 0.1 pF, with a 40 kOhm rppd in series
 * While the pulse is on, the sink carries only the standing 2.5 uA, and its gm puts the
 * capacitor's right-half-plane zero near twice the unity-gain frequency: 55 degrees of margin
 * at tt. The resistor, above 1/gm of the sink in both states, moves the zero into the left
 * half plane.
 xdhc dump_gate dump_zero cap_cmim w=8.16u l=8.16u
-xdhr dump_zero HOLD VSS rppd w=0.5u l=57.69u
+xdhr dump_zero HOLD VSS rppd w=0.5u l=76.92u
 
 * cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
