@@ -14,7 +14,7 @@ brings it nothing. The Miller capacitor runs from the sink's gate to HOLD throug
 | Sink | 50/0.5, 10 fingers | 65 uA dump, 2.5 uA pulse | takes the DAC current into DUMP |
 | Standing current | 2.5/4 | 2.5 uA | holds the node during the pulse |
 | Miller capacitor | cap_cmim 8.16 x 8.16 | 0.1 pF | dominant pole |
-| Series resistor | rppd 0.5/57.69 | 30 kOhm | moves the zero into the left half plane |
+| Series resistor | rppd 0.5/76.92 | 40 kOhm | moves the zero into the left half plane |
 
 ## Ports
 
@@ -46,9 +46,10 @@ states. In the dump state the sink carries 65 uA (gm6 near 1.3 mS at tt) and p2 
 While the pulse is on, the dump switch is open and the sink carries only the standing 2.5 uA (gm6
 near 83 uS), so p2 falls to about four times fu. Without Rz the right-half-plane zero gm6/(2 pi Cc)
 then sat near twice fu and the margin was 55 degrees at tt. Rz must exceed 1/gm6 in the pulse state
-(12 kOhm at tt) for a left-half-plane zero. p3 falls as Rz grows, and 40 kOhm, which put it near
-43 MHz in the dump state, also slowed the held node's recovery after each pulse (charge error
-+0.104% at fast in a hand run of the dac_charge deck, against +0.063% at 30 kOhm).
+(12 kOhm at tt) for a left-half-plane zero. p3 falls as Rz grows, to about 43 MHz in the dump state
+at 40 kOhm, and the held node recovers a little more slowly after each pulse (charge error +0.104%
+at fast against +0.063% at 30 kOhm). 30 kOhm gave 65.8 degrees at tt, and 40 kOhm is used because
+the loop bench's operating point converges with it in every case (see the failure notes).
 
 The operating-point figures below come from an `op` of the dump_hold_loop circuit at each corner and
 state. The bench figures come from `signoff sim signoff/yelmon.toml dump_hold_loop --corner CORNER
@@ -56,18 +57,18 @@ state. The bench figures come from `signoff sim signoff/yelmon.toml dump_hold_lo
 
 | Corner | State | gm1, uS | gm6, uS | C1, fF | C2, fF | A0 predicted / bench, dB | fu predicted / bench, MHz | p2, MHz | z, MHz | PM predicted / bench, deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | dump | 22.9 | 1287 | 93 | 138 | 55.6 / 55.4 | 32.0 / 29.2 | 568 | 55 | 77.1 / 92.9 |
-| tt | pulse | 22.4 | 83 | 38 | 51 | 55.6 / 55.4 | 32.1 / 26.1 | 122 | 89 | 71.7 / 65.8 |
-| slow | dump | 26.0 | 1567 | 100 | 126 | 57.1 / 57.0 | 36.0 / 34.5 | 706 | 54 | 76.2 / 99.8 |
-| slow | pulse | 25.6 | 106 | 37 | 54 | 58.0 / 57.8 | 38.5 / 30.4 | 153 | 77 | 76.7 / 74.6 |
-| fast | dump | 19.6 | 1042 | 92 | 229 | 53.0 / 52.8 | 26.9 / 25.0 | 311 | 55 | 74.9 / 79.7 |
-| fast | pulse | 14.2 | 65 | 41 | 50 | 26.2 / 24.8 | 20.2 / 11.4 | 94 | 108 | 73.6 / 78.4 |
+| tt | dump | 22.9 | 1287 | 93 | 138 | 55.6 / 55.4 | 32.2 / 32.9 | 568 | 41 | 77.4 / 98.3 |
+| tt | pulse | 22.4 | 83 | 38 | 51 | 55.6 / 55.4 | 33.9 / 27.8 | 122 | 57 | 76.4 / 70.5 |
+| slow | dump | 26.0 | 1567 | 100 | 126 | 57.1 / 57.0 | 36.0 / 43.6 | 706 | 41 | 76.3 / 104.2 |
+| slow | pulse | 25.6 | 106 | 37 | 54 | 58.0 / 57.8 | 42.0 / 35.3 | 153 | 52 | 80.8 / 78.3 |
+| fast | dump | 19.6 | 1042 | 92 | 229 | 53.0 / 52.8 | 27.1 / 26.6 | 311 | 41 | 75.2 / 83.6 |
+| fast | pulse | 14.2 | 65 | 41 | 50 | 26.2 / 24.8 | 20.6 / 11.4 | 94 | 65 | 77.2 / 80.8 |
 
 The predicted fu is the crossing of the equation's magnitude, so it includes the zero. The gain
-agrees within 1.4 dB. The crossing comes out 5 to 25% high, and at fast in the pulse state almost
-twice the bench's: there the sink's gate sits at 40 mV, so the mirror's output device runs in
-triode and the first stage has little gain left. The phase margin is predicted only to within about
-15 degrees. The equation leaves out the devices' overlap and transcapacitances, and in the dump state
+agrees within 1.4 dB. The crossing agrees within 22% except at fast in the pulse state, where it
+comes out almost twice the bench's: there the sink's gate sits at 40 mV, so the mirror's output
+device runs in triode and the first stage has little gain left. The phase margin is predicted to
+within 6 degrees in the pulse state, but 8 to 28 degrees low in the dump state. The equation leaves out the devices' overlap and transcapacitances, and in the dump state
 the bench shows more lead from the zero than p3 takes away. Use the equation to choose sizes, and
 the bench to judge them. The pulse state at tt is the worst case of the three corners, and the
 dump_hold_phase_margin row takes the worse of the two states.
@@ -80,13 +81,14 @@ through 1 GH chokes hold OUT1 and OUT2 at VCM2, and DACON and DACONB come throug
 sits between HOLD and HOLD_SENSE. The bench first sets the dump state (DACON low), then the pulse state
 (DACON high), where a bench current source takes the DAC's 62.5 uA back out of SUM so that the servo
 carries under 1 uA. It reports no margin unless SUM is within 5 mV of VCM1 and, in the dump state,
-HOLD is within 50 mV of SUM.
+HOLD is within 50 mV of SUM. Ten mismatch samples at tt (kit mismatch models, seeds 1 to 10, hand
+runs of the bench's deck) gave 69.9 to 71.6 degrees in the pulse state.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase margin, dump state, deg | 92.9 | 99.8 | 79.7 |
-| Phase margin, pulse state, deg | 65.8 | 74.6 | 78.4 |
-| Unity-gain frequency, dump / pulse, MHz | 29.2 / 26.1 | 34.5 / 30.4 | 25.0 / 11.4 |
+| Phase margin, dump state, deg | 98.3 | 104.2 | 83.6 |
+| Phase margin, pulse state, deg | 70.5 | 78.3 | 80.8 |
+| Unity-gain frequency, dump / pulse, MHz | 32.9 / 27.8 | 43.6 / 35.3 | 26.6 / 11.4 |
 | HOLD minus SUM, dump state, mV | -0.13 | 0.63 | -1.21 |
 
 ## Offset and pulse charge
@@ -97,15 +99,15 @@ earlier 2/0.5 load. The design review's case 6.4 gave -0.36 to +0.49% of charge 
 17 mV, so the new spread should move the charge by about a quarter of a percent either way at fast.
 That scaling was not simulated.
 
-The series resistor and the longer load leave the charge per pulse and the transfer rows nearly as
-they were. Each figure below is one nominal run at each corner, before and after the change.
+The series resistor and the longer load move the charge per pulse by 0.05% at most, and the transfer
+rows by 0.03% FS. Each figure below is one nominal run at each corner, before and after the change.
 
 | Figure | tt before / after | slow before / after | fast before / after |
 |---|---|---|---|
-| dac_charge charge_error_pct | +0.191 / +0.214 | +0.241 / +0.247 | +0.059 / +0.063 |
-| dac_charge steer_step_mv | -0.57 / -1.15 | -0.10 / -0.27 | -1.37 / -1.15 |
-| transfer gain_error_pct | -0.103 / -0.122 | -0.375 / -0.384 | +0.962 / +0.978 |
-| transfer offset_pct | -0.054 / -0.051 | -0.080 / -0.078 | +0.027 / +0.034 |
+| dac_charge charge_error_pct | +0.191 / +0.224 | +0.241 / +0.249 | +0.059 / +0.104 |
+| dac_charge steer_step_mv | -0.57 / -1.44 | -0.10 / -0.33 | -1.37 / -2.34 |
+| transfer gain_error_pct | -0.103 / -0.130 | -0.375 / -0.387 | +0.962 / +0.933 |
+| transfer offset_pct | -0.054 / -0.050 | -0.080 / -0.077 | +0.027 / +0.039 |
 
 ## Power-up
 

@@ -5,5 +5,5 @@ offset. Alone, the longer load lowered the pulse-state phase margin of the dump_
 54.8 to 46.3 degrees at tt and from 57.9 to 49.7 at slow, because its gate capacitance brings the
 mirror pole at the first stage's load down near the unity-gain frequency.
 
-Fix: the load stays 2/2, and the 30 kOhm resistor in series with the Miller capacitor gives the
-phase back (65.8 degrees at tt, the worst corner).
+Fix: the load stays 2/2, and a resistor in series with the Miller capacitor gives the phase back
+(65.8 degrees at tt, the worst corner, with 30 kOhm, and 70.5 degrees with the 40 kOhm finally used).
