@@ -49,10 +49,11 @@ then sat near twice fu and the margin was 55 degrees at tt. Rz must exceed 1/gm6
 (12 kOhm at tt) for a left-half-plane zero. p3 falls as Rz grows, to about 43 MHz in the dump state
 at 40 kOhm, and the held node recovers a little more slowly after each pulse (charge error +0.104%
 at fast against +0.063% at 30 kOhm). 30 kOhm gave 65.8 degrees at tt, and 40 kOhm is used because
-the loop bench's operating point converges with it in every case (see the failure notes).
+the loop bench's operating point converges with it in every case (failure note "Loop bench operating point with the series
+resistor").
 
 The operating-point figures below come from an `op` of the dump_hold_loop circuit at each corner and
-state. The bench figures come from `signoff sim signoff/yelmon.toml dump_hold_loop --corner CORNER
+state, with C1 and C2 summed from the devices' gate, junction and gate-drain capacitances there. The bench figures come from `signoff sim signoff/yelmon.toml dump_hold_loop --corner CORNER
 --samples 0`.
 
 | Corner | State | gm1, uS | gm6, uS | C1, fF | C2, fF | A0 predicted / bench, dB | fu predicted / bench, MHz | p2, MHz | z, MHz | PM predicted / bench, deg |
