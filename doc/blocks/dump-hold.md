@@ -110,6 +110,10 @@ rows by 0.03% FS. Each figure below is one nominal run at each corner, before an
 | transfer gain_error_pct | -0.103 / -0.130 | -0.375 / -0.387 | +0.962 / +0.933 |
 | transfer offset_pct | -0.054 / -0.050 | -0.080 / -0.077 | +0.027 / +0.039 |
 
+The loop bench (512 clocks at half scale, and test mode with TSEL low and high) runs at all three
+corners with the 40 kOhm amplifier: mean error -0.24, 0.00 and +0.24% FS, longest run 3, 4 and 4
+bits, and SUM from 0.401 to 0.475 V at tt, 0.365 to 0.427 V at slow and 0.432 to 0.523 V at fast.
+
 ## Power-up
 
 The power_up bench ramps VDD and IREF from zero in 1 us, with the photodiode at 100 uA, RST held and
