@@ -15,3 +15,7 @@ Hand runs of the same deck at tt moved the figure little: the photodiode's suppl
 gave 16.2 us, the photocurrent ramped with VDD 15.5 us, and 20 uA in place of 100 uA 15.7 us. The
 cause therefore lies in the bias and gate-line start-up, not in the input. Still open: a driver for
 VBP, or a start-up path that discharges IGATE while RST is held, would shorten both steps.
+
+The datasheet's 15 us had come from one transient at slow in the design review. It now asks you to
+hold RST for 20 us after VDD and IREF are up, which covers the bench's 16.2 us at tt with margin, and
+the row power_up_settling holds the circuit to that 20 us.
