@@ -376,8 +376,11 @@ worked on the schematic with the dac_charge bench and hand decks.
      - The amplifier is a feedback loop, and no bench or row of the project shows its margin. The
        56 to 82 degrees come from an .ac hand deck.
      - Serious
-     - None yet. The loop is inside the support cell, so its bench needs a net of the cell to probe.
-     - Listed in signoff/pending.
+     - The held node and the pair's sensing gate are ports of the support cell (HOLD and
+       HOLD_SENSE), which every other bench and the top level join. In the pulse state the margin
+       was 54.8 degrees at tt, so the Miller capacitor now has 40 kOhm of rppd in series.
+     - dump_hold_loop bench, row dump_hold_phase_margin: 70.5, 78.3 and 80.8 degrees at tt, slow and
+       fast (pulse state, the worse). Met.
    * - 6.2
      - The loop bench's bitstream measurement counted an aborted transient, which ngspice pads with
        zeros to its stop time, as if it were measured (density 0.3535 at slow).
@@ -397,10 +400,63 @@ worked on the schematic with the dac_charge bench and hand decks.
        figures) moves the charge per pulse from +0.04% to -0.36% or +0.49% at fast, against +0.11% at
        tt, where the mismatch row is judged.
      - Minor
-     - None yet. A larger NMOS load (2/2 um) would halve the offset.
-     - Review's hand decks. Listed.
+     - The NMOS load is 2/2 um: 9.6 mV at 3 sigma (30 hand mismatch runs at tt), against 20.8 mV.
+     - Review's hand decks. The offset's effect at fast is still judged by no row. Listed.
    * - 6.5
      - The steering note still gave the supply current before the savings (403.2 uA).
      - Minor
      - Note corrected: 396.9 uA at tt.
      - Supply bench at tt.
+
+Review of the gate-line follower's current shaping
+--------------------------------------------------
+
+The mirror's second harmonic was -72.7 dBc at fast. A branch in the support cell now shapes the
+follower's current: a 5/10 device gx, its gate on a replica of one mirror unit at 0.625 uA and its source
+on IGATE through 25 kOhm, adds six times its current to a 960/10 sink, so the follower's current falls
+as the input rises and the feedforward capacitor carries a harmonic current that cancels the input
+node's other capacitance. The change was reviewed apart from its design, with the gate_loop and
+mirror_sine benches changed by hand and hand decks on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 7.1
+     - At ff and -40 C with 0 to 5 uA in, the gate-line loop had 58.4 degrees (61.8 before the change),
+       because the branch's positive feedback lowers the follower's effective transconductance where
+       its current is largest. The row swept only 20, 100 and 200 uA at each corner's own temperature.
+     - Serious
+     - The feedforward capacitor is 30 pF instead of 25 pF. The gate_loop bench now sweeps 0, 5, 20,
+       100 and 200 uA, and its row runs each corner's process and supply at -40, 27 and 105 C.
+     - gate_loop bench: worst 62.1 degrees (ff, 1.32 V, -40 C, 2 pF). Met. Harmonic with 30 pF:
+       -84.2, -89.8 and -86.3 dBc at tt, slow and fast.
+   * - 7.2
+     - With a 20 pF photodiode the harmonic is -71.1 dBc at fast (-63.5 before the change) and -75.6 at
+       tt, which the harmonic row, at 2 pF, does not judge.
+     - Minor
+     - None. The photodiode's own capacitance dominates there.
+     - Review's runs of mirror_sine at 20 pF. Listed.
+   * - 7.3
+     - Under mismatch at tt (14 samples) the harmonic spreads from -79.2 to -92.2 dBc, with 2 samples
+       above -80. Before the change 6 of 12 samples missed, so the spread comes from the mirror.
+     - Minor
+     - None. The harmonic row judges the nominal circuit.
+     - Review's mismatch runs of mirror_sine. Listed.
+   * - 7.4
+     - Outside the change: in test mode at slow, with 200 uA still driven into the IIN pin, the output
+       reads 7.69 uA instead of 5.58 (TSEL low), so the pin shunt does not hold the pin at slow.
+     - Minor
+     - None yet. It matters only if the laser lights the photodiode during a production test.
+     - Review's hand deck. Listed.
+   * - 7.5
+     - The mirror_sine bench's correlation window started at a time printed to six digits, so the
+       mean output current leaked into the harmonics (a floor near -87 dBc).
+     - Minor
+     - The bench removes the mean before it correlates.
+     - mirror_sine bench. The circuit before the change then reads -72.7 dBc at fast.
