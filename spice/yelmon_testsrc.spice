@@ -42,8 +42,10 @@ xshunt IIN TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * In test mode every current is a copy of the same line, so the leakage cancels in the density.
 xtgn VBT TEST VBP VSS sg13_lv_nmos w=10u l=0.13u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xtgp VBT TESTB VBP VDD sg13_lv_pmos w=10u l=0.13u ng=1
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The PMOS is 2/1 because a 10/0.13 device, off at Vgs = 0 in normal mode, leaked 34 nA from the
+* parked line into VBP at fast and lowered every copy of VBP by 0.27% against IREF.
+xtgp VBT TESTB VBP VDD sg13_lv_pmos w=2u l=1u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtgu VBT TEST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

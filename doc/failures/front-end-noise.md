@@ -25,3 +25,28 @@ must be degenerated in proportion, which is a change of the bias scheme and need
 Still open, listed with its best figure. The next step is the degenerated PMOS units with every copy of
 VBP degenerated alike (which also lets the units' gate area, and so VBP's gate tunnelling, shrink),
 and more overdrive in the mirror's output unit, whose noise reaches the input eight times over.
+
+Attempt 3: every PMOS copy of VBP degenerated alike. Each unit was a 10.4 kOhm rppd (0.13 V at tt)
+above a 120/6 PMOS in place of the two 60/10 devices, and every copy, in the core, the test source, the
+support cell and the bias cell, scaled its resistor and device widths with its current, with VBPC and
+the cascodes unchanged. On the schematic (without the follower's current shaping) the in-band noise fell
+from 8.05, 7.89 and 8.24 nA to 6.84, 6.42 and 7.26 nA at tt, slow and fast. The DAC's white density at
+39 kHz fell from 57.0 to 45.8 pA/sqrt(Hz) at tt, within 2% of the degenerated unit's equation. The
+test-mode reading at 180 uA met its row at every corner (-0.076, -0.134 and -0.123 %FS), because the
+units tunnel less, and a leaking gate switch of the test units was found (fixed on its own, see the
+note on that switch).
+
+The row is still missed, for two reasons. The resistor's drop sets the white noise (4kT/R for large
+g_m R), and it cannot exceed about 0.13 V: at slow with 200 uA the input node sits at 0.72 V, and the
+pedestal units' resistor, device and cascode share the remaining 0.36 V. A 0.15 V drop gave 6.58 nA at
+tt but put the test units at their knee at slow. Second, the mirror's output unit (about 12.7 nA^2 of
+the 46.8 nA^2 at tt) reaches the input eight times over, and more overdrive in the mirror would raise the
+input node into the same 0.36 V. Meeting 4.5 nA needs about 0.3 V more headroom above the input node at
+slow, or a pedestal and DAC that are not copies of one gate line.
+
+Not adopted: the change of bias scheme needs its own review and the core drawn again, and with it the
+gain error's spread over 30 samples at tt reached -0.90 %FS (past the 0.75 %FS stretch goal) and the
+test reading at 180 uA still missed its mismatch row on its spread (-0.25 to +0.13 %FS). Sub-tries of
+this attempt (a small 40/2 degenerated unit raised the flicker noise to 9.46 nA; the degenerated dump
+hold tail and equalizer tail lost headroom at slow) were recorded with it. After three attempts the
+row stays open with its best figure on the circuit as built, 8.05, 7.89 and 8.24 nA.
