@@ -40,54 +40,65 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/yelmon.toml`, called by `make test` in
-`.ci/run` on a clean clone of commit daafce1 with an empty HOME, on 2026-12-25. Later commits change
-documents, scripts and comments, not the circuit. All figures come from the schematic: transistors
-with the kit's models, junction areas and perimeters, and estimated wire loads. No layout is drawn or extracted, and the loop model is not
-built. The run ends with `SIGNOFF OPEN`, not signed off: every item that does not pass is on the open
-list, signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e13a7c3 with an empty
+HOME, on 2026-12-25, which calls `make test`: `signoff run signoff/core.toml` and then
+`signoff run signoff/yelmon.toml`. Later commits change documents only. The whole-circuit figures
+come from transistors with the kit's models: the drawn core from its extracted layout (Magic's
+netlist, its parallel fingers joined and its shorted dummies dropped by layout/merge_fingers.py, every
+capacitance kept), and every other block from its schematic with junction areas and estimated wire
+loads. The loop model is not built. signoff/core.toml ends `SIGNOFF PASS` and signoff/yelmon.toml
+`SIGNOFF OPEN`, which is not signed off: every item that does not pass is on the open list,
+signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_tt: bitstream mean error at 100 uA, 512 clocks | +-1 %FS | -0.24 | | | met |
 | function: the same at every corner | +-1 %FS | -0.24 | 0.00 | +0.24 | met |
-| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.55 to +0.37 | | | met, stretch met |
-| offset, 30 samples | +-0.5 %FS | -0.19 to +0.08 | | | met |
-| mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.020 | 0.020 | 0.037 | met |
-| pin_voltage at 200 uA | 0.9 V | | 0.721 | | met |
-| ota1_phase_margin | 60 deg | 78.9 | 87.7 | 65.0 | met |
+| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.46 to +0.34 | | | met, stretch met |
+| offset, 30 samples | +-0.5 %FS | -0.15 to +0.09 | | | met |
+| mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.020 | 0.020 | 0.047 | met |
+| mirror_ratio_change on the core alone (signoff/core.toml, Magic's netlist) | 0.2 % | 0.020 | 0.020 | 0.047 | met |
+| pin_voltage at 200 uA | 0.9 V | | 0.727 | | met |
+| ota1_phase_margin | 60 deg | 79.0 | 87.7 | 65.0 | met |
 | ota2_phase_margin | 60 deg | 66.8 | 64.8 | 69.8 | met |
-| supply_current at 200 uA | 400 uA | 395.6 | | | met |
+| supply_current at 200 uA | 400 uA | 397.7 | | | met |
 | sndr | 75 dB | | | | not built (loop model) |
 | model_agreement | 0.5 %FS | | | | not built (loop model) |
 | counter_bench, counter_reset, counter_route, counter setup and hold at slow and fast | 0 failures, 0 ns slack | | | | not built (counter) |
-| gain_error_corners (own row): nominal gain error | +-1.5 %FS | | -0.36 | +0.97 | met |
-| offset_corners (own row): nominal offset | +-0.5 %FS | | -0.08 | +0.03 | met |
-| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.30, -0.50 | | +1.38, +0.57 | met |
-| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.400 | | -0.404 | met |
+| Core DRC, LVS and extraction (signoff/core.toml) | 0 errors, match | | | | met |
+| gain_error_corners (own row): nominal gain error | +-1.5 %FS | -0.12 | -0.37 | +0.67 | met |
+| offset_corners (own row): nominal offset | +-0.5 %FS | -0.05 | -0.08 | +0.02 | met |
+| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.28, -0.52 | | +1.08, +0.26 | met |
+| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.400 | | -0.408 | met |
 | test_mode (own row): TEST = 1, TSEL = 0 and 1, 512 clocks | +-1 %FS | -0.28 and -0.45 | | | met |
-| sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.401 | 0.366 | 0.432 | met |
+| sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.401 | 0.365 | 0.432 | met |
 | sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.427 | | met |
 | run_length (own row): longest run of equal bits at half scale | 5 bits | 3 | 4 | 4 | met |
-| pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -7.6 | -14.6 | -17.3 | met |
-| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.031 | -0.014 | -0.073 | met |
-| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.274 | -0.202 | -1.002 | missed |
-| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.045 to -0.014 | | | met |
-| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.389 to -0.159 | | | missed |
-| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -80.6 | -83.0 | -71.8 | missed at fast |
-| gate_driver_phase_margin (own row), photodiode 2 and 20 pF | 60 deg | 66.1, 71.7 | 66.2, 71.3 | 68.0, 72.6 | met |
-| mirror_equalizer_phase_margin (own row) | 60 deg | 80.6 | 82.6 | 78.8 | met |
-| front_end_noise (own row): in-band input noise, estimate from .noise | 4.5 nA | 8.05 | 7.89 | 8.24 | missed |
+| pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -6.8 | -13.3 | -16.5 | met |
+| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.031 | -0.014 | -0.047 | met |
+| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.277 | -0.220 | -0.755 | missed |
+| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.043 to -0.014 | | | met |
+| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.377 to -0.156 | | | missed |
+| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -84.2 | -89.8 | -86.4 | met |
+| gate_driver_phase_margin (own row): 0 to 200 uA, 2 and 20 pF, -40, 27 and 105 C | 60 deg | 64.5 | 66.3 | 62.1 | met |
+| mirror_equalizer_phase_margin (own row) | 60 deg | 80.7 | 82.6 | 78.7 | met |
+| dump_hold_phase_margin (own row): dump hold amplifier, pulse and dump states | 60 deg | 70.5 | 78.3 | 80.7 | met |
+| power_up_settling (own row): mirror output within 0.1% FS after a 1 us ramp | 20 us | 16.3 | 14.8 | 11.1 | met |
+| front_end_noise (own row): in-band input noise, estimate from .noise | 4.5 nA | 8.05 | 7.89 | 8.18 | missed |
 
-The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode
-(0.28% at tt, 1.1% at fast), which the external input does not share. The harmonic at fast and the
-noise are open as well (signoff/pending). The crossed corners, run once outside CI, are in
-doc/crossings.md: every block works there, and the loop's lowest SUM at ff, 1.08 V and 105 C (0.346 V
-against the sum_low row's 0.35 V) is listed. The design reviews of this circuit are in
-doc/design_review.rst.
+In the first ratio row the whole circuit's benches see the merged netlist; signoff/core.toml holds the
+same row on Magic's netlist of the core alone, with the support cell, test source and bias from their
+schematics, and its figures agree within 0.001%. Magic extracts 3.78 pF of wiring on the core. The
+layout is described in doc/blocks/core-layout.md, with the own rule checks of `make rules` (LU.b worst
+5.86 um, no wide-metal spacing violation).
 
-The spec check took 1355 s of wall time on 8 cores, and the whole of `.ci/run` 23 minutes. Each
-530-clock loop run is one single-thread ngspice process of about 8 minutes.
+The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode,
+which the external input does not share; the noise is open as well. Each has three recorded attempts
+(signoff/pending). The crossed corners, run once outside CI on the schematic before the core was drawn,
+are in doc/crossings.md. The design reviews of this circuit are in doc/design_review.rst.
+
+The spec check of signoff/yelmon.toml took 1003 s of wall time on 8 cores, and the whole of `.ci/run`
+18 minutes. Each 530-clock loop run is one single-thread ngspice process of about 8 minutes.
 
 ## Where the circuit departs from the plan and the specification
 
@@ -100,16 +111,19 @@ The spec check took 1355 s of wall time on 8 cores, and the whole of `.ci/run` 2
   offset. This departure from the specification's text is recorded in the design review and awaits
   acceptance.
 - The mirror's gate line (about 100 pF) is driven by an NMOS source follower from the input node, with
-  a 25 pF feedforward capacitor for its loop, so the photocurrent no longer charges it
-  (doc/blocks/input-mirror.md).
+  a 30 pF feedforward capacitor for its loop, so the photocurrent no longer charges it. A small branch
+  shapes the follower's current against the mirror current, so that the feedforward capacitor's
+  harmonic current cancels that of the input node's other capacitance (doc/blocks/input-mirror.md).
 - The swap switch is a transmission gate, and an NMOS shunts the IIN pin to VSS in test mode, because
   the NMOS switch's gate at VDD tunnelled about 1 uA into the input at fast.
 - The DAC's dump path ends in a node that a two-stage amplifier holds at SUM's voltage, because with
   the dump node at ground the steering node moved at each pulse and the pulse lost 1.7 to 2.1% of its
   charge at fast (doc/failures/dac-steering-node-charge.md). The top level still ties DUMP to VSS.
+  The held node and the amplifier's sensing gate are ports of the support cell (HOLD and HOLD_SENSE),
+  joined at the top level, so that a bench can break the loop (doc/blocks/dump-hold.md).
 - The support circuits (steering pair, dump hold, VBNC bias, gate-line follower, equalizer, hold and
   feedforward capacitors) are a cell of their own, yelmon_support, so that yelmon_core is the regular
-  array that will be drawn.
+  array that is drawn (doc/blocks/core-layout.md).
 - OTA1 is the planned PMOS-input folded cascode followed by a common-source output stage with Miller
   compensation (1.8 pF and 2.4 kOhm of rppd), about 195 uA in all, because the folded cascode alone
   could not sink the DAC pulse (doc/failures/ota1-sink.md). A 1 pF capacitor holds SUM at the DAC's

@@ -59,9 +59,10 @@ IREF, the resistor end it couples to most. signoff/core.toml simulates Magic's n
 
 | Figure | Netlist | tt | slow | fast |
 |---|---|---|---|---|
-| mirror_ratio_change (%) | schematic | 0.020 | 0.020 | 0.037 |
-| mirror_ratio_change (%) | Magic's extraction, signoff/core.toml | 0.0203 | 0.0202 | 0.0370 |
-| mirror_ratio_change (%) | merged extraction, signoff/yelmon.toml | 0.0199 | | |
+| mirror_ratio_change (%) | schematic, CI run before the core was drawn | 0.020 | 0.020 | 0.037 |
+| mirror_ratio_change (%) | Magic's extraction, signoff/core.toml | 0.0202 | 0.0202 | 0.0466 |
+| mirror_ratio_change (%) | merged extraction, signoff/yelmon.toml | 0.0202 | 0.0202 | 0.0465 |
 
-The schematic figures come from the CI run in the README, the extracted ones from
-`signoff sim CONFIG mirror --corner CORNER`.
+The extracted figures come from the `.ci/run` that the README's results table gives. The rise at fast
+from 0.037 to 0.047% came with the follower's current shaping in the support cell, not with the layout:
+before that change the same core.toml bench on Magic's netlist gave 0.0370% at fast, as the schematic.

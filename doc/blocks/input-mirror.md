@@ -37,7 +37,7 @@ inversion, so that it stays close to saturation with IGATE at 0.07 V at fast. Th
 1.25 uA from VBP, which gives 7.5 uA, plus six times the current of the shaping branch below.
 
 IIN_INT integrates the loop error on the photodiode and wiring capacitance C_in, and IGATE is a second
-pole at the follower's transconductance over C_G = 100 pF. The 25 pF capacitor Cff from IIN_INT to IGATE
+pole at the follower's transconductance over C_G = 100 pF. The 30 pF capacitor Cff from IIN_INT to IGATE
 adds a zero:
 
     T(s) = g_m H(s) / (s (C_in + Cff (1 - H(s))))      H(s) = (g_f + s Cff) / (g_f + s (Cff + C_G))
@@ -71,37 +71,36 @@ zero input, where I_x is largest. At 100 uA the follower carries 9.9 uA at tt an
 (hand deck), against 7.7 and 7.8 uA before. The wide sink and the branch add 2.1 uA to the supply
 at tt.
 
-The correlation window of the mirror_sine bench starts at a rounded time (107.368 us), so about
-0.27 nA of the mean output current leaks into its second harmonic, a floor near -87 dBc. Resampled over
-exactly one period, the same runs give -83.6 dBc (tt) and -85.7 dBc (slow) for the circuit before this
-change, where the bench printed -80.5 and -82.9.
+The branch's positive feedback lowers the follower's effective conductance where I_x is largest, near
+zero input. With 25 pF the gate-line loop kept only 58.8 degrees at ff and -40 C with 0 uA in, so Cff
+is 30 pF (62.1 degrees there). Cff also sets the balance of the cancellation: 37.5 pF gave 65.5 degrees
+but -81.7 dBc at tt.
+
+The mirror_sine bench removes the mean output current before it correlates, because its window starts
+at a time printed to six digits and the mean leaked into the harmonics (a floor near -87 dBc). The
+circuit before the shaping branch reads -72.7 dBc at fast on the corrected bench.
 
 ## Results
 
-From `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0 -j 1`, with the drawn core
-extracted and the support cell on its schematic. Phase margins are the worst of 20, 100 and 200 uA,
-with a 2 pF and a 20 pF photodiode.
+From the `.ci/run` that the README's results table gives, with the drawn core extracted, the support
+cell on its schematic and Cff at 30 pF. The gate-line margin is the worst of 0, 5, 20, 100 and 200 uA,
+with a 2 pF and a 20 pF photodiode, and of -40, 27 and 105 C at each corner's process and supply.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| mirror.ratio_change_pct | 0.2 % | 0.020 | 0.020 | 0.046 |
-| mirror.ratio_20, ratio_100, ratio_200 | | 8.024, 8.021, 8.021 | 8.026, 8.023, 8.022 | 8.025, 8.021, 8.021 |
-| mirror.pedestal_ua | | 3.105 | 3.110 | 3.080 |
+| mirror.ratio_change_pct | 0.2 % | 0.020 | 0.020 | 0.047 |
 | mirror.pin_v (200 uA) | 0.9 V at slow | 0.623 | 0.727 | 0.530 |
-| mirror_sine.hd2_dbc | -80 dBc | -84.6 | -90.5 | -82.1 |
-| gate_loop.pm_deg, 2 pF and 20 pF | 60 deg | 63.9, 67.7 | 64.8, 68.4 | 64.0, 66.4 |
-| mirror_eq_loop.pm_deg | 60 deg | 80.7 | 82.6 | 78.8 |
-| transfer.test_current_lo_pct | 0.1 %FS | -0.031 | -0.015 | -0.074 |
+| mirror_sine.hd2_dbc | -80 dBc | -84.2 | -89.8 | -86.4 |
+| gate_loop.pm_deg, worst | 60 deg | 64.5 | 66.3 | 62.1 |
+| mirror_eq_loop.pm_deg | 60 deg | 80.7 | 82.6 | 78.7 |
+| transfer.test_current_lo_pct | 0.1 %FS | -0.031 | -0.014 | -0.047 |
 | supply.idd_ua (200 uA) | 400 uA at tt | 397.7 | | |
 
-Resampled over exactly one period, the mirror_sine runs give -86.2 dBc at tt, -90.9 at slow and -88.6
-at fast (hand deck). With a 20 pF photodiode, which the bench does not cover, the same hand deck gives
+With a 20 pF photodiode, which the bench does not cover, a hand deck with the earlier 25 pF Cff gave
 -77.5 dBc at tt and -72.2 dBc at fast, against -70.0 and -63.8 before the shaping branch. The
 photodiode's own capacitance then dominates.
 
-The shaping branch lowers the gate-line loop's margin by 2 to 4 degrees, because the follower's
-effective conductance falls. A hand copy of the gate_loop bench at 0 uA of input gives 62.1 degrees at
-tt and 63.4 at slow with 2 pF, and 79 to 81 degrees at fast. A power-up hand deck (VDD, IREF and the
+A power-up hand deck (VDD, IREF and the
 input ramped over 10 us) settles by 40 us at every corner to the static output current at 0, 100 and
 200 uA. The pedestal tracks the DAC units, so its 1.5% at fast is the DAC's own shortfall from VBP's
 gate tunnelling and cancels in the density.
