@@ -80,7 +80,8 @@ xgs IGATE gbias VSS VSS sg13_lv_nmos w=960u l=10u ng=96
 * as second harmonic. gx sees a replica unit's gate voltage at 15 uA against IGATE, so six times
 * its current joins the sink in inverse proportion to the mirror current, the Vgs falls slightly
 * as IGATE rises, and Cff's current cancels the bend of the input node's other capacitance.
-* The 25 kOhm resistor keeps this positive feedback well below the follower's gm near zero input.
+* The 25 kOhm resistor keeps this positive feedback below the follower's gm near zero input,
+* where it still costs the gate-line loop about 3 degrees.
 xgta gt_m VBP VDD VDD sg13_lv_pmos w=3u l=10u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xgtb gtop VBP gt_m VDD sg13_lv_pmos w=3u l=10u ng=1
