@@ -42,7 +42,8 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit e13a7c3 with an empty
 HOME, on 2026-12-25, which calls `make test`: `signoff run signoff/core.toml` and then
-`signoff run signoff/yelmon.toml`. Later commits change documents only. The whole-circuit figures
+`signoff run signoff/yelmon.toml`. Later commits change documents, the loop plot and one comment in
+the support cell's netlist, not the circuit. The whole-circuit figures
 come from transistors with the kit's models: the drawn core from its extracted layout (Magic's
 netlist, its parallel fingers joined and its shorted dummies dropped by layout/merge_fingers.py, every
 capacitance kept), and every other block from its schematic with junction areas and estimated wire
