@@ -3,7 +3,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
-BENCHES := transfer mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop noise
+BENCHES := transfer transfer_duty mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop noise \
+           gate_loop mirror_eq_loop dac_charge dump_hold_loop power_up
 
 .PHONY: test unit generate layout rules signoff pending crossings $(BENCHES)
 

@@ -1,6 +1,6 @@
 * yelmon power-up with reset held
 
-.param tramp=1u tstop=40u
+.param tramp=1u
 
 * supply ramp from zero; the photodiode returns to its own supply, already up
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
