@@ -40,10 +40,9 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e13a7c3 with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 64d45b6 with an empty
 HOME, on 2026-12-25, which calls `make test`: `signoff run signoff/core.toml` and then
-`signoff run signoff/yelmon.toml`. Later commits change documents, the loop plot and one comment in
-the support cell's netlist, not the circuit. The whole-circuit figures
+`signoff run signoff/yelmon.toml`. An earlier run on e13a7c3 gave the same figures. The whole-circuit figures
 come from transistors with the kit's models: the drawn core from its extracted layout (Magic's
 netlist, its parallel fingers joined and its shorted dummies dropped by layout/merge_fingers.py, every
 capacitance kept), and every other block from its schematic with junction areas and estimated wire
@@ -98,7 +97,7 @@ which the external input does not share; the noise is open as well. Each has thr
 (signoff/pending). The crossed corners, run once outside CI on the schematic before the core was drawn,
 are in doc/crossings.md. The design reviews of this circuit are in doc/design_review.rst.
 
-The spec check of signoff/yelmon.toml took 1003 s of wall time on 8 cores, and the whole of `.ci/run`
+The spec check of signoff/yelmon.toml took 989 s of wall time on 8 cores, and the whole of `.ci/run`
 18 minutes. Each 530-clock loop run is one single-thread ngspice process of about 8 minutes.
 
 ## Where the circuit departs from the plan and the specification
