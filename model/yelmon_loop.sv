@@ -1,0 +1,284 @@
+// yelmon loop model
+`timescale 1ns/1ps
+
+module yelmon_loop (
+  input  logic clk,
+  input  logic rst,
+  input  logic test,
+  input  logic tsel,
+  input  real  iin,
+  output logic bitstream
+);
+
+  // Design values, replaced by the block runs' figures through +loop_params
+  real period            = 50e-9;
+  real high_time         = 25e-9;
+  real vdd               = 1.2;
+  real vcm1              = 0.42;
+  real vcm2              = 0.54;
+  real sink_gain         = 0.125;
+  real sink_offset       = 3.125e-6;
+  real sink_curvature    = 0.0;
+  real sum_conductance   = 1e-7;
+  real mirror_pole_hz    = 1e6;
+  real test_current_low  = 20e-6;
+  real test_current_high = 180e-6;
+  real dac_charge        = 62.5e-6 * 25e-9;
+  real c1                = 15e-12;
+  real c2                = 2e-12;
+  real r2                = 100e3;
+  real rz2               = 60e3;
+  real ota1_gain         = 3000.0;
+  real ota2_gain         = 300.0;
+  real ota1_unity_hz     = 60e6;
+  real ota2_unity_hz     = 60e6;
+  real latch_offset      = 0.0;
+  real noise_white       = 0.0;
+  real noise_flicker     = 0.0;
+  real dac_noise_white   = 0.0;
+  real dac_noise_flicker = 0.0;
+
+  // Integration step and the flicker generator's poles
+  localparam real MAX_STEP = 2.5e-9;
+  localparam int POLES = 12;
+  localparam real LOWEST_POLE_HZ = 10.0;
+  localparam real POLE_RATIO = 3.1622776601683795;
+  localparam real PI = 3.141592653589793;
+
+  // State of the loop
+  real out1;
+  real out1_seen;
+  real charge2_v;
+  real out2;
+  real mirror_current;
+  real input_flicker [0:POLES-1];
+  real dac_flicker [0:POLES-1];
+  real last_time;
+  real last_iin;
+  logic clk_level;
+  logic rst_level;
+  logic decision;
+  logic noise_on;
+  integer seed;
+
+  initial begin
+    string path;
+    integer value;
+
+    noise_on = 0;
+    seed = 1;
+    if ($value$plusargs("loop_params=%s", path))
+      read_parameters(path);
+    if ($value$plusargs("loop_noise=%d", value))
+      noise_on = value != 0;
+    if ($value$plusargs("loop_seed=%d", value))
+      seed = value;
+
+    for (int k = 0; k < POLES; k++) begin
+      input_flicker[k] = 0.0;
+      dac_flicker[k] = 0.0;
+    end
+    mirror_current = sink_gain * iin;
+    last_time = 0.0;
+    last_iin = iin;
+    clk_level = clk;
+    rst_level = 1'b1;
+    hold_reset();
+  end
+
+  // Parameter file: one name and value a line, '#' starts a comment
+  task automatic read_parameters(input string path);
+    integer handle, fields;
+    string line, name;
+    real value;
+
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "yelmon_loop: cannot open %s", path);
+    while (!$feof(handle)) begin
+      if ($fgets(line, handle) == 0)
+        break;
+      if (is_blank(line))
+        continue;
+      fields = $sscanf(line, "%s %f", name, value);
+      if (fields != 2)
+        $fatal(1, "yelmon_loop: unreadable line in %s: %s", path, line);
+      set_parameter(name, value);
+    end
+    $fclose(handle);
+  endtask
+
+  function automatic bit is_blank(input string line);
+    for (int i = 0; i < line.len(); i++) begin
+      if (line[i] == "#")
+        return 1;
+      if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r")
+        return 0;
+    end
+    return 1;
+  endfunction
+
+  task automatic set_parameter(input string name, input real value);
+    if (name == "period") period = value;
+    else if (name == "high_time") high_time = value;
+    else if (name == "vdd") vdd = value;
+    else if (name == "vcm1") vcm1 = value;
+    else if (name == "vcm2") vcm2 = value;
+    else if (name == "sink_gain") sink_gain = value;
+    else if (name == "sink_offset") sink_offset = value;
+    else if (name == "sink_curvature") sink_curvature = value;
+    else if (name == "sum_conductance") sum_conductance = value;
+    else if (name == "mirror_pole_hz") mirror_pole_hz = value;
+    else if (name == "test_current_low") test_current_low = value;
+    else if (name == "test_current_high") test_current_high = value;
+    else if (name == "dac_charge") dac_charge = value;
+    else if (name == "c1") c1 = value;
+    else if (name == "c2") c2 = value;
+    else if (name == "r2") r2 = value;
+    else if (name == "rz2") rz2 = value;
+    else if (name == "ota1_gain") ota1_gain = value;
+    else if (name == "ota2_gain") ota2_gain = value;
+    else if (name == "ota1_unity_hz") ota1_unity_hz = value;
+    else if (name == "ota2_unity_hz") ota2_unity_hz = value;
+    else if (name == "latch_offset") latch_offset = value;
+    else if (name == "noise_white") noise_white = value;
+    else if (name == "noise_flicker") noise_flicker = value;
+    else if (name == "dac_noise_white") dac_noise_white = value;
+    else if (name == "dac_noise_flicker") dac_noise_flicker = value;
+    else $fatal(1, "yelmon_loop: unknown parameter %s", name);
+  endtask
+
+  // Reset: both capacitors shorted, latch at 0, DAC on the dump node
+  task automatic hold_reset();
+    out1 = vcm1;
+    out1_seen = vcm1;
+    charge2_v = 0.0;
+    out2 = vcm2 - rz2 * (vcm1 - vcm2) / r2;
+    decision = 1'b0;
+    bitstream = 1'b0;
+  endtask
+
+  function automatic real gaussian();
+    return $dist_normal(seed, 0, 1048576) / 1048576.0;
+  endfunction
+
+  // Flicker noise: one-pole sources a half decade apart, each with variance K*ln(ratio)
+  function automatic real step_flicker(input bit dac, input real coefficient, input real dt);
+    real pole, decay, sigma, sum;
+    sum = 0.0;
+    if (coefficient <= 0.0)
+      return 0.0;
+    pole = LOWEST_POLE_HZ;
+    sigma = $sqrt(coefficient * $ln(POLE_RATIO));
+    for (int k = 0; k < POLES; k++) begin
+      decay = $exp(-2.0 * PI * pole * dt);
+      if (dac) begin
+        dac_flicker[k] = decay * dac_flicker[k] + $sqrt(1.0 - decay * decay) * sigma * gaussian();
+        sum += dac_flicker[k];
+      end else begin
+        input_flicker[k] = decay * input_flicker[k] + $sqrt(1.0 - decay * decay) * sigma * gaussian();
+        sum += input_flicker[k];
+      end
+      pole *= POLE_RATIO;
+    end
+    return sum;
+  endfunction
+
+  // White noise held over one step of dt: variance S/(2 dt) for a one-sided density S
+  function automatic real white(input real density, input real dt);
+    if (density <= 0.0)
+      return 0.0;
+    return $sqrt(density / (2.0 * dt)) * gaussian();
+  endfunction
+
+  // Integrate the loop from the last event to now, with the clock and reset as they were
+  task automatic advance(input real now);
+    real span, dt, fraction, input_current, noise_current, dac_current, dac_noise;
+    real target, sum_error, into_sum, branch2, ideal_out2;
+    real mirror_decay, lag1, lag2, leak2, flicker_in, flicker_dac;
+    int steps;
+    logic dac_on;
+
+    span = now - last_time;
+    if (span <= 0.0)
+      return;
+    steps = $rtoi(span / MAX_STEP) + 1;
+    dt = span / steps;
+    dac_on = clk_level && decision && !rst_level;
+
+    mirror_decay = $exp(-2.0 * PI * mirror_pole_hz * dt);
+    lag1 = $exp(-2.0 * PI * ota1_unity_hz * dt);
+    lag2 = $exp(-2.0 * PI * ota2_unity_hz * dt);
+    leak2 = 1.0 / (ota2_gain * r2 * c2);
+
+    // Flicker sources change slowly: one draw per event
+    flicker_in = 0.0;
+    flicker_dac = 0.0;
+    if (noise_on) begin
+      flicker_in = step_flicker(1'b0, noise_flicker, span);
+      flicker_dac = step_flicker(1'b1, dac_noise_flicker, span);
+    end
+
+    for (int n = 1; n <= steps; n++) begin
+      fraction = real'(n) / steps;
+
+      // Input: the photodiode or a test current, through the mirror and its gate-line pole
+      if (test)
+        input_current = tsel ? test_current_high : test_current_low;
+      else
+        input_current = last_iin + fraction * (iin - last_iin);
+      noise_current = noise_on ? flicker_in + white(noise_white, dt) : 0.0;
+      target = sink_gain * (input_current + noise_current)
+             + sink_curvature * input_current * input_current;
+      mirror_current = target + mirror_decay * (mirror_current - target);
+
+      // DAC pulse in the high phase after a 1, with its own noise while it is on SUM
+      dac_current = 0.0;
+      if (dac_on) begin
+        dac_noise = noise_on ? flicker_dac + white(dac_noise_white, dt) : 0.0;
+        dac_current = dac_charge / high_time + sink_gain * dac_noise;
+      end
+
+      // First integrator: charge on C1, and the current lost into SUM's conductance
+      sum_error = -(out1 - vcm2) / ota1_gain;
+      into_sum = dac_current - mirror_current - sink_offset - sum_conductance * sum_error;
+      if (rst_level)
+        out1 = vcm1;
+      else
+        out1 = out1 - into_sum / c1 * dt;
+      out1_seen = out1 + lag1 * (out1_seen - out1);
+
+      // Second integrator: R2 into C2 with the zero resistor Rz2, leaking at OTA2's finite gain
+      branch2 = (out1_seen - vcm2) / r2;
+      if (rst_level)
+        charge2_v = 0.0;
+      else
+        charge2_v = charge2_v + (branch2 / c2 - leak2 * charge2_v) * dt;
+      ideal_out2 = vcm2 - charge2_v - rz2 * branch2;
+      out2 = ideal_out2 + lag2 * (out2 - ideal_out2);
+    end
+
+    last_time = now;
+    last_iin = iin;
+  endtask
+
+  // Events: both clock edges and the reset's
+  always @(clk or rst) begin
+    advance($realtime * 1e-9);
+
+    // Decide on the falling edge, for the next high phase
+    if (clk_level && !clk) begin
+      if (rst_level)
+        decision = 1'b0;
+      else
+        decision = (vcm2 - out2) > latch_offset;
+      bitstream <= decision;
+    end
+
+    if (rst)
+      hold_reset();
+    clk_level = clk;
+    rst_level = rst;
+  end
+
+endmodule
