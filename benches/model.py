@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from characterise import characterise  # noqa: E402
-from run import SAMPLE_RATE, FULL_SCALE, compile_model, run_loop  # noqa: E402
+from simulate import SAMPLE_RATE, FULL_SCALE, compile_model, run_loop  # noqa: E402
 from spectrum import coherent_bin, sndr  # noqa: E402
 
 OVERSAMPLING = 256

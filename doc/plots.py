@@ -1,20 +1,30 @@
 #!/usr/bin/env python3
-"""Datasheet plot of a loop run: python3 doc/plots.py RUN_FOLDER OUTPUT.png"""
+"""Datasheet plots from signoff's run folders.
 
+python3 doc/plots.py loop LOOP_RUN_FOLDER OUTPUT.png
+python3 doc/plots.py spectrum MODEL_RUN_FOLDER OUTPUT.png
+python3 doc/plots.py transfer OUTPUT.png MODEL_RUN_FOLDER... [--circuit AGREEMENT_RUN_FOLDER...]
+"""
+
+import math
 import os
 import sys
+import tempfile
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import bitstream  # noqa: E402
+import simulate  # noqa: E402
+import spectrum  # noqa: E402
 
 
-def main():
-    folder, output = sys.argv[1], sys.argv[2]
+def loop_plot(folder, output):
     print(f"reading {folder}")
     meta = bitstream.read_meta(os.path.join(folder, "loop.meta"))
     waves = bitstream.read_waves(os.path.join(folder, "loop.dat"))
@@ -39,6 +49,83 @@ def main():
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")
+
+
+def spectrum_plot(folder, output):
+    # Read the model's record near 19 kHz and drop its settling clocks
+    print(f"reading {folder}")
+    bits = spectrum.read_bits(os.path.join(folder, "tone_19k.bits"))
+    points = 1 << (len(bits).bit_length() - 1)
+    bits = bits[len(bits) - points:]
+    power = spectrum.power_spectrum(bits)
+    hertz = [k * simulate.SAMPLE_RATE / points for k in range(len(power))]
+
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    axes.semilogx(hertz[1:], [10 * math.log10(max(p, 1e-30)) for p in power[1:]], linewidth=0.5,
+                  color="black")
+    axes.axvline(simulate.SAMPLE_RATE / 512, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlim(hertz[1], simulate.SAMPLE_RATE / 2)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS per bin")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def corner_of(folder):
+    return os.path.basename(os.path.normpath(folder)).split("_")[0]
+
+
+def transfer_plot(output, models, circuits):
+    # Sweep the model over the range with each corner's parameters
+    levels = [k / 20 for k in range(21)]
+    clocks, settling = 8192, 1024
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for folder in models:
+        params = os.path.join(folder, "loop_params.txt")
+        work = tempfile.mkdtemp(prefix="transfer_")
+        image = simulate.compile_model(work)
+        errors = []
+        for level in levels:
+            bits = simulate.run_loop(image, work, f"level_{level:.2f}", settling + clocks, level * simulate.FULL_SCALE,
+                                params=params)
+            density = sum(bits[settling:]) / clocks
+            errors.append((density - 0.1 - 0.8 * level) / 0.8 * 100)
+        axes.plot([200 * level for level in levels], errors, marker=".", linewidth=0.9,
+                  label=f"model, {corner_of(folder)}")
+
+    # Mark the whole circuit's 512-clock means from the agreement runs
+    for folder in circuits:
+        with open(os.path.join(folder, "run.log")) as handle:
+            figures = dict(line.split(" = ") for line in handle.read().splitlines() if " = " in line)
+        level = float(folder.rstrip("/").split("level_")[1].split("_")[0])
+        error = (float(figures["circuit_ones"]) / bitstream.CLOCKS - 0.1 - 0.8 * level) / 0.8 * 100
+        axes.plot([200 * level], [error], marker="s", linestyle="none", color="black", markersize=4)
+    axes.plot([], [], marker="s", linestyle="none", color="black", markersize=4,
+              label="transistors, 512 clocks")
+    axes.set_xlabel("input current (uA)")
+    axes.set_ylabel("transfer error (% FS)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def main():
+    kind = sys.argv[1]
+    if kind == "loop":
+        loop_plot(sys.argv[2], sys.argv[3])
+    elif kind == "spectrum":
+        spectrum_plot(sys.argv[2], sys.argv[3])
+    elif kind == "transfer":
+        arguments = sys.argv[3:]
+        split = arguments.index("--circuit") if "--circuit" in arguments else len(arguments)
+        transfer_plot(sys.argv[2], arguments[:split], arguments[split + 1:])
+    else:
+        raise SystemExit(f"unknown plot {kind}")
 
 
 if __name__ == "__main__":
