@@ -46,3 +46,8 @@ pending:
 test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Run the test counter's Icarus benches, or the counter through the stock flow
+.PHONY: counter flow
+counter flow:
+	signoff sim $(CONFIG) $@ --corner tt --samples 0

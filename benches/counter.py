@@ -100,7 +100,7 @@ def main():
         return 1
 
     for item, value in counts.items():
-        print(f"counter.{item} = {value}")
+        print(f"{item} = {value}")
     return 0
 
 

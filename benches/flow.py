@@ -143,7 +143,7 @@ def run_flow():
     metric_count, antenna_nets = parse_route_metrics(read(os.path.join(paths["LOG_DIR"], "5_2_route.json")))
     if metric_count != drc_count:
         raise FlowError(f"route report lists {drc_count} violations and its metrics {metric_count}")
-    figures = {"flow.route_violations": drc_count + antenna_nets}
+    figures = {"route_violations": drc_count + antenna_nets}
 
     # Time each corner with its own Liberty alone
     for corner in CORNERS:
@@ -158,8 +158,8 @@ def run_flow():
         run([openroad, "-no_init", "-no_splash", "-exit", TIMING], log_path, work, corner_env,
             TIMING_TIMEOUT_SECONDS)
         setup, hold = parse_timing(read(log_path))
-        figures[f"flow.setup_slack_{corner}_ns"] = setup
-        figures[f"flow.hold_slack_{corner}_ns"] = hold
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
     return figures
 
 

@@ -45,7 +45,7 @@ module yelmon_counter_reset_tb;
     samples++;
     if (bad > 0) begin
       unknown_outputs += bad;
-      $display("unknown at %0t ns (%s): count %b done %b pass %b", $time / 1000, phase, count, done, pass);
+      $display("unknown at %.3f us (%s): count %b done %b pass %b", $realtime / 1000.0, phase, count, done, pass);
     end
   endtask
 

@@ -79,7 +79,7 @@ module yelmon_counter_tb;
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time / 1000, what);
+      $display("FAIL at %.3f us: %s", $realtime / 1000.0, what);
     end
   endtask
 
