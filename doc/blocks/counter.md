@@ -111,12 +111,12 @@ utilization in a die of 23838 um^2, and a whole flow run took about 80 s on 2 co
 is set by the bitstream, which arrives half a period after the launching edge, and the hold slack by
 the count's own feedback paths.
 
-Outside the benches, Yosys synthesizes the counter alone with no latch and no warning, and the
-flow's KLayout check of the final GDS (`make drc` of the flow, its minimal deck) was run once by hand.
-It reported 15 errors, all of them density rules over the whole block (AFil, GFil, Metal1 to Metal5
-and their fill, TopMetal1 and TopMetal2), because the block has no metal fill of its own. They are not
-counted in route_violations, which counts the router's violations and the nets that break the antenna
-rule.
+Outside the benches, Yosys synthesizes the counter alone with no latch, and its only warning is
+ABC's remark that the logic it optimizes holds no register. The flow's KLayout check of the final GDS
+(`make drc` of the flow, with its minimal deck) was run once by hand. It reported 15 errors, all of
+them density rules over the whole block (AFil, GFil, Metal1 to Metal5 and their fill, TopMetal1 and
+TopMetal2), because the block has no metal fill of its own. They are not counted in route_violations,
+which counts the router's violations and the nets that break the antenna rule.
 
 A planted fault, tests/faults/counter_lower_limit_exclusive.patch, compares the count with LIM_LO by >
 instead of >=. The counter testbench reports 16 failures with it.
