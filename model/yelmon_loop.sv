@@ -153,7 +153,7 @@ module yelmon_loop (
     out1 = vcm1;
     out1_seen = vcm1;
     charge2_v = 0.0;
-    out2 = vcm2 - rz2 * (vcm1 - vcm2) / r2;
+    out2 = vcm2 - rz2 * (vcm1 - vcm2) / r2 / (1.0 + (1.0 + rz2 / r2) / ota2_gain);
     decision = 1'b0;
     bitstream = 1'b0;
   endtask
@@ -195,7 +195,7 @@ module yelmon_loop (
   task automatic advance(input real now);
     real span, dt, fraction, input_current, noise_current, dac_current, dac_noise;
     real target, sum_error, into_sum, branch2, ideal_out2;
-    real mirror_decay, lag1, lag2, leak2, flicker_in, flicker_dac;
+    real mirror_decay, lag1, lag2, loaded2, flicker_in, flicker_dac, swing1, swing2;
     int steps;
     logic dac_on;
 
@@ -209,7 +209,7 @@ module yelmon_loop (
     mirror_decay = $exp(-2.0 * PI * mirror_pole_hz * dt);
     lag1 = $exp(-2.0 * PI * ota1_unity_hz * dt);
     lag2 = $exp(-2.0 * PI * ota2_unity_hz * dt);
-    leak2 = 1.0 / (ota2_gain * r2 * c2);
+    loaded2 = 1.0 + (1.0 + rz2 / r2) / ota2_gain;
 
     // Flicker sources change slowly: one draw per event
     flicker_in = 0.0;
@@ -248,13 +248,15 @@ module yelmon_loop (
         out1 = out1 - into_sum / c1 * dt;
       out1_seen = out1 + lag1 * (out1_seen - out1);
 
-      // Second integrator: R2 into C2 with the zero resistor Rz2, leaking at OTA2's finite gain
-      branch2 = (out1_seen - vcm2) / r2;
+      // Second integrator: R2 into Rz2 and C2, with S2 off VCM2 by OUT2's swing over OTA2's gain
+      swing1 = out1_seen - vcm2;
+      swing2 = -(swing1 * rz2 / r2 + charge2_v) / loaded2;
+      branch2 = (swing1 + swing2 / ota2_gain) / r2;
       if (rst_level)
         charge2_v = 0.0;
       else
-        charge2_v = charge2_v + (branch2 / c2 - leak2 * charge2_v) * dt;
-      ideal_out2 = vcm2 - charge2_v - rz2 * branch2;
+        charge2_v = charge2_v + branch2 / c2 * dt;
+      ideal_out2 = vcm2 + swing2;
       out2 = ideal_out2 + lag2 * (out2 - ideal_out2);
     end
 
