@@ -1,0 +1,407 @@
+#!/usr/bin/env python3
+"""Loop model parameters from block runs."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+DECK_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
+DECKS = ("filter", "input", "dac", "frontend")
+PERIOD = 50e-9
+HIGH_TIME = 25e-9
+LATCH_CLOCKS = 40
+DECK_TIMEOUT = 900
+
+# Figures each deck must print
+REQUIRED = {
+    "filter": ["c1_f", "r2_ohm", "rz2_ohm", "c2_f", "filter_done"],
+    "input": ["vdd_v", "vcm1_v", "vcm2_v", "iref_a", "sink_0u_a", "sink_20u_a", "sink_100u_a",
+              "sink_180u_a", "sum_conductance_s", "dac_normal_a", "sink_test_low_a",
+              "dac_test_low_a", "sink_test_high_a", "dac_test_high_a", "mirror_ac_points",
+              "input_done"],
+    "dac": ["dac_charge_c", "high_time_s", "dac_done"],
+    "frontend": ["vdd_v", "sum_error_v", "out1_error_v", "out2_error_v", "ota2_offset_v",
+                 "sum_error_dac_v", "ota1_ac_points", "ota2_ac_points", "noise_dump_points",
+                 "noise_on_points", "frontend_done"]
+    + ["latch_input_%d" % k for k in range(LATCH_CLOCKS)]
+    + ["latch_bit_%d" % k for k in range(LATCH_CLOCKS)],
+}
+
+# Parameter file order, with the unit that each is printed in
+PRINTED = [
+    ("period", "ns", 1e9),
+    ("high_time", "ns", 1e9),
+    ("vdd", "v", 1.0),
+    ("vcm1", "v", 1.0),
+    ("vcm2", "v", 1.0),
+    ("sink_gain", "", 1.0),
+    ("sink_offset", "ua", 1e6),
+    ("sink_curvature", "per_a", 1.0),
+    ("sum_conductance", "ns", 1e9),
+    ("mirror_pole_hz", "mhz", 1e-6),
+    ("test_current_low", "ua", 1e6),
+    ("test_current_high", "ua", 1e6),
+    ("dac_charge", "fc", 1e15),
+    ("c1", "pf", 1e12),
+    ("c2", "pf", 1e12),
+    ("r2", "kohm", 1e-3),
+    ("rz2", "kohm", 1e-3),
+    ("ota1_gain", "", 1.0),
+    ("ota2_gain", "", 1.0),
+    ("ota1_unity_hz", "mhz", 1e-6),
+    ("ota2_unity_hz", "mhz", 1e-6),
+    ("latch_offset", "mv", 1e3),
+    ("noise_white", "pa2", 1e24),
+    ("noise_flicker", "pa2", 1e24),
+    ("dac_noise_white", "pa2", 1e24),
+    ("dac_noise_flicker", "pa2", 1e24),
+]
+
+# ngspice output that voids a run
+FATAL = re.compile(r"^\s*error\b|aborted|timestep too small|no such vector|not available or has zero length"
+                   r"|cannot open|could not find", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class CharacteriseError(Exception):
+    """A block run failed or gave no usable figure."""
+
+
+def finite(value, name):
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise CharacteriseError("%s is not a finite number: %r" % (name, value))
+    return value
+
+
+# Fits
+
+def line(x1, y1, x2, y2):
+    """Slope and intercept of the line through two points."""
+    if x1 == x2:
+        raise ValueError("line through two points at the same x")
+    slope = (y2 - y1) / (x2 - x1)
+    return slope, y1 - slope * x1
+
+
+def parabola(points):
+    """Coefficients (a, b, c) of y = a + b*x + c*x^2 through three points."""
+    (x1, y1), (x2, y2), (x3, y3) = points
+    if len({x1, x2, x3}) != 3:
+        raise ValueError("parabola through points at the same x")
+    c = ((y3 - y1) / (x3 - x1) - (y2 - y1) / (x2 - x1)) / (x3 - x2)
+    b = (y2 - y1) / (x2 - x1) - c * (x1 + x2)
+    return y1 - b * x1 - c * x1 * x1, b, c
+
+
+def parabola_inverse(coefficients, y, near):
+    """The x nearest to near where the parabola reaches y."""
+    a, b, c = coefficients
+    if c == 0 or abs(c * near * near) < 1e-12 * abs(b * near):
+        return (y - a) / b
+    discriminant = b * b - 4 * c * (a - y)
+    if discriminant < 0:
+        raise ValueError("the parabola never reaches %g" % y)
+    roots = [(-b + sign * math.sqrt(discriminant)) / (2 * c) for sign in (1, -1)]
+    return min(roots, key=lambda x: abs(x - near))
+
+
+def noise_fit(frequencies, density):
+    """White and flicker coefficients of S(f) = white + flicker/f.
+
+    Least squares on the relative error, so that the white floor counts as much as the low end.
+    """
+    if len(frequencies) != len(density) or len(frequencies) < 3:
+        raise ValueError("noise fit needs three or more matching points")
+    s11 = s12 = s22 = r1 = r2 = 0.0
+    for f, s in zip(frequencies, density):
+        if f <= 0 or s <= 0:
+            raise ValueError("noise fit needs positive frequencies and densities")
+        u, v = 1.0 / s, 1.0 / (f * s)
+        s11 += u * u
+        s12 += u * v
+        s22 += v * v
+        r1 += u
+        r2 += v
+    determinant = s11 * s22 - s12 * s12
+    if determinant <= 0:
+        raise ValueError("noise fit is singular")
+    white = (r1 * s22 - r2 * s12) / determinant
+    flicker = (s11 * r2 - s12 * r1) / determinant
+    return white, flicker
+
+
+def crossing(frequencies, values, level, last=False):
+    """Frequency where values fall through level, interpolated on log frequency."""
+    found = None
+    for k in range(1, len(values)):
+        if values[k - 1] >= level > values[k]:
+            f1, f2 = math.log(frequencies[k - 1]), math.log(frequencies[k])
+            fraction = (values[k - 1] - level) / (values[k - 1] - values[k])
+            found = math.exp(f1 + fraction * (f2 - f1))
+            if not last:
+                return found
+    if found is None:
+        raise ValueError("no fall through %g" % level)
+    return found
+
+
+def value_at(frequencies, values, frequency):
+    """values interpolated at frequency on log frequency."""
+    for k in range(1, len(frequencies)):
+        if frequencies[k - 1] <= frequency <= frequencies[k]:
+            f1, f2 = math.log(frequencies[k - 1]), math.log(frequencies[k])
+            fraction = (math.log(frequency) - f1) / (f2 - f1)
+            return values[k - 1] + fraction * (values[k] - values[k - 1])
+    raise ValueError("%g Hz is outside the sweep" % frequency)
+
+
+def latch_offset(inputs, bits):
+    """Input where the decisions turn from 0 to 1, midway between the nearest of each."""
+    if len(inputs) != len(bits) or not inputs:
+        raise ValueError("latch offset needs one decision per input")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("latch decisions must be 0 or 1")
+    zeros = [x for x, bit in zip(inputs, bits) if bit == 0]
+    ones = [x for x, bit in zip(inputs, bits) if bit == 1]
+    if not zeros or not ones:
+        raise ValueError("the inputs never crossed the latch's threshold")
+    highest_zero, lowest_one = max(zeros), min(ones)
+    if highest_zero >= lowest_one:
+        raise ValueError("the decisions are not ordered by input: 0 at %g, 1 at %g"
+                         % (highest_zero, lowest_one))
+    return 0.5 * (highest_zero + lowest_one)
+
+
+# ngspice runs and their output
+
+def parse_figures(text, required=()):
+    """Figures printed as 'name = number'; raises on an ngspice error or a missing figure."""
+    figures = {}
+    for line_text in text.splitlines():
+        if FATAL.search(line_text):
+            raise CharacteriseError("ngspice: " + line_text.strip())
+        match = FIGURE.match(line_text)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError("garbled figure: " + line_text.strip())
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise CharacteriseError("missing figures: " + ", ".join(missing))
+    for name in required:
+        finite(figures[name], name)
+    return figures
+
+
+def read_table(path, columns, rows):
+    """Columns of a wrdata file written with one scale and named vectors."""
+    if not os.path.isfile(path):
+        raise CharacteriseError("missing data file " + path)
+    with open(path) as handle:
+        lines = [text.split() for text in handle if text.strip()]
+    if not lines or lines[0][0] != "frequency":
+        raise CharacteriseError("%s has no header line" % path)
+    table = []
+    for fields in lines[1:]:
+        if len(fields) != columns:
+            raise CharacteriseError("%s: garbled line %r" % (path, " ".join(fields)))
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise CharacteriseError("%s: garbled line %r" % (path, " ".join(fields)))
+        if not all(math.isfinite(value) for value in values):
+            raise CharacteriseError("%s: value not finite in %r" % (path, " ".join(fields)))
+        table.append(values)
+    if len(table) != rows:
+        raise CharacteriseError("%s holds %d rows, %d expected" % (path, len(table), rows))
+    return [list(column) for column in zip(*table)]
+
+
+def spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        path = os.path.join(osdi, model + ".osdi")
+        if not os.path.isfile(path):
+            raise CharacteriseError("missing model " + path)
+        lines.append("osdi " + path)
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(name, work_dir, header, netlist):
+    """Run one deck in its own folder and return its figures."""
+    folder = os.path.join(work_dir, name)
+    os.makedirs(folder, exist_ok=True)
+    for stale in os.listdir(folder):
+        os.remove(os.path.join(folder, stale))
+    shutil.copy(header, os.path.join(folder, "header.spice"))
+    shutil.copy(netlist, os.path.join(folder, "cells.spice"))
+    shutil.copy(os.path.join(DECK_DIR, name + ".sp"), os.path.join(folder, name + ".sp"))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+
+    print("running %s" % name, flush=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=DECK_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError("%s ran past %d s" % (name, DECK_TIMEOUT))
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise CharacteriseError("ngspice ended with %d on %s" % (result.returncode, name))
+    try:
+        return parse_figures(result.stdout, REQUIRED[name])
+    except CharacteriseError as error:
+        raise CharacteriseError("%s: %s (log in %s)" % (name, error, folder))
+
+
+def check_range(name, value, low, high):
+    if not low <= value <= high:
+        raise CharacteriseError("%s = %g lies outside %g to %g" % (name, value, low, high))
+
+
+# Parameters from the figures
+
+def characterise(out_path, work_dir, header=None, netlist=None, details=None):
+    """Run the blocks at the corner in header, write the parameter file and return its values.
+
+    details, when given, receives the figures that check the parameters.
+    """
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not header or not os.path.isfile(header):
+        raise CharacteriseError("no corner header (SIGNOFF_HEADER)")
+    if not netlist or not os.path.isfile(netlist):
+        raise CharacteriseError("no cell netlist (SIGNOFF_NETLIST)")
+    os.makedirs(work_dir, exist_ok=True)
+    figures = {name: run_deck(name, work_dir, header, netlist) for name in DECKS}
+    filter_, input_, dac, front = (figures[name] for name in DECKS)
+    extra = {} if details is None else details
+
+    # check the operating points
+    check_range("iref_a", input_["iref_a"], 12.4e-6, 12.6e-6)
+    check_range("sum_error_v", front["sum_error_v"], -5e-3, 5e-3)
+    check_range("sum_error_dac_v", front["sum_error_dac_v"], -5e-3, 5e-3)
+    check_range("out1_error_v", front["out1_error_v"], -10e-3, 10e-3)
+    check_range("out2_error_v", front["out2_error_v"], -10e-3, 10e-3)
+
+    params = {"period": PERIOD, "high_time": HIGH_TIME, "vdd": input_["vdd_v"],
+              "vcm1": input_["vcm1_v"], "vcm2": input_["vcm2_v"]}
+
+    # sink line, bow and test currents
+    points = [(20e-6, input_["sink_20u_a"]), (100e-6, input_["sink_100u_a"]),
+              (180e-6, input_["sink_180u_a"])]
+    gain, offset = line(*points[0], *points[2])
+    curve = parabola(points)
+    params.update(sink_gain=gain, sink_offset=offset, sink_curvature=curve[2],
+                  sum_conductance=input_["sum_conductance_s"])
+    # Test mode loads VBP with the test units, so its DAC runs below normal mode's. Refer the test
+    # sink to normal mode's DAC, so that the test current gives test mode's density in the model.
+    for level, nominal in (("low", 20e-6), ("high", 180e-6)):
+        sink = input_["sink_test_%s_a" % level]
+        same_density = sink * input_["dac_normal_a"] / input_["dac_test_%s_a" % level]
+        params["test_current_" + level] = parabola_inverse(curve, same_density, nominal)
+        extra["test_current_%s_same_sink_ua" % level] = 1e6 * parabola_inverse(curve, sink, nominal)
+
+    # mirror pole
+    rows = int(input_["mirror_ac_points"])
+    frequency, magnitude = read_table(os.path.join(work_dir, "input", "mirror_ac.txt"), 2, rows)
+    relative_db = [20 * math.log10(value / magnitude[0]) for value in magnitude]
+    params["mirror_pole_hz"] = crossing(frequency, relative_db, -3.0)
+
+    # DAC and loop filter
+    params.update(dac_charge=dac["dac_charge_c"], c1=filter_["c1_f"], c2=filter_["c2_f"],
+                  r2=filter_["r2_ohm"], rz2=filter_["rz2_ohm"])
+
+    # OTA gains at 100 Hz, above the servos' LC resonance and below the OTAs' first poles
+    for ota in ("ota1", "ota2"):
+        rows = int(front["%s_ac_points" % ota])
+        frequency, loop_db, gain_magnitude = read_table(
+            os.path.join(work_dir, "frontend", "%s_ac.txt" % ota), 3, rows)
+        params[ota + "_gain"] = value_at(frequency, gain_magnitude, 100.0)
+        params[ota + "_unity_hz"] = crossing(frequency, loop_db, 0.0, last=True)
+
+    # latch threshold
+    inputs = [front["latch_input_%d" % k] for k in range(LATCH_CLOCKS)]
+    bits = [int(front["latch_bit_%d" % k]) for k in range(LATCH_CLOCKS)]
+    if any(abs(x) > 0.05 for x in inputs):
+        raise CharacteriseError("latch input left +-50 mV, a measure failed")
+    params["latch_offset"] = latch_offset(inputs, bits)
+
+    # noise fits, the DAC's share as the difference of the two spectra
+    rows = int(front["noise_dump_points"])
+    frequency, dump = read_table(os.path.join(work_dir, "frontend", "noise_dump.txt"), 2, rows)
+    rows = int(front["noise_on_points"])
+    frequency_on, on = read_table(os.path.join(work_dir, "frontend", "noise_on.txt"), 2, rows)
+    if frequency_on != frequency:
+        raise CharacteriseError("the two noise runs have different frequencies")
+    dump_psd = [value * value for value in dump]
+    dac_psd = [b * b - a * a for a, b in zip(dump, on)]
+    params["noise_white"], params["noise_flicker"] = noise_fit(frequency, dump_psd)
+    params["dac_noise_white"], params["dac_noise_flicker"] = noise_fit(frequency, dac_psd)
+
+    # plausibility against the design values
+    check_range("sink_gain", params["sink_gain"], 0.11, 0.14)
+    check_range("sink_offset", params["sink_offset"], 2e-6, 4.5e-6)
+    check_range("dac_charge", params["dac_charge"], 1.3e-12, 1.8e-12)
+    check_range("c1", params["c1"], 12e-12, 18e-12)
+    check_range("c2", params["c2"], 1.6e-12, 2.4e-12)
+    check_range("r2", params["r2"], 70e3, 130e3)
+    check_range("rz2", params["rz2"], 40e3, 80e3)
+    for name, value in params.items():
+        finite(float(value), name)
+
+    write_params(out_path, params, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    extra["dac_high_time_ns"] = 1e9 * dac["high_time_s"]
+    extra["dac_current_ua"] = 1e6 * input_["dac_normal_a"]
+    extra["ota2_offset_mv"] = 1e3 * front["ota2_offset_v"]
+    for level, current in (("20u", 20e-6), ("180u", 180e-6)):
+        sink = params["sink_gain"] * current + params["sink_offset"]
+        extra["density_" + level] = sink * PERIOD / params["dac_charge"]
+    return params
+
+
+def write_params(path, params, corner):
+    names = [name for name, _, _ in PRINTED]
+    with open(path, "w") as handle:
+        handle.write("# yelmon loop model parameters from block runs at corner %s\n" % corner)
+        for name in names:
+            handle.write("%s %.10g\n" % (name, params[name]))
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: characterise.py OUTFILE", file=sys.stderr)
+        return 2
+    out_path = os.path.abspath(argv[1])
+    work_dir = os.path.join(os.path.dirname(out_path), "characterise")
+    details = {}
+    try:
+        params = characterise(out_path, work_dir, details=details)
+    except (CharacteriseError, ValueError) as error:
+        print("characterise: " + str(error), file=sys.stderr)
+        return 1
+
+    # report in convenient units
+    for name, unit, scale in PRINTED:
+        label = name[:-3] if name.endswith("_hz") and unit == "mhz" else name
+        suffix = "_" + unit if unit else ""
+        print("params.%s%s = %.8g" % (label, suffix, params[name] * scale))
+    for name, value in details.items():
+        print("%s = %.8g" % (name, value))
+    print("wrote " + out_path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

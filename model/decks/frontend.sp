@@ -1,0 +1,188 @@
+* yelmon front end: OTA gains, loop-gain crossings, input noise and latch offset
+
+.include header.spice
+.include cells.spice
+
+.param start=0 ramp=0
+
+* supplies; the photodiode returns to its own source
+vdd vdd 0 {vdd}
+vpd vpd 0 {vdd}
+
+* reference current drawn out of IREF, with its source's shunt
+viref iref irefs 0
+iref irefs 0 12.5u
+rirefs irefs 0 1g
+cirefs irefs 0 1p
+
+* photodiode model at half scale
+ipd vpd iin dc 100u ac 0
+cpd iin vpd 2p
+
+* mode pins, reset and Q through 50 Ohm
+vtest test_drv 0 0
+rtest test_drv test 50
+vtsel tsel_drv 0 0
+rtsel tsel_drv tsel 50
+vrst rst_drv 0 0
+rrst rst_drv rst 50
+vq q_drv 0 0
+rq q_drv q 50
+
+* clock high at the operating point, falling at 25 ns and every 50 ns after in a transient
+vclk clk_drv 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
+rclk clk_drv clk 50
+
+* blocks; the bench drives Q, so the latch's decision goes to its own nets
+xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
+xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
+* first guess of the operating point on the core's high-impedance nodes
+.nodeset v(iin_int)={0.44*vdd} v(igate)={0.2*vdd} v(vbp)={0.45*vdd}
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold yelmon_support
+xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
+xota1 vdd 0 vcm1 sum o1x ib1 yelmon_ota1
+xfilter sum out1 s2 out2 rst rstb vdd 0 yelmon_loopfilter
+xota2 vdd 0 vcm2 s2 o2x ib2 yelmon_ota2
+xlatch vdd 0 vcm2 out2 clks rst ql qbl yelmon_latch
+xrzdrv vdd 0 clk rst q clks dacon daconb bit rstb yelmon_rzdrv
+
+* wire loads as on the top level
+xw_sum sum 0 cparasitic c=40f
+xw_iin iin_int 0 cparasitic c=40f
+xw_vbp vbp 0 cparasitic c=80f
+xw_vbpc vbpc 0 cparasitic c=60f
+xw_out1 out1 0 cparasitic c=30f
+xw_out2 out2 0 cparasitic c=20f
+xw_vcm1 vcm1 0 cparasitic c=30f
+xw_vcm2 vcm2 0 cparasitic c=40f
+xw_clk clk 0 cparasitic c=20f
+xw_clks clks 0 cparasitic c=20f
+xw_dacon dacon 0 cparasitic c=30f
+xw_daconb daconb 0 cparasitic c=30f
+xw_q q 0 cparasitic c=10f
+xw_rst rst 0 cparasitic c=40f
+xw_rstb rstb 0 cparasitic c=40f
+xw_bit bit 0 cparasitic c=25f
+xw_ql ql 0 cparasitic c=10f
+
+* Tian probes at both OTA outputs
+vprobe1 out1 o1x dc 0 ac 0
+iprobe1 0 out1 dc 0 ac 0
+vprobe2 out2 o2x dc 0 ac 0
+iprobe2 0 out2 dc 0 ac 0
+
+* DC servos, bench only
+* Each integrator is closed at DC through a 1 GH choke, so the operating point is the running one
+* and the chokes are open above a few Hz. In a transient the chokes keep their DC currents. The
+* second servo sets OUT2 start volts above S2, so the latch transient begins where the bench puts it.
+esv1 sv1 0 vol='v(vcm1) + v(out1) - v(vcm2)'
+lsv1 sv1 sum 1g
+esv2 sv2 0 vol='v(out2) - start'
+lsv2 sv2 s2 1g
+.nodeset v(sum)={0.35*vdd} v(out1)={0.45*vdd} v(o1x)={0.45*vdd} v(s2)={0.45*vdd}
++ v(out2)={0.45*vdd} v(o2x)={0.45*vdd}
+
+* ramp current into S2 for the latch, zero at the operating point
+iramp 0 s2 pwl(0 0 1n {ramp})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* check the operating point, DAC on the dump node
+op
+let vdd_v = v(vdd)
+let sum_error_v = v(sum) - v(vcm1)
+let out1_error_v = v(out1) - v(vcm2)
+let out2_error_v = v(out2) - v(vcm2)
+let ota2_offset_v = v(s2) - v(vcm2)
+print vdd_v sum_error_v out1_error_v out2_error_v ota2_offset_v
+set vdd_text = "$&vdd_v"
+let start_v = 5.5m - ota2_offset_v
+set start_text = "$&start_v"
+
+* first integrator loop gain by Tian's method, and OTA1's own gain from the node voltages
+alter vprobe1 acmag=1
+ac dec 20 1 10g
+set run_v = $curplot
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+ac dec 20 1 10g
+set run_i = $curplot
+alter iprobe1 acmag=0
+let vb1 = {$run_v}.v(out1)
+let ip1 = {$run_v}.i(vprobe1)
+let vb2 = v(out1)
+let ip2 = i(vprobe1)
+let loop_db = db(-1/(1-1/(2*(ip1*vb2-vb1*ip2)+vb1+ip2)))
+let gain_mag = mag({$run_v}.v(o1x)/({$run_v}.v(vcm1) - {$run_v}.v(sum)))
+wrdata ota1_ac.txt loop_db gain_mag
+let ota1_ac_points = length(loop_db)
+print ota1_ac_points
+
+* second integrator likewise
+alter vprobe2 acmag=1
+ac dec 20 1 10g
+set run_v = $curplot
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+ac dec 20 1 10g
+alter iprobe2 acmag=0
+let vb1 = {$run_v}.v(out2)
+let ip1 = {$run_v}.i(vprobe2)
+let vb2 = v(out2)
+let ip2 = i(vprobe2)
+let loop_db = db(-1/(1-1/(2*(ip1*vb2-vb1*ip2)+vb1+ip2)))
+let gain_mag = mag({$run_v}.v(o2x)/({$run_v}.v(vcm2) - {$run_v}.v(s2)))
+wrdata ota2_ac.txt loop_db gain_mag
+let ota2_ac_points = length(loop_db)
+print ota2_ac_points
+
+* input-referred noise at OUT1, DAC on the dump node
+alter ipd acmag=1
+noise v(out1) ipd dec 20 150 39k
+setplot previous
+let dump_density = inoise_spectrum
+wrdata noise_dump.txt dump_density
+let noise_dump_points = length(dump_density)
+print noise_dump_points
+
+* the same with the DAC on SUM, Q and the clock high
+alter vq dc = $vdd_text
+op
+let sum_error_dac_v = v(sum) - v(vcm1)
+print sum_error_dac_v
+noise v(out1) ipd dec 20 150 39k
+setplot previous
+let on_density = inoise_spectrum
+wrdata noise_on.txt on_density
+let noise_on_points = length(on_density)
+print noise_on_points
+
+* latch decisions while a small current into S2 walks OUT2 down through VCM2
+* The level is read 0.3 ns before each falling clock edge and the decision 20 ns later. The
+* servo's chokes hold their DC currents, so OUT1 stays put and only the ramp moves OUT2.
+save v(vcm2) v(out2) v(ql) v(clk)
+alterparam start = $start_text
+alterparam ramp = 14n
+reset
+tran 1n 2025n
+let k = 0
+repeat 40
+  let t_in = 25n + 50n*k - 0.3n
+  let t_out = t_in + 20n
+  meas tran vcm2_at find v(vcm2) at=$&t_in
+  meas tran out2_at find v(out2) at=$&t_in
+  meas tran q_at find v(ql) at=$&t_out
+  let x = vcm2_at - out2_at
+  let q_bit = q_at gt 0.5*$vdd_text
+  echo "latch_input_$&k = $&x"
+  echo "latch_bit_$&k = $&q_bit"
+  let k = k + 1
+end
+let frontend_done = 1
+print frontend_done
+.endc
+
+.end
