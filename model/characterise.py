@@ -62,7 +62,7 @@ PRINTED = [
 
 # ngspice output that voids a run
 FATAL = re.compile(r"^\s*error\b|aborted|timestep too small|no such vector|not available or has zero length"
-                   r"|cannot open|could not find", re.IGNORECASE)
+                   r"|cannot open|could not find|^\s*meas\b.*failed", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -393,10 +393,11 @@ def main(argv):
         return 1
 
     # report in convenient units
+    # signoff reads no dotted name and shows these under the bench's own name, as params.NAME.
     for name, unit, scale in PRINTED:
         label = name[:-3] if name.endswith("_hz") and unit == "mhz" else name
         suffix = "_" + unit if unit else ""
-        print("params.%s%s = %.8g" % (label, suffix, params[name] * scale))
+        print("%s%s = %.8g" % (label, suffix, params[name] * scale))
     for name, value in details.items():
         print("%s = %.8g" % (name, value))
     print("wrote " + out_path)

@@ -3,8 +3,6 @@
 .include header.spice
 .include cells.spice
 
-.param start=0 ramp=0
-
 * supplies; the photodiode returns to its own source
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
@@ -74,16 +72,18 @@ iprobe2 0 out2 dc 0 ac 0
 * DC servos, bench only
 * Each integrator is closed at DC through a 1 GH choke, so the operating point is the running one
 * and the chokes are open above a few Hz. In a transient the chokes keep their DC currents. The
-* second servo sets OUT2 start volts above S2, so the latch transient begins where the bench puts it.
+* second servo sets OUT2 above S2 by vstart's voltage, so the latch transient begins where the
+* bench puts it.
 esv1 sv1 0 vol='v(vcm1) + v(out1) - v(vcm2)'
 lsv1 sv1 sum 1g
-esv2 sv2 0 vol='v(out2) - start'
+esv2 sv2 vstart vol='v(out2)'
+vstart 0 vstart dc 0
 lsv2 sv2 s2 1g
 .nodeset v(sum)={0.35*vdd} v(out1)={0.45*vdd} v(o1x)={0.45*vdd} v(s2)={0.45*vdd}
 + v(out2)={0.45*vdd} v(o2x)={0.45*vdd}
 
 * ramp current into S2 for the latch, zero at the operating point
-iramp 0 s2 pwl(0 0 1n {ramp})
+iramp 0 s2 pwl(0 0 1n 14n)
 
 .control
 set num_threads=1
@@ -164,9 +164,8 @@ print noise_on_points
 * The level is read 0.3 ns before each falling clock edge and the decision 20 ns later. The
 * servo's chokes hold their DC currents, so OUT1 stays put and only the ramp moves OUT2.
 save v(vcm2) v(out2) v(ql) v(clk)
-alterparam start = $start_text
-alterparam ramp = 14n
-reset
+alter vq dc = 0
+alter vstart dc = $start_text
 tran 1n 2025n
 let k = 0
 repeat 40

@@ -1,0 +1,220 @@
+"""Known-answer tests of the loop model's parameter fits."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import characterise  # noqa: E402
+
+
+def test_line_through_two_points():
+    slope, intercept = characterise.line(20e-6, 5.625e-6, 180e-6, 25.625e-6)
+    assert slope == pytest.approx(0.125, rel=1e-12)
+    assert intercept == pytest.approx(3.125e-6, rel=1e-12)
+
+
+def test_line_keeps_the_sign_of_a_falling_slope():
+    slope, intercept = characterise.line(1.0, 3.0, 3.0, -1.0)
+    assert slope == pytest.approx(-2.0)
+    assert intercept == pytest.approx(5.0)
+
+
+def test_line_rejects_equal_abscissae():
+    with pytest.raises(ValueError):
+        characterise.line(1.0, 2.0, 1.0, 3.0)
+
+
+def test_parabola_through_three_points():
+    def curve(x):
+        return 3.125e-6 + 0.125 * x - 0.5 * x * x
+
+    points = [(x, curve(x)) for x in (20e-6, 100e-6, 180e-6)]
+    a, b, c = characterise.parabola(points)
+    assert a == pytest.approx(3.125e-6, rel=1e-9)
+    assert b == pytest.approx(0.125, rel=1e-9)
+    assert c == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_parabola_inverse_picks_the_root_near_the_guess():
+    coefficients = (1.0, -3.0, 1.0)
+    assert characterise.parabola_inverse(coefficients, 1.0, 2.5) == pytest.approx(3.0)
+    assert characterise.parabola_inverse(coefficients, 1.0, 0.2) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_parabola_inverse_of_a_straight_line():
+    assert characterise.parabola_inverse((3.125e-6, 0.125, 0.0), 5.625e-6, 20e-6) == \
+        pytest.approx(20e-6, rel=1e-12)
+
+
+def test_noise_fit_recovers_white_and_flicker():
+    frequencies = [150 * 10 ** (k / 20) for k in range(50)]
+    density = [2.6e-22 + 1.25e-18 / f for f in frequencies]
+    white, flicker = characterise.noise_fit(frequencies, density)
+    assert white == pytest.approx(2.6e-22, rel=1e-9)
+    assert flicker == pytest.approx(1.25e-18, rel=1e-9)
+
+
+def test_noise_fit_of_white_noise_alone():
+    frequencies = [150.0, 1e3, 1e4, 39e3]
+    white, flicker = characterise.noise_fit(frequencies, [4e-22] * 4)
+    assert white == pytest.approx(4e-22, rel=1e-9)
+    assert abs(flicker) < 1e-30
+
+
+def test_noise_fit_rejects_a_negative_density():
+    with pytest.raises(ValueError):
+        characterise.noise_fit([150.0, 1e3, 1e4], [1e-22, -1e-22, 1e-22])
+
+
+def test_crossing_of_a_single_pole_loop():
+    # |T| = 1000/sqrt(1 + (f/10 kHz)^2) crosses unity near 10 MHz
+    frequencies = [10 ** (k / 20) for k in range(200)]
+    gain_db = [20 * math.log10(1000 / math.sqrt(1 + (f / 1e4) ** 2)) for f in frequencies]
+    unity = characterise.crossing(frequencies, gain_db, 0.0, last=True)
+    assert unity == pytest.approx(1e7, rel=0.01)
+
+
+def test_crossing_takes_the_first_or_the_last_fall():
+    frequencies = [1.0, 10.0, 100.0, 1000.0, 10000.0]
+    values = [1.0, -1.0, 1.0, 1.0, -1.0]
+    assert characterise.crossing(frequencies, values, 0.0) == pytest.approx(math.sqrt(10.0))
+    assert characterise.crossing(frequencies, values, 0.0, last=True) == \
+        pytest.approx(math.sqrt(1e7))
+
+
+def test_crossing_ignores_a_rise():
+    with pytest.raises(ValueError):
+        characterise.crossing([1.0, 10.0, 100.0], [-1.0, 1.0, 2.0], 0.0)
+
+
+def test_value_at_interpolates_on_log_frequency():
+    assert characterise.value_at([10.0, 1000.0], [2.0, 4.0], 100.0) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        characterise.value_at([10.0, 1000.0], [2.0, 4.0], 1e4)
+
+
+def test_latch_offset_from_a_ramp():
+    inputs = [-5e-3 + 0.25e-3 * k for k in range(40)]
+    bits = [1 if x > -2.2e-3 else 0 for x in inputs]
+    offset = characterise.latch_offset(inputs, bits)
+    assert offset == pytest.approx(-2.125e-3, abs=1e-9)
+
+
+def test_latch_offset_keeps_its_sign():
+    inputs = [-1e-3, 0.0, 1e-3, 2e-3, 3e-3]
+    assert characterise.latch_offset(inputs, [0, 0, 0, 1, 1]) == pytest.approx(1.5e-3)
+
+
+def test_latch_offset_needs_a_crossing():
+    with pytest.raises(ValueError):
+        characterise.latch_offset([1e-3, 2e-3], [0, 0])
+
+
+def test_latch_offset_rejects_unordered_decisions():
+    with pytest.raises(ValueError):
+        characterise.latch_offset([0.0, 1e-3, 2e-3, 3e-3], [0, 1, 0, 1])
+
+
+def test_figures_are_read_from_ngspice_output():
+    text = "Doing analysis at TEMP = 27\nc1_f = 1.5035e-11\nlatch_bit_3 = 1\nq = 1 from= 2\n"
+    figures = characterise.parse_figures(text, ["c1_f", "latch_bit_3"])
+    assert figures["c1_f"] == pytest.approx(1.5035e-11)
+    assert figures["latch_bit_3"] == 1.0
+    assert "q" not in figures
+
+
+def test_missing_figure_raises():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_figures("c1_f = 1.5e-11\n", ["c1_f", "c2_f"])
+
+
+def test_garbled_figure_raises():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_figures("c1_f = 1.5e-1x\n", ["c1_f"])
+
+
+def test_nan_figure_raises():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_figures("c1_f = nan\n", ["c1_f"])
+
+
+def test_ngspice_error_raises():
+    text = "c1_f = 1.5e-11\nError: measure  q_none  :  failed\n"
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_figures(text, ["c1_f"])
+
+
+def test_failed_measure_raises():
+    text = " meas tran q_at find v(ql) at=1.9e-06 failed!\nlatch_bit_3 = 1\n"
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_figures(text, ["latch_bit_3"])
+
+
+def test_timestep_failure_raises():
+    text = "doAnalyses: TRAN:  Timestep too small; time = 1e-07\nc1_f = 1.5e-11\n"
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parse_figures(text, ["c1_f"])
+
+
+def test_table_is_read(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  loop_db  gain_mag\n 1.0e+00  3.0e+01  5.1e+03\n 1.0e+01  2.0e+01  5.0e+03\n")
+    frequency, loop_db, gain = characterise.read_table(str(path), 3, 2)
+    assert frequency == [1.0, 10.0]
+    assert loop_db == [30.0, 20.0]
+    assert gain == [5100.0, 5000.0]
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_table(str(tmp_path / "absent.txt"), 2, 1)
+
+
+def test_short_table_raises(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  sink_mag\n 1.0e+03  1.2e-01\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_table(str(path), 2, 2)
+
+
+def test_garbled_table_raises(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  sink_mag\n 1.0e+03  1.2e-01\n 2.0e+03\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_table(str(path), 2, 2)
+
+
+def test_table_without_header_raises(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1.0e+03  1.2e-01\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_table(str(path), 2, 1)
+
+
+def test_missing_corner_files_raise(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.characterise(str(tmp_path / "params.txt"), str(tmp_path / "work"))
+
+
+def test_failed_ngspice_run_raises(tmp_path, monkeypatch):
+    # a stand-in ngspice that prints one figure and fails
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    fake = tool / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'c1_f = 1.5e-11'\nexit 1\n")
+    fake.chmod(0o755)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("PATH", str(tool) + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.characterise(str(tmp_path / "params.txt"), str(tmp_path / "work"),
+                                  header=str(header), netlist=str(netlist))
+    assert not (tmp_path / "params.txt").exists()
