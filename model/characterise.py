@@ -4,12 +4,13 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 
 DECK_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
-DECKS = ("filter", "input", "dac", "frontend")
+DECKS = ("filter", "input", "dac", "dac_loop", "frontend")
 PERIOD = 50e-9
 HIGH_TIME = 25e-9
 LATCH_CLOCKS = 40
@@ -23,6 +24,7 @@ REQUIRED = {
               "dac_test_low_a", "sink_test_high_a", "dac_test_high_a", "mirror_ac_points",
               "input_done"],
     "dac": ["dac_charge_c", "high_time_s", "dac_done"],
+    "dac_loop": ["dac_charge_loop_c", "sum_offset_v", "sum_swing_v", "dac_loop_done"],
     "frontend": ["vdd_v", "sum_error_v", "out1_error_v", "out2_error_v", "ota2_offset_v",
                  "sum_error_dac_v", "ota1_ac_points", "ota2_ac_points", "noise_dump_points",
                  "noise_on_points", "frontend_done"]
@@ -285,7 +287,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         raise CharacteriseError("no cell netlist (SIGNOFF_NETLIST)")
     os.makedirs(work_dir, exist_ok=True)
     figures = {name: run_deck(name, work_dir, header, netlist) for name in DECKS}
-    filter_, input_, dac, front = (figures[name] for name in DECKS)
+    filter_, input_, dac, dac_loop, front = (figures[name] for name in DECKS)
     extra = {} if details is None else details
 
     # check the operating points
@@ -329,6 +331,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         frequency, loop_db, gain_magnitude = read_table(
             os.path.join(work_dir, "frontend", "%s_ac.txt" % ota), 3, rows)
         params[ota + "_gain"] = value_at(frequency, gain_magnitude, 100.0)
+        extra[ota + "_gain_8mhz"] = value_at(frequency, gain_magnitude, 8e6)
         params[ota + "_unity_hz"] = crossing(frequency, loop_db, 0.0, last=True)
 
     # latch threshold
@@ -365,9 +368,15 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     extra["dac_high_time_ns"] = 1e9 * dac["high_time_s"]
     extra["dac_current_ua"] = 1e6 * input_["dac_normal_a"]
     extra["ota2_offset_mv"] = 1e3 * front["ota2_offset_v"]
+    extra["dac_charge_loop_fc"] = 1e15 * dac_loop["dac_charge_loop_c"]
+    extra["loop_sum_offset_mv"] = 1e3 * dac_loop["sum_offset_v"]
+    extra["loop_sum_swing_mv"] = 1e3 * dac_loop["sum_swing_v"]
+
+    # densities that the parameters predict, with the held and the in-loop charge
     for level, current in (("20u", 20e-6), ("180u", 180e-6)):
         sink = params["sink_gain"] * current + params["sink_offset"]
         extra["density_" + level] = sink * PERIOD / params["dac_charge"]
+        extra["density_%s_loop_charge" % level] = sink * PERIOD / dac_loop["dac_charge_loop_c"]
     return params
 
 
@@ -400,6 +409,8 @@ def main(argv):
         print("%s%s = %.8g" % (label, suffix, params[name] * scale))
     for name, value in details.items():
         print("%s = %.8g" % (name, value))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("ngspice_cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
     print("wrote " + out_path)
     return 0
 
