@@ -296,6 +296,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     check_range("sum_error_dac_v", front["sum_error_dac_v"], -5e-3, 5e-3)
     check_range("out1_error_v", front["out1_error_v"], -10e-3, 10e-3)
     check_range("out2_error_v", front["out2_error_v"], -10e-3, 10e-3)
+    check_range("sum_offset_v", dac_loop["sum_offset_v"], -10e-3, 10e-3)
 
     params = {"period": PERIOD, "high_time": HIGH_TIME, "vdd": input_["vdd_v"],
               "vcm1": input_["vcm1_v"], "vcm2": input_["vcm2_v"]}

@@ -67,12 +67,13 @@ xw_bit bit 0 cparasitic c=25f
 xw_ql ql 0 cparasitic c=10f
 
 * DC servos, bench only
-* Each integrator is closed at DC through a 1 GH choke, so the operating point is the running one
-* and the chokes are open above a few Hz. In a transient the chokes keep their DC currents.
+* Each integrator is closed at DC through a choke, so the operating point is the running one, and
+* in the transient the chokes keep their DC currents. They are 1 MH, because with 1 GH the
+* transient stopped at its first time point at slow (time step too small at IREF).
 esv1 sv1 0 vol='v(vcm1) + v(out1) - v(vcm2)'
-lsv1 sv1 sum 1g
+lsv1 sv1 sum 1meg
 esv2 sv2 0 vol='v(out2)'
-lsv2 sv2 s2 1g
+lsv2 sv2 s2 1meg
 
 * DAC average at half scale, bench only, in place of the pulses until the first one
 * It keeps the first choke's current near zero, so that the pulses at a density of one half
