@@ -1,0 +1,170 @@
+# Loop model parameters
+
+The loop model reads its parameters from a plain text file, one `name value` pair a line in SI
+units, when you give it `+loop_params=FILE`. `model/characterise.py` writes that file for one corner
+from five short ngspice runs of the blocks, with the kit's models at that corner and the drawn core
+as extracted. It runs as a command bench of signoff, which hands it the corner's header and the
+cells' netlist, so every parameter belongs to exactly the corner that signoff names.
+
+## Running it
+
+Add the bench to signoff/yelmon.toml (it is there now as a temporary block at the end) and run it
+one corner at a time:
+
+    signoff sim signoff/yelmon.toml params --corner tt --samples 0 -j 1
+
+The file is written to `build/signoff/yelmon.sim.params/spec/params/CORNER/loop_params.txt`, and
+each run's deck, data and log are kept under `characterise/` beside it. signoff shows every
+parameter as `params.NAME_UNIT` (for example `params.dac_charge_fc`), because it takes no dotted
+name from a command and prefixes the bench's own name. The figures without a unit of the table
+below (`sink_gain`, `ota1_gain`, `ota2_gain`) keep their bare name.
+
+From Python, `characterise(out_path, work_dir)` runs the same decks with `SIGNOFF_HEADER` and
+`SIGNOFF_NETLIST` from the environment (or the `header` and `netlist` arguments) and returns the
+values in SI units. Pass a dict as `details` to receive the check figures as well. The script
+stops with a non-zero exit, and writes no file, when a run fails, ngspice reports an error or a
+failed measure, a figure or data file is missing or garbled, a value is not finite, or an operating
+point or a value lies outside a wide plausible range. The five runs take 96 to 108 s of ngspice CPU
+time at each corner on one core.
+
+## Block runs
+
+Every deck includes the corner header and the cells' netlist, feeds the photodiode as a current
+source with 2 pF, IREF as 12.5 uA with 1 GOhm and 1 pF, and the logic through 50 Ohm with 100 ps
+edges, and carries the top level's estimated wire loads. The decks are in `model/decks/`.
+
+| Deck | Blocks | Bench conditions | Gives |
+|---|---|---|---|
+| input | testsrc, core, support, bias, the OTAs' bias diodes | SUM held at VCM1 by the bench, DAC on the dump node, operating points at 0, 20, 100 and 180 uA, SUM 10 mV either side of VCM1, test mode with TSEL low and high, DAC on SUM for its steady current, AC input current at 100 uA | vdd, vcm1, vcm2, sink line and bow, SUM conductance, test currents, mirror pole |
+| dac | core, support, bias, rzdrv, latch on the strobe | SUM held at VCM1, 100 uA in, Q low for six clocks and then high | dac_charge |
+| dac_loop | the whole front end with OTA1 integrating | 100 uA in, a pulse every other clock, DC servos with 1 MH chokes | DAC charge in the integrator (check only) |
+| filter | loop filter | every node held by the bench, AC on OUT1 and then on OUT2 | c1, r2, c2, rz2 |
+| frontend | the whole front end, the latch's decision on its own nets | DC servos with 1 GH chokes, Tian probes at both OTA outputs, noise with the DAC on the dump node and on SUM, a 14 nA ramp into S2 for the latch | OTA gains and crossings, noise, latch offset |
+
+## How each parameter is read
+
+The sink line runs through the currents sunk from SUM at 20 and 180 uA in normal mode, and
+`sink_curvature` is the quadratic term of the parabola through 20, 100 and 180 uA.
+`sum_conductance` is the change of that current over the change of V(SUM) for SUM moved 10 mV
+either side of VCM1 at 100 uA. `mirror_pole_hz` is where the sunk current falls 3 dB below its
+value at 1 kHz for an AC input current at 100 uA. Note that the response first rises by about
+0.7 dB near 1 MHz (the gate-line driver's loop) before it falls.
+
+The test currents are the normal-mode inputs that give test mode's density, not its sink current.
+In test mode the test units hang on VBP, and their gate current lowers every copy of VBP, the DAC
+included (62.32 uA in normal mode, 61.77 and 62.02 uA in test mode with TSEL low and high at tt).
+The script refers the test-mode sink to normal mode's DAC current before it inverts the parabola,
+so the model, which has one DAC charge, gives test mode's density. The input at the same sink
+current is printed beside it (`test_current_low_same_sink_ua`, `test_current_high_same_sink_ua`).
+
+`dac_charge` is the charge of four clocks without pulses less that of four clocks with pulses,
+divided by four, with SUM held at VCM1 and the clock and Q through the real rzdrv. The same figure
+read with OTA1 in place is lower (see the density check below), and the script prints it as
+`dac_charge_loop_fc` without using it.
+
+The loop filter's elements are read from currents into held nodes: C1 from the current into SUM
+at 100 kHz for AC on OUT1, R2 from the current into S2 in the same run, and Rz2 and C2 from the
+impedance between OUT2 and S2 at 1 MHz.
+
+Each OTA's gain is its output over the difference of its own input nodes in the voltage run of
+the Tian probe, read at 100 Hz. That is above the servo chokes' resonance with C1 and C2 (1.3 and
+3.6 Hz) and below OTA1's first pole (about 12 kHz at tt). It is the gain with the loop's own loads
+at DC. At 8 MHz the same ratio is 7.5 for OTA1 and 14.3 for OTA2 at tt (`ota1_gain_8mhz`,
+`ota2_gain_8mhz`), so the model's OTA2 needs a pole near 8 MHz as well as its DC gain. The unity-gain frequencies are the last fall of the Tian loop gain through 0 dB,
+interpolated on log frequency. At tt they agree with the ugf_mhz of the ota1_loop and ota2_loop
+benches within 0.1%.
+
+The latch offset comes from 40 decisions while a 14 nA current into S2 walks OUT2 down from about
+5 mV above VCM2, about 0.25 mV a clock, with the clock through rzdrv. VCM2 - OUT2 is read 0.3 ns
+before each falling clock edge and Q 20 ns later, and the offset is midway between the highest
+input that gave 0 and the lowest that gave 1 (resolution about +-0.13 mV). The offset includes the
+kickback, which most likely moves OUT2 (about 0.3 pF) more than VCM2 (2 pF). A negative offset
+means that the latch decides 1 while OUT2 is still above VCM2. OUT2 walks in one direction only.
+
+The noise densities are ngspice's input-referred density at the IIN pin for OUT1 as output, at
+100 uA, 20 points a decade from 150 Hz (the sweep's last point is 37.7 kHz). The fit
+S(f) = white + flicker/f minimizes the relative error, so the white floor weighs as much as the
+low end. The largest relative residual is 0.3% on the dump-state spectrum and 4% on the DAC's
+share, which is the DAC-on spectrum less the dump-state one. At tt the densities equal those of
+the noise bench at 150 Hz and 39 kHz (92.97 and 17.20 pA/rtHz with the DAC on the dump node).
+Integrated from 150 Hz to 39 kHz, the dump-state fit gives 4.14 nA, while the noise bench prints
+4.34 nA from ngspice's own integral of the same densities.
+
+## Values
+
+Figures from `signoff sim signoff/yelmon.toml params --corner CORNER --samples 0 -j 1` at each
+corner. Capacitors follow the kit's MIM corner and resistors its rppd corner, so C1 to Rz2 move
+with them.
+
+| Parameter | Unit | Expected | tt | slow | fast |
+|---|---|---|---|---|---|
+| period | ns | 50 (bench clock) | 50 | 50 | 50 |
+| high_time | ns | 25 (bench clock) | 25 | 25 | 25 |
+| vdd | V | corner supply | 1.20 | 1.08 | 1.32 |
+| vcm1 | V | 0.3625 VDD | 0.4352 | 0.3916 | 0.4787 |
+| vcm2 | V | 0.45 VDD | 0.5402 | 0.4862 | 0.5943 |
+| sink_gain | A/A | 1/8 = 0.125 | 0.124687 | 0.124665 | 0.124691 |
+| sink_offset | uA | 25 uA / 8 = 3.125 | 3.1043 | 3.1083 | 3.0878 |
+| sink_curvature | 1/A | 0 | 0.133 | 0.192 | 0.081 |
+| sum_conductance | nS | near 0 (cascoded mirror) | 8.53 | 8.73 | 11.41 |
+| mirror_pole_hz | MHz | above the loop's 1 MHz band | 8.30 | 10.25 | 6.44 |
+| test_current_low | uA | 20 | 19.939 | 19.972 | 19.906 |
+| test_current_high | uA | 180 | 179.452 | 179.558 | 178.502 |
+| dac_charge | fC | 62.5 uA * 25 ns = 1562.5 | 1561.40 | 1564.39 | 1551.33 |
+| c1 | pF | 15 | 15.036 | 16.531 | 13.540 |
+| c2 | pF | 2 | 2.0093 | 2.2092 | 1.8095 |
+| r2 | kOhm | 100 | 100.03 | 108.96 | 91.45 |
+| rz2 | kOhm | 60 | 60.24 | 65.59 | 55.09 |
+| ota1_gain | V/V | high | 5101 | 5907 | 1989 |
+| ota2_gain | V/V | about 20 (five-transistor OTA) | 19.82 | 23.81 | 16.39 |
+| ota1_unity_hz | MHz | ugf_mhz of the ota1_loop bench | 53.37 | 66.84 | 45.03 |
+| ota2_unity_hz | MHz | ugf_mhz of the ota2_loop bench | 63.92 | 62.59 | 62.37 |
+| latch_offset | mV | 0 without kickback | -2.26 | -1.42 | -3.70 |
+| noise_white | pA^2/Hz | | 261.6 | 248.5 | 267.7 |
+| noise_flicker | pA^2 | | 1.257e6 | 1.531e6 | 0.980e6 |
+| dac_noise_white | pA^2/Hz | | 3151 | 2799 | 3522 |
+| dac_noise_flicker | pA^2 | | 8.29e6 | 8.25e6 | 8.23e6 |
+
+The sink's bow is small. At 100 uA the parabola lies 0.85 nA below the line at tt, 0.003% of full
+scale in density. The test currents agree with the transfer bench's test-current rows within
+0.006% FS at every corner (for example 178.502 uA at fast against 180 uA - 0.755% of 200 uA).
+
+## Density check
+
+The parameters predict the density d = (sink_gain * Iin + sink_offset) * period / dac_charge. The
+table compares it with the density that `signoff sim signoff/yelmon.toml transfer --corner CORNER
+--samples 0 -j 1` prints for 20 and 180 uA, and gives the error in % of full scale (density error
+over 0.8).
+
+| Corner | Input | Transfer bench | Predicted | Error, % FS | Predicted with the in-loop charge | Error, % FS |
+|---|---|---|---|---|---|---|
+| tt | 20 uA | 0.179494 | 0.179263 | -0.029 | 0.179479 | -0.002 |
+| tt | 180 uA | 0.818741 | 0.818109 | -0.079 | 0.819094 | +0.044 |
+| slow | 20 uA | 0.179080 | 0.179033 | -0.006 | 0.179073 | -0.001 |
+| slow | 180 uA | 0.816704 | 0.816548 | -0.019 | 0.816732 | +0.003 |
+| fast | 20 uA | 0.180701 | 0.179900 | -0.100 | 0.180642 | -0.007 |
+| fast | 180 uA | 0.824974 | 0.822917 | -0.257 | 0.826314 | +0.167 |
+
+Every prediction lands within 0.3% FS. The residual grows at fast, and it is a gain error, because
+the pulse delivers less charge into SUM in the integrator than with SUM held. The dac_loop deck
+reads the current from the steering pair into SUM with OTA1 in place: 1559.5 fC at tt, 1564.0 fC at
+slow and 1545.0 fC at fast, against 1561.4, 1564.4 and 1551.3 fC with SUM held. SUM then moves by
+62 to 90 mV over each clock. A scratch copy of the transfer bench at fast with the same current
+probe gave 1545.5 fC a pulse in the patterns of the 20 uA case and 1547.8 fC in those of the
+180 uA case, so the charge also depends on the bit pattern by about 0.15%. The likely cause is the
+charge that the steering node gives up or takes as it follows SUM during the pulse. No single
+charge removes the residual at both ends at fast. The file holds the charge with SUM held, and the
+in-loop figure is printed beside it (`dac_charge_loop_fc`).
+
+## What was run
+
+The values and the predicted densities come from the runs of the params bench named above, one at
+each corner, with the script and decks as committed in e6edf2f. The transfer densities come from the transfer
+bench at tt, slow and fast on the same day. The noise, ota1_loop and ota2_loop benches were run at
+tt alone, as a cross-check of the noise densities and of the crossings. The pattern-dependent
+charges at fast come from the scratch copy of the transfer bench, which is not part of the project.
+The fits are tested by `python3 -m pytest tests/test_characterise.py`, which also checks that a
+failed run, a missing figure and a garbled data file each raise.
+
+Failures met on the way are in doc/failures: latch-ramp-servo-gain.md, test-current-same-sink.md,
+ota-gain-servo-resonance.md and servo-choke-first-step.md.
