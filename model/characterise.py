@@ -301,7 +301,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     params = {"period": PERIOD, "high_time": HIGH_TIME, "vdd": input_["vdd_v"],
               "vcm1": input_["vcm1_v"], "vcm2": input_["vcm2_v"]}
 
-    # sink line, bow and test currents
+    # fit the sink line, its bow and the test currents
     points = [(20e-6, input_["sink_20u_a"]), (100e-6, input_["sink_100u_a"]),
               (180e-6, input_["sink_180u_a"])]
     gain, offset = line(*points[0], *points[2])
@@ -316,17 +316,17 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         params["test_current_" + level] = parabola_inverse(curve, same_density, nominal)
         extra["test_current_%s_same_sink_ua" % level] = 1e6 * parabola_inverse(curve, sink, nominal)
 
-    # mirror pole
+    # find the mirror pole
     rows = int(input_["mirror_ac_points"])
     frequency, magnitude = read_table(os.path.join(work_dir, "input", "mirror_ac.txt"), 2, rows)
     relative_db = [20 * math.log10(value / magnitude[0]) for value in magnitude]
     params["mirror_pole_hz"] = crossing(frequency, relative_db, -3.0)
 
-    # DAC and loop filter
+    # take the DAC and loop filter values
     params.update(dac_charge=dac["dac_charge_c"], c1=filter_["c1_f"], c2=filter_["c2_f"],
                   r2=filter_["r2_ohm"], rz2=filter_["rz2_ohm"])
 
-    # OTA gains at 100 Hz, above the servos' LC resonance and below the OTAs' first poles
+    # read the OTA gains at 100 Hz, above the servos' LC resonance and below the OTAs' first poles
     for ota in ("ota1", "ota2"):
         rows = int(front["%s_ac_points" % ota])
         frequency, loop_db, gain_magnitude = read_table(
@@ -335,14 +335,14 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         extra[ota + "_gain_8mhz"] = value_at(frequency, gain_magnitude, 8e6)
         params[ota + "_unity_hz"] = crossing(frequency, loop_db, 0.0, last=True)
 
-    # latch threshold
+    # find the latch threshold
     inputs = [front["latch_input_%d" % k] for k in range(LATCH_CLOCKS)]
     bits = [int(front["latch_bit_%d" % k]) for k in range(LATCH_CLOCKS)]
     if any(abs(x) > 0.05 for x in inputs):
         raise CharacteriseError("latch input left +-50 mV, a measure failed")
     params["latch_offset"] = latch_offset(inputs, bits)
 
-    # noise fits, the DAC's share as the difference of the two spectra
+    # fit the noise, the DAC's share as the difference of the two spectra
     rows = int(front["noise_dump_points"])
     frequency, dump = read_table(os.path.join(work_dir, "frontend", "noise_dump.txt"), 2, rows)
     rows = int(front["noise_on_points"])
@@ -354,7 +354,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     params["noise_white"], params["noise_flicker"] = noise_fit(frequency, dump_psd)
     params["dac_noise_white"], params["dac_noise_flicker"] = noise_fit(frequency, dac_psd)
 
-    # plausibility against the design values
+    # check plausibility against the design values
     check_range("sink_gain", params["sink_gain"], 0.11, 0.14)
     check_range("sink_offset", params["sink_offset"], 2e-6, 4.5e-6)
     check_range("dac_charge", params["dac_charge"], 1.3e-12, 1.8e-12)
@@ -373,7 +373,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     extra["loop_sum_offset_mv"] = 1e3 * dac_loop["sum_offset_v"]
     extra["loop_sum_swing_mv"] = 1e3 * dac_loop["sum_swing_v"]
 
-    # densities that the parameters predict, with the held and the in-loop charge
+    # predict the densities, with the held and the in-loop charge
     for level, current in (("20u", 20e-6), ("180u", 180e-6)):
         sink = params["sink_gain"] * current + params["sink_offset"]
         extra["density_" + level] = sink * PERIOD / params["dac_charge"]

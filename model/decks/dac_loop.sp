@@ -87,7 +87,7 @@ set num_threads=1
 save v(clk) v(sum) v(vcm1) i(vdac)
 tran 1n 700n
 
-* charge of the four pulses from 300 to 700 ns, and SUM against VCM1 over them
+* find the charge of the four pulses from 300 to 700 ns, and SUM against VCM1 over them
 meas tran q_window integ i(vdac) from=300n to=700n
 meas tran sum_mean avg v(sum) from=300n to=700n
 meas tran vcm1_mean avg v(vcm1) from=300n to=700n

@@ -22,13 +22,13 @@ xfilter sum out1 s2 out2 rst rstb vdd 0 yelmon_loopfilter
 .control
 set num_threads=1
 
-* C1 from the current into SUM, R2 from the current into S2, both driven from OUT1
+* read C1 from the current into SUM and R2 from that into S2, both driven from OUT1
 ac lin 1 100k 100k
 let c1_f = imag(i(vsum))/(2*pi*100k)
 let r2_ohm = 1/real(i(vs2))
 print c1_f r2_ohm
 
-* Rz2 and C2 from the impedance between OUT2 and S2 near the loop zero
+* read Rz2 and C2 from the impedance between OUT2 and S2 near the loop zero
 alter vout1 acmag=0
 alter vout2 acmag=1
 ac lin 1 1meg 1meg

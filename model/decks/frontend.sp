@@ -102,7 +102,7 @@ set vdd_text = "$&vdd_v"
 let start_v = 5.5m - ota2_offset_v
 set start_text = "$&start_v"
 
-* first integrator loop gain by Tian's method, and OTA1's own gain from the node voltages
+* find the first integrator's loop gain by Tian's method, and OTA1's own gain from its nodes
 alter vprobe1 acmag=1
 ac dec 20 1 10g
 set run_v = $curplot
@@ -121,7 +121,7 @@ wrdata ota1_ac.txt loop_db gain_mag
 let ota1_ac_points = length(loop_db)
 print ota1_ac_points
 
-* second integrator likewise
+* find the second integrator's likewise
 alter vprobe2 acmag=1
 ac dec 20 1 10g
 set run_v = $curplot
@@ -139,7 +139,7 @@ wrdata ota2_ac.txt loop_db gain_mag
 let ota2_ac_points = length(loop_db)
 print ota2_ac_points
 
-* input-referred noise at OUT1, DAC on the dump node
+* read the input-referred noise at OUT1, DAC on the dump node
 alter ipd acmag=1
 noise v(out1) ipd dec 20 150 39k
 setplot previous
@@ -148,7 +148,7 @@ wrdata noise_dump.txt dump_density
 let noise_dump_points = length(dump_density)
 print noise_dump_points
 
-* the same with the DAC on SUM, Q and the clock high
+* repeat it with the DAC on SUM, Q and the clock high
 alter vq dc = $vdd_text
 op
 let sum_error_dac_v = v(sum) - v(vcm1)
@@ -160,7 +160,7 @@ wrdata noise_on.txt on_density
 let noise_on_points = length(on_density)
 print noise_on_points
 
-* latch decisions while a small current into S2 walks OUT2 down through VCM2
+* read the latch's decisions while a small current into S2 walks OUT2 down through VCM2
 * The level is read 0.3 ns before each falling clock edge and the decision 20 ns later. The
 * servo's chokes hold their DC currents, so OUT1 stays put and only the ramp moves OUT2.
 save v(vcm2) v(out2) v(ql) v(clk)

@@ -68,7 +68,7 @@ let iref_a = i(viref)
 print vdd_v vcm1_v vcm2_v iref_a
 set vdd_text = "$&vdd_v"
 
-* sink current at each input in normal mode
+* read the sink current at each input in normal mode
 alter ipd dc = 0
 op
 let sink_0u_a = i(vsum)
@@ -104,7 +104,7 @@ let sum_conductance_s = ({$up_plot}.sink_up_a - sink_down_a)/({$up_plot}.sum_up_
 print sum_conductance_s
 alter vsum dc = 0
 
-* steady DAC current in normal mode at 20 uA, DAC on SUM
+* read the steady DAC current in normal mode at 20 uA, DAC on SUM
 alter ipd dc = 20u
 alter vdacon dc = $vdd_text
 alter vdaconb dc = 0
@@ -112,7 +112,7 @@ op
 let dac_normal_a = {$sink20_plot}.sink_20u_a - i(vsum)
 print dac_normal_a
 
-* test mode, the photocurrent off as the pin shunt takes it
+* switch to test mode, the photocurrent off as the pin shunt takes it
 * The test units load VBP in test mode alone, so the DAC current is read in each mode as well.
 alter ipd dc = 0
 alter vtest dc = $vdd_text
@@ -138,7 +138,7 @@ print dac_test_high_a
 alter vdacon dc = 0
 alter vdaconb dc = $vdd_text
 
-* sunk current against an AC input current at 100 uA, normal mode
+* sweep the sunk current against an AC input current at 100 uA, normal mode
 alter vtest dc = 0
 alter vtsel dc = 0
 alter ipd dc = 100u
