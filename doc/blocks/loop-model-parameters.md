@@ -159,7 +159,8 @@ in-loop figure is printed beside it (`dac_charge_loop_fc`).
 ## What was run
 
 The values and the predicted densities come from the runs of the params bench named above, one at
-each corner, with the script and decks as committed in e6edf2f. The transfer densities come from the transfer
+each corner, with the script and decks as committed in e6edf2f. A run at tt after the last change
+to the script's comments gave the same figures. The transfer densities come from the transfer
 bench at tt, slow and fast on the same day. The noise, ota1_loop and ota2_loop benches were run at
 tt alone, as a cross-check of the noise densities and of the crossings. The pattern-dependent
 charges at fast come from the scratch copy of the transfer bench, which is not part of the project.
