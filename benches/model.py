@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from characterise import characterise  # noqa: E402
+from characterise import characterise, printed  # noqa: E402
 from simulate import SAMPLE_RATE, FULL_SCALE, compile_model, run_loop  # noqa: E402
 from spectrum import coherent_bin, sndr  # noqa: E402
 
@@ -36,7 +36,7 @@ def main():
     try:
         # Measure the blocks at this corner
         params = os.path.join(work_dir, "loop_params.txt")
-        characterise(params, os.path.join(work_dir, "blocks"))
+        blocks = characterise(params, os.path.join(work_dir, "blocks"))
 
         # Run the model near 19 kHz with noise, without it, and near 2 kHz
         image = compile_model(work_dir)
@@ -47,6 +47,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    for line in printed(blocks):
+        print(line)
     print(f"tone_hz = {hertz:.1f}")
     print(f"signal_dbfs = {level:.3f}")
     print(f"sndr_db = {ratio:.2f}")

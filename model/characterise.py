@@ -68,7 +68,7 @@ FATAL = re.compile(r"^\s*error\b|aborted|timestep too small|no such vector|not a
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-class CharacteriseError(Exception):
+class CharacteriseError(RuntimeError):
     """A block run failed or gave no usable figure."""
 
 
@@ -389,6 +389,16 @@ def write_params(path, params, corner):
             handle.write("%s %.10g\n" % (name, params[name]))
 
 
+def printed(params):
+    """The parameters as figure lines in convenient units."""
+    lines = []
+    for name, unit, scale in PRINTED:
+        label = name[:-3] if name.endswith("_hz") and unit == "mhz" else name
+        suffix = "_" + unit if unit else ""
+        lines.append("%s%s = %.8g" % (label, suffix, params[name] * scale))
+    return lines
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: characterise.py OUTFILE", file=sys.stderr)
@@ -404,10 +414,8 @@ def main(argv):
 
     # report in convenient units
     # signoff reads no dotted name and shows these under the bench's own name, as params.NAME.
-    for name, unit, scale in PRINTED:
-        label = name[:-3] if name.endswith("_hz") and unit == "mhz" else name
-        suffix = "_" + unit if unit else ""
-        print("%s%s = %.8g" % (label, suffix, params[name] * scale))
+    for line in printed(params):
+        print(line)
     for name, value in details.items():
         print("%s = %.8g" % (name, value))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
