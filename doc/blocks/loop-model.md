@@ -1,0 +1,54 @@
+# Loop model
+
+model/yelmon_loop.sv is a real-number model of the converter's loop, for the records that are too
+long for transistors: the spectrum, the SNDR and the test counter's window of 4160 clocks. It has the
+converter's pins (CLK, RST, TEST, TSEL, the input current as a real, and the bit) and runs in Icarus.
+Every parameter comes from block runs at the corner (model/characterise.py, described in the note on
+the loop model's parameters), and the model holds the design values when it is given none.
+
+## Equations
+
+The model integrates between clock and reset edges in steps of at most 2.5 ns.
+
+| Part | Equation |
+|---|---|
+| Input | i = Iin (TEST low) or the test current of TSEL, plus the input noise n_in |
+| Mirror | i_m follows g_s (i + n_in) + k_2 i^2 with the gate line's pole f_m |
+| Current sunk from SUM | i_sink = i_m + I_off, where I_off holds the pedestal |
+| DAC | i_dac = Q_dac / T_high + g_s n_dac, in the high phase after a 1 only |
+| SUM error | v_e = -(OUT1 - VCM2) / A1 |
+| First integrator | C1 dOUT1/dt = -(i_dac - i_sink - G_sum v_e) |
+| OTA1 settling | OUT1 as OTA2 sees it lags OUT1 with 1/(2 pi f_u1) |
+| Second integrator | x = OUT1 - VCM2, y = OUT2 - VCM2: y = -(x Rz2/R2 + V_C2) / (1 + (1 + Rz2/R2)/A2), C2 dV_C2/dt = (x + y/A2)/R2 |
+| OTA2 settling | OUT2 lags y + VCM2 with 1/(2 pi f_u2) |
+| Comparator | at each falling edge, the bit is 1 when VCM2 - OUT2 > V_os |
+| Reset | OUT1 = VCM1, V_C2 = 0 and the bit at 0; the first decision is at the first falling edge after the release |
+
+The second integrator's finite gain matters: OTA2's gain of about 20 puts the integrator's pole near
+40 kHz and delivers about 0.93 of the zero's step, which the node equations above carry.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise is an estimate from .noise. The block runs fit
+S(f) = S_w + K/f to the input-referred density from 150 Hz to 39 kHz at 100 uA twice: with the DAC
+on the dump node (the mirror, pedestal and integrators, n_in) and with the DAC held on SUM, whose
+excess is the DAC's own noise (n_dac). The model gates n_dac with the DAC pulse, so its share follows
+the pulse's on-time, a quarter at mid-scale.
+
+White noise is a Gaussian draw each step of length dt, with variance S_w/(2 dt). Flicker noise is the
+sum of 12 one-pole sources from 10 Hz up, half a decade apart, each with variance K ln(sqrt 10), which
+gives K/f within the poles' span. Every draw comes from a fixed seed (+loop_seed).
+
+## Use
+
+| Plusarg | Meaning |
+|---|---|
+| +loop_params=FILE | parameter file, one name and value a line; an unknown name or unreadable line stops the run |
+| +loop_noise=1 | noise sources on |
+| +loop_seed=N | seed of the noise sources (default 1) |
+
+model/loop_tb.sv runs the model from reset with a DC or sine input and writes one bit a line;
+model/simulate.py compiles and runs it, and model/spectrum.py gives the SNDR at OSR 256 from a
+Hann-windowed FFT, with the tone summed over its main lobe and everything else from the first bin to
+fs/512 counted as noise and distortion. The model bench (benches/model.py) discards 1024 settling
+clocks and analyses 2^17.
