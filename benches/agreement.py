@@ -41,7 +41,7 @@ def circuit_deck(level):
 
 
 def run_circuit(level, work_dir):
-    """Ones of the whole circuit's bitstream over the 512 clocks."""
+    """Figures of the whole circuit's bitstream over the 512 clocks."""
     os.makedirs(work_dir, exist_ok=True)
     deck = os.path.join(work_dir, "loop.sp")
     with open(deck, "w") as handle:
@@ -56,7 +56,7 @@ def run_circuit(level, work_dir):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice stopped with code {result.returncode}, see {work_dir}/loop.log")
     meta = read_meta(os.path.join(work_dir, "loop.meta"))
-    return measure(meta, read_waves(os.path.join(work_dir, "loop.dat")))["ones"]
+    return measure(meta, read_waves(os.path.join(work_dir, "loop.dat")))
 
 
 def main():
@@ -71,10 +71,13 @@ def main():
         params = os.path.join(work_dir, "loop_params.txt")
         characterise(params, os.path.join(work_dir, "blocks"))
         image = compile_model(work_dir)
-        model_ones = sum(run_loop(image, work_dir, "agreement", CLOCKS, level * FULL_SCALE, params=params))
+        bits = run_loop(image, work_dir, "agreement", CLOCKS, level * FULL_SCALE, params=params)
+        model_ones = sum(bits)
+        model_transitions = sum(1 for k in range(1, CLOCKS) if bits[k] != bits[k - 1])
 
         # Run the whole circuit on the same clocks
-        circuit_ones = run_circuit(level, os.path.join(work_dir, "circuit"))
+        circuit = run_circuit(level, os.path.join(work_dir, "circuit"))
+        circuit_ones = circuit["ones"]
     except (KeyError, OSError, RuntimeError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
@@ -83,6 +86,8 @@ def main():
     print(f"model_ones = {model_ones}")
     print(f"circuit_ones = {circuit_ones}")
     print(f"ideal_ones = {ideal:.2f}")
+    print(f"model_transitions = {model_transitions}")
+    print(f"circuit_transitions = {circuit['transitions']}")
     print(f"gap_pct = {abs(model_ones - circuit_ones) / CLOCKS / FULL_SCALE_SPAN * 100:.4f}")
     return 0
 

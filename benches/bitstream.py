@@ -100,6 +100,7 @@ def measure(meta, columns, clocks=CLOCKS):
         "longest_run": max(longest.values()),
         "longest_ones": longest[True],
         "longest_zeros": longest[False],
+        "transitions": sum(1 for k in range(1, clocks) if bits[k] != bits[k - 1]),
     }
     for stem, label in (("out1", "out1"), ("out2", "out2"), ("sum", "sum")):
         try:

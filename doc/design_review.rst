@@ -460,3 +460,52 @@ mirror_sine benches changed by hand and hand decks on the extracted core.
      - Minor
      - The bench removes the mean before it correlates.
      - mirror_sine bench. The circuit before the change then reads -72.7 dBc at fast.
+
+Review of the loop model and the test counter
+---------------------------------------------
+
+The loop model, the block runs that give its parameters, its SNDR and agreement benches, the test
+counter with its Icarus benches and flow script, and the planted faults of the model and the counter
+were reviewed apart from their design, from the specification and the sources. The model and the
+counter were run in Icarus with the block parameters at tt, and the block runs once at tt on a copy
+with the zero-resistor fault. The flow was not run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 8.1
+     - The sink's bow was counted twice: its gain and offset came from the line through 20 and 180 uA,
+       which already meets both points, and the model added the parabola's quadratic term on top, so
+       the sink read 4.33 nA high at 180 uA (+0.017% FS).
+     - Minor
+     - The parameter file holds the parabola's own three coefficients.
+     - model and agreement benches. Fixed.
+   * - 8.2
+     - A counter whose reset left its state and timer alone passed both counter benches, because the
+       stream was held at 0 while the bench checked that the counter stayed idle after a reset.
+     - Minor
+     - The reset inside the window now drives ones through and after the reset, and the bench waits
+       4200 clocks with START low before it requires COUNT 0 and DONE low.
+     - counter bench; the mutant above now prints 1 failure. Fixed.
+   * - 8.3
+     - The model's pattern of bits differs from the circuit's: at tt and 50% the circuit's runs of ones
+       of 1, 2 and 3 bits are 28, 62 and 29 in 512 clocks against 110, 59 and 4 in the model, and the
+       circuit's switching energy lies lower (2.5 to 6 MHz). The means agree. Slowing the model's OTA2
+       to 25 MHz reproduces the circuit's runs and moves the SNDR from 73.75 to 73.49 dB.
+     - Minor
+     - The cause is not found (candidates: SUM's jump at each DAC edge, the pulse's end after the
+       falling edge). The agreement bench prints both streams' transitions, so the difference stays
+       visible.
+     - agreement bench, model_transitions and circuit_transitions. Open.
+   * - 8.4
+     - A negative noise fit (a share that rolls off inside the band) would reach the model, which treats
+       a density at or below zero as no noise, and so would print a better SNDR than the data supports.
+     - Minor
+     - The block runs stop on a negative noise coefficient.
+     - model bench. Fixed.

@@ -80,14 +80,6 @@ def finite(value, name):
 
 # Fits
 
-def line(x1, y1, x2, y2):
-    """Slope and intercept of the line through two points."""
-    if x1 == x2:
-        raise ValueError("line through two points at the same x")
-    slope = (y2 - y1) / (x2 - x1)
-    return slope, y1 - slope * x1
-
-
 def parabola(points):
     """Coefficients (a, b, c) of y = a + b*x + c*x^2 through three points."""
     (x1, y1), (x2, y2), (x3, y3) = points
@@ -304,9 +296,8 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     # fit the sink line, its bow and the test currents
     points = [(20e-6, input_["sink_20u_a"]), (100e-6, input_["sink_100u_a"]),
               (180e-6, input_["sink_180u_a"])]
-    gain, offset = line(*points[0], *points[2])
     curve = parabola(points)
-    params.update(sink_gain=gain, sink_offset=offset, sink_curvature=curve[2],
+    params.update(sink_offset=curve[0], sink_gain=curve[1], sink_curvature=curve[2],
                   sum_conductance=input_["sum_conductance_s"])
     # Test mode loads VBP with the test units, so its DAC runs below normal mode's. Refer the test
     # sink to normal mode's DAC, so that the test current gives test mode's density in the model.
@@ -361,6 +352,10 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     check_range("dac_charge", params["dac_charge"], 0.0, 1e-9)
     check_range("r2", params["r2"], 0.0, 1e9)
     check_range("rz2", params["rz2"], 0.0, 1e9)
+
+    # A negative noise fit would silence that source in the model
+    for name in ("noise_white", "noise_flicker", "dac_noise_white", "dac_noise_flicker"):
+        check_range(name, params[name], 0.0, 1.0)
     for name, value in params.items():
         finite(float(value), name)
 
@@ -374,7 +369,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
 
     # predict the densities, with the held and the in-loop charge
     for level, current in (("20u", 20e-6), ("180u", 180e-6)):
-        sink = params["sink_gain"] * current + params["sink_offset"]
+        sink = params["sink_offset"] + params["sink_gain"] * current + params["sink_curvature"] * current ** 2
         extra["density_" + level] = sink * PERIOD / params["dac_charge"]
         extra["density_%s_loop_charge" % level] = sink * PERIOD / dac_loop["dac_charge_loop_c"]
     return params

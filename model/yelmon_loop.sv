@@ -10,7 +10,7 @@ module yelmon_loop (
   output logic bitstream
 );
 
-  // Design values, replaced by the block runs' figures through +loop_params
+  // Design values, and block figures at tt where the plan gives none; +loop_params replaces them
   real period            = 50e-9;
   real high_time         = 25e-9;
   real vdd               = 1.2;
@@ -28,15 +28,17 @@ module yelmon_loop (
   real c2                = 2e-12;
   real r2                = 100e3;
   real rz2               = 60e3;
-  real ota1_gain         = 3000.0;
-  real ota2_gain         = 300.0;
-  real ota1_unity_hz     = 60e6;
-  real ota2_unity_hz     = 60e6;
+  real ota1_gain         = 5000.0;
+  real ota2_gain         = 20.0;
+  real ota1_unity_hz     = 53e6;
+  real ota2_unity_hz     = 64e6;
   real latch_offset      = 0.0;
-  real noise_white       = 0.0;
-  real noise_flicker     = 0.0;
-  real dac_noise_white   = 0.0;
-  real dac_noise_flicker = 0.0;
+
+  // Noise defaults: the input-referred fits of the block runs at tt
+  real noise_white       = 2.6e-22;
+  real noise_flicker     = 1.26e-18;
+  real dac_noise_white   = 3.15e-21;
+  real dac_noise_flicker = 8.3e-18;
 
   // Integration step and the flicker generator's poles
   localparam real MAX_STEP = 2.5e-9;

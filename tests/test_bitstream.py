@@ -62,6 +62,14 @@ def test_known_run_lengths():
     assert figures["longest_run"] == 7
     figures = bitstream.measure(meta(), synthetic([0, 1] * 256, before=1, after=1))
     assert figures["longest_run"] == 1
+    assert figures["transitions"] == 511
+
+
+def test_known_transitions():
+    # Two changes in every three bits, none inside the long runs
+    bits = [1, 1, 0] * 100 + [0] * 6 + [1] * 4 + [0] * 202
+    figures = bitstream.measure(meta(), synthetic(bits, before=0, after=0))
+    assert figures["transitions"] == 199 + 1 + 1
 
 
 def test_window_edges_excluded():

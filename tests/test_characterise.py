@@ -10,23 +10,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import characterise  # noqa: E402
 
 
-def test_line_through_two_points():
-    slope, intercept = characterise.line(20e-6, 5.625e-6, 180e-6, 25.625e-6)
-    assert slope == pytest.approx(0.125, rel=1e-12)
-    assert intercept == pytest.approx(3.125e-6, rel=1e-12)
-
-
-def test_line_keeps_the_sign_of_a_falling_slope():
-    slope, intercept = characterise.line(1.0, 3.0, 3.0, -1.0)
-    assert slope == pytest.approx(-2.0)
-    assert intercept == pytest.approx(5.0)
-
-
-def test_line_rejects_equal_abscissae():
-    with pytest.raises(ValueError):
-        characterise.line(1.0, 2.0, 1.0, 3.0)
-
-
 def test_parabola_through_three_points():
     def curve(x):
         return 3.125e-6 + 0.125 * x - 0.5 * x * x

@@ -243,7 +243,9 @@ module yelmon_counter_tb;
     check(measured == PATTERN_ONES && passed == 1'b1, "COUNT and PASS after a START inside the window");
     $display("START inside the window: COUNT %0d, PASS %0d", measured, passed);
 
-    // Reset inside the window, then measure again
+    // Reset inside the window with ones on the stream, then measure again
+    use_pattern = 1'b1;
+    pattern_bit = 1'b1;
     @(negedge clk);
     #2;
     start = 1'b1;
@@ -258,7 +260,8 @@ module yelmon_counter_tb;
     repeat (3) @(negedge clk);
     #2;
     rst_n = 1'b1;
-    repeat (100) @(posedge clk);
+    // Keep the ones coming for longer than a measurement, with START low
+    repeat (4200) @(posedge clk);
     #1;
     check(count == 0 && done == 1'b0 && pass == 1'b0, "counter idle after reset");
     measure(ONES, WINDOW_CLOCKS, WINDOW_CLOCKS, 1, reference, measured, passed);

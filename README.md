@@ -9,8 +9,11 @@ a production tester can check untrimmed offset and gain.
 
 Every block is transistors, and the whole circuit is simulated in ngspice at the three corners of the
 specification. The core's matched arrays (the input mirror and the PMOS current-source units) are drawn
-by a klayout.db script and simulated from their extracted layout; the other blocks are schematics. The
-loop model and the test counter are not built yet.
+by a klayout.db script and simulated from their extracted layout; the other blocks are schematics. A
+real-number SystemVerilog model of the loop, whose parameters come from block runs at each corner,
+gives the spectrum and SNDR, and a SystemVerilog test counter, placed and routed by the kit's stock
+OpenROAD flow, lets a tester check the converter in test mode. The datasheet, doc/datasheet.md, is
+the user's guide.
 
 ## Block diagram
 
@@ -140,8 +143,9 @@ The spec check of signoff/yelmon.toml took 989 s of wall time on 8 cores, and th
 
 ## Using the project
 
-You need the project's sign-off command, `signoff`, on the PATH, with ngspice 45 and the IHP SG13G2 PDK
-under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+You need the project's sign-off command, `signoff`, on the PATH, with ngspice 45, Icarus Verilog,
+Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest, and the IHP SG13G2
+PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the open list, signoff/pending, which CI prints.
 
 | Command | What it does |
@@ -153,6 +157,10 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 | `make layout` | Draws the core into build/gds/yelmon_core.gds, extracts it with `signoff extract`, and joins its fingers for the whole-circuit benches |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn core (layout/rules.py) |
 | `python3 spice/generate_core.py` | Writes spice/yelmon_core.spice, yelmon_support.spice and yelmon_testsrc.spice |
+| `make model CORNER=tt` | The loop model's SNDR at one corner, after the block runs that give its parameters |
+| `make agreement CORNER=tt` | The loop model against the whole circuit at 10, 50 and 90% of full scale |
+| `make counter`, `make flow` | The counter's Icarus benches, and the counter through the stock OpenROAD flow |
+| `python3 doc/plots.py ...` | The datasheet's plots from signoff's run folders (usage in the script) |
 | `python3 model/loop_lag.py` | The ideal loop with lagging integrators, for the lag budget |
 
 ## Files
@@ -161,9 +169,11 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 |---|---|
 | spice/ | One cell a file, and the top level yelmon.spice |
 | layout/ | The core's layout script, its picture, the rule measurement and the finger merge of its extraction |
-| benches/ | Plain ngspice decks, one a bench, and the bitstream measurement |
+| benches/ | Plain ngspice decks, one a bench, the command benches of the model, the agreement, the counter and the flow, and the bitstream measurement |
 | signoff/ | The locked limits, the configuration with its benches and own rows, and the open list |
 | crossings/ | The crossed corners and the script that runs them |
 | doc/ | The design review, the datasheet, block notes and a note for every design failure |
-| model/ | Loop models |
+| model/ | The loop model (yelmon_loop.sv), its run bench, the block runs that give its parameters, the spectrum measurement, and the lag study |
+| logic/ | The test counter, yelmon_counter.sv |
+| flow/ | The counter's configuration for the stock OpenROAD flow |
 | tests/ | Tests of the project's own measurement code, their cases, and the planted faults |

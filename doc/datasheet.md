@@ -1,30 +1,54 @@
 # yelmon datasheet
 
-yelmon converts a photodiode current of 0 to 200 uA into a 1-bit stream at the clock rate. The bit
-density d follows
+yelmon converts the current of a laser driver's monitor photodiode, 0 to 200 uA, into a 1-bit stream
+at the clock rate, with a second-order continuous-time delta-sigma loop on IHP SG13G2. The bit density
+d follows
 
     d = 0.1 + 0.8 * Iin / 200 uA
 
-so that 0 uA gives 0.1 and 200 uA gives 0.9. You average the stream over a window of your choice: a
-512-clock mean resolves one count in 0.24% of full scale. Offset and gain are the intercept and slope of
-the line through 10% and 90% of full scale, in % of full scale, and are untrimmed.
+so 0 uA gives 0.1 and 200 uA gives 0.9. You recover the current as Iin = (d - 0.1) / 0.8 * 200 uA
+from the mean of the stream over a window of your choice, or with a decimation filter. A 512-clock
+mean resolves one count in 0.24% of full scale. Offset and gain are the intercept and slope of the
+line through 10% and 90% of full scale, in % of full scale, and are untrimmed.
 
-Every figure below comes from a simulation of the whole circuit at the corner given: the core's matched
-arrays from their extracted layout, and the other blocks from their schematics (transistors, kit models,
-junction areas and estimated wire loads).
+A test mode replaces the photodiode by 20 or 180 uA derived from the reference, and a test counter
+sums the stream over 4096 clocks and compares the sum with limits on its pins, so that a production
+tester can check offset and gain without capturing the stream.
+
+## Using the converter
+
+1. Supply VDD (1.08 to 1.32 V) and draw 12.5 uA out of IREF. Every bias of the converter is mirrored
+   from that current.
+2. Run CLK at 20 MHz with a duty cycle of 50 +- 0.1%. The DAC pulse is the high half of CLK, so the
+   duty cycle sets the gain: 100 ps more high time lowers the gain by 0.40% of full scale.
+3. Hold RST high for at least 20 us after VDD and IREF are up, and release it while CLK is high. The
+   comparator makes its first decision at the next falling edge.
+4. Sink the photodiode current into IIN, with the photodiode returned to its own supply.
+5. Read BIT on the rising edge of CLK. It changes just after each falling edge.
+
+Each release of RST starts both integrators from the same state, which costs about 1.25 DAC pulses
+(-0.3% of full scale) in a 512-clock mean taken right after the release.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IIN | input | photodiode current, 0 to 200 uA sunk into the pin; 0.62 V at 200 uA (tt), 0.72 V (slow), 0.49 V (fast) |
-| IREF | input | 12.5 uA drawn out of the pin by the bench; the pin sits at 0.54 V (tt), 0.38 V (slow), 0.72 V (fast) |
+| IIN | input | photodiode current, 0 to 200 uA sunk into the pin; 0.62 V at 200 uA (tt), 0.73 V (slow), 0.49 V (fast) |
+| IREF | input | 12.5 uA drawn out of the pin; the pin sits at 0.54 V (tt), 0.38 V (slow), 0.72 V (fast) |
 | CLK | input | 20 MHz, duty cycle 50 +- 0.1% |
 | RST | input | high holds both integrators reset and the bit at 0 |
 | TEST | input | high replaces IIN by the test current and shunts the IIN pin to VSS |
 | TSEL | input | test current 20 uA when low, 180 uA when high |
 | BIT | output | bit stream, held from each falling CLK edge to the next |
+| START | input | counter: starts a measurement at each rising CLK edge at which it is high |
+| RST_N | input | counter: asynchronous reset, active low |
+| LIM_LO[12:0], LIM_HI[12:0] | input | counter: lowest and highest count that passes |
+| COUNT[12:0] | output | counter: ones in the window, 0 to 4096 |
+| DONE | output | counter: high when the window is complete |
+| PASS | output | counter: high with DONE when LIM_LO <= COUNT <= LIM_HI |
+
+The counter is a synthesized block (yelmon_counter) clocked by CLK, with BIT as its bit-stream input.
 
 ## Operating conditions
 
@@ -35,57 +59,103 @@ junction areas and estimated wire loads).
 | Clock | 20 MHz, 50 +- 0.1% duty cycle |
 | Reference | 12.5 uA from a source with at least 1 GOhm of shunt resistance |
 | Photodiode capacitance | 2 pF for the harmonic figure below; the input loop is stable up to 20 pF |
-| Power-up | hold RST for at least 20 us after VDD and IREF are up |
+| Power-up | RST held for at least 20 us after VDD and IREF are up |
 
-The DAC pulse is the high half of CLK, so the clock's duty cycle sets the gain: the transfer bench
-prints -0.40% of gain per 100 ps of high time at tt and fast. Release RST while CLK is high. The
-comparator then makes its first decision at the next falling edge. After a 1 us ramp of VDD and IREF the
-mirror output is within 0.1% FS of its final value after 16.3 us at tt (power_up bench), because VBP
-slews on the 12.5 uA reference alone and the gate line then falls through its follower's sink.
+After a 1 us ramp of VDD and IREF the mirror output is within 0.1% of full scale of its final value
+after 16.3 us at tt, because VBP slews on the 12.5 uA reference alone and the gate line then falls
+through its follower's sink. With a 20 pF photodiode the second harmonic of a -6 dBFS sine at 19 kHz
+rises to about -71 dBc at fast (-76 dBc at tt), because the photodiode's own capacitance draws a
+current that follows the input node.
 
-With a 20 pF photodiode the second harmonic of a -6 dBFS sine at 19 kHz rises to about -71 dBc at fast
-(-76 dBc at tt), because the photodiode's own capacitance draws a current that follows the input node.
+## Transfer
+
+| Figure | Condition | Value | Limit |
+|---|---|---|---|
+| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | GAIN_MC | 1.5% FS |
+| Gain error | nominal at tt, slow, fast | GAIN_CORNERS | 1.5% FS |
+| Offset | 30 mismatch samples at tt, mean +- 3 sigma | OFFSET_MC | 0.5% FS |
+| Offset | nominal at tt, slow, fast | OFFSET_CORNERS | 0.5% FS |
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | FUNCTION | +-1% FS |
+
+These come from the transfer and loop benches: transistors, with the core's matched arrays from their
+extracted layout and the other blocks from their schematics.
+
+![Transfer error against input current](transfer.png)
+
+The curves are the loop model with each corner's block parameters, 8192 clocks at each of 21 input
+currents after 1024 clocks of settling. The squares are the whole circuit's 512-clock means after
+reset from the agreement runs, at 10, 50 and 90% of full scale at each corner, which include the
+reset state's -0.3% FS. TRANSFER_RUN
+
+The model agrees with the transistors over the same 512 clocks from the same reset state:
+
+| Input | tt | slow | fast | Limit |
+|---|---|---|---|---|
+AGREEMENT_ROWS
+
+The gap is in % of full scale, and one count in 512 clocks is 0.24%.
+
+## Noise and SNDR
+
+![Spectrum of the loop model, -6 dBFS near 19 kHz, tt](spectrum.png)
+
+The spectrum is the loop model's bit stream at tt with noise, 2^17 clocks, Hann window, for a
+-6 dBFS sine at 19.07 kHz about mid-scale. SPECTRUM_RUN The dotted line is the band edge, 39 kHz
+(OSR 256).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+SNDR_ROWS
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The block runs fit the input-referred density with the DAC on its dump node
+and held on SUM, and the model gates the DAC's share with its pulse. The SNDR misses the
+specification's 75 dB by 0.7 to 1.3 dB at 19 kHz: the in-band input noise is about 7.1 nA rms in
+the model, where 75 dB allows 6.3 nA, and 60% of its power is the DAC's white noise, mostly the
+reference unit's noise copied into the five DAC units. Without its noise sources the model reaches
+86 to 88 dB, so the noise alone sets the figure.
+
+## Test mode and the test counter
+
+With TEST high, the swap switch opens, an NMOS shunts the IIN pin to VSS, and the test source feeds
+20 uA (TSEL low) or 180 uA (TSEL high) into the mirror, copied from the reference. The densities are
+0.18 and 0.82.
+
+To test a part, set TEST and TSEL, release RST as above, and assert START for one clock. The counter
+ignores 64 clocks while the loop settles, sums BIT over the next 4096 clocks, and raises DONE 4160
+clocks (208 us) after START, with PASS high when LIM_LO <= COUNT <= LIM_HI. DONE, PASS and COUNT hold
+until the next START or reset, and a START during a measurement begins a new one. The expected counts
+are 737.28 (TSEL low) and 3358.72 (TSEL high), and one percent of full scale is 32.77 counts, so
+limits of 705 to 770 and 3326 to 3391 accept a converter within 1% of full scale. The tester reads
+offset and gain from the two counts as from the 10% and 90% points of the transfer.
+
+| Figure | Condition | Value | Limit |
+|---|---|---|---|
+| Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | TEST_MODE | +-1% FS |
+| Test current against the external input, 20 uA | tt, slow, fast (transistors) | TEST_LOW | 0.1% FS |
+| Test current against the external input, 180 uA | tt, slow, fast (transistors) | TEST_HIGH | 0.2% FS |
+| Counter bench failures | test mode through the loop model, limits around, at and one count off the count, streams of known count | COUNTER | 0 |
+| Unknown counter outputs after reset | Icarus | RESET | 0 |
+| Counter routed by the stock flow | violations | ROUTE | 0 |
+| Counter setup and hold slack | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate | SLACK | 0 ns |
+
+The test reading at 180 uA misses its own budget, because VBP's gate tunnelling lowers the DAC below
+IREF in normal mode, which the external input does not share: a tester should allow for about -0.3%
+of full scale at tt and -0.75% at fast in the high reading. The counter is placed and routed by the
+kit's stock OpenROAD flow (FLOW_CELLS). See doc/blocks/counter.md for its timing.
 
 ## Performance
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
-| Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / +0.24% FS | +-1% FS | loop bench |
-| Longest run of equal bits at 100 uA | tt / slow / fast | 3 / 4 / 4 | 5 | loop bench |
-| Test mode, 20 and 180 uA | 512 clocks after reset, tt | -0.28 / -0.45% FS | +-1% FS | loop bench |
-| Gain error | 30 samples at tt; slow and fast nominal | -0.46 to +0.34% FS; -0.37 and +0.67% FS | 1.5% FS | transfer bench |
-| Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.09% FS; -0.08 and +0.02% FS | 0.5% FS | transfer bench |
-| Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.28, -0.52 / +1.08, +0.26% FS | 1.5% FS | transfer_duty bench |
-| Mirror ratio change, 0.35 to 0.75 V | tt / slow / fast | 0.020 / 0.020 / 0.047% | 0.2% | mirror bench |
-| Input pin at 200 uA | slow | 0.73 V | 0.9 V | mirror bench |
-| OTA1 phase margin | tt / slow / fast | 79.0 / 87.7 / 65.0 deg | 60 deg | ota1_loop bench |
-| OTA2 phase margin | tt / slow / fast | 66.8 / 64.8 / 69.8 deg | 60 deg | ota2_loop bench |
-| Gate-line driver phase margin | 0 to 200 uA, 2 and 20 pF, -40 to 105 C: tt / slow / fast | 64.5 / 66.3 / 62.1 deg | 60 deg | gate_loop bench |
-| Mirror equalizer phase margin | tt / slow / fast | 80.7 / 82.6 / 78.7 deg | 60 deg | mirror_eq_loop bench |
-| Dump hold amplifier phase margin | tt / slow / fast | 70.5 / 78.3 / 80.7 deg | 60 deg | dump_hold_loop bench |
-| Supply current at 200 uA | tt | 397.7 uA | 400 uA | supply bench |
-| DAC pulse width error | tt / slow / fast | -6.8 / -13.3 / -16.5 ps | +-100 ps | rzdrv bench |
-| Power-up, mirror output within 0.1% FS | tt / slow / fast | 16.3 / 14.8 / 11.1 us | 20 us | power_up bench |
-| Test current against the external input, 20 uA | tt / slow / fast | -0.031 / -0.014 / -0.047% FS | 0.1% FS | transfer bench |
-| Test current against the external input, 180 uA | tt / slow / fast | -0.28 / -0.22 / -0.75% FS | 0.2% FS | transfer bench |
-| Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -84.2 / -89.8 / -86.4 dBc | -80 dBc | mirror_sine bench |
-| In-band input noise, 150 Hz to 39 kHz | tt / slow / fast | 8.05 / 7.89 / 8.18 nA rms | 4.5 nA | noise bench, an estimate from .noise |
-
-Every figure in this table comes from the `.ci/run` that the README's results table gives, with the
-core from its extracted layout and the other blocks from their schematics. The test-mode reading at
-180 uA differs from the external input because VBP's gate tunnelling lowers the DAC below IREF in
-normal mode, which the external input does not share. The noise is an estimate from .noise, because
-ngspice has no periodic noise analysis: the DAC's share is weighted by its on-time at mid-scale, 0.25.
-In test mode the supply current rises by the 180 uA test current at TSEL = 1.
+PERFORMANCE_ROWS
 
 ## Integrator waveforms
 
 ![Integrator outputs and the bit stream at 100 uA, tt, released from reset at 0.81 us](loop_tt.png)
 
-The plot is written by `python3 doc/plots.py RUN_FOLDER doc/loop_tt.png` from the loop bench run at tt of
-the same `.ci/run`, with the core from its extracted layout.
-During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes on SUM are
-the charge of the DAC's steering switch at each edge.
+LOOP_RUN During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
+on SUM are the charge of the DAC's steering switch at each edge.
 
 ## Drawn core
 

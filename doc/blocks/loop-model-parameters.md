@@ -8,23 +8,20 @@ cells' netlist, so every parameter belongs to exactly the corner that signoff na
 
 ## Running it
 
-Add the bench to signoff/yelmon.toml (it is there now as a temporary block at the end) and run it
-one corner at a time:
-
-    signoff sim signoff/yelmon.toml params --corner tt --samples 0 -j 1
-
-The file is written to `build/signoff/yelmon.sim.params/spec/params/CORNER/loop_params.txt`, and
-each run's deck, data and log are kept under `characterise/` beside it. signoff shows every
-parameter as `params.NAME_UNIT` (for example `params.dac_charge_fc`), because it takes no dotted
-name from a command and prefixes the bench's own name. The figures without a unit of the table
-below (`sink_gain`, `ota1_gain`, `ota2_gain`) keep their bare name.
+The model and agreement benches call it first at each corner, and leave the file in their run
+folders, for example `build/signoff/yelmon/spec/model/tt/loop_params.txt`, with each block run's
+deck, data and log under `blocks/` beside it. The model bench also prints every parameter, as
+`model.NAME_UNIT` (for example `model.dac_charge_fc`), so `make model CORNER=slow` shows them for
+one corner. By hand, inside a command bench's environment, `python3 model/characterise.py OUTFILE`
+writes the file and prints the same figures.
 
 From Python, `characterise(out_path, work_dir)` runs the same decks with `SIGNOFF_HEADER` and
 `SIGNOFF_NETLIST` from the environment (or the `header` and `netlist` arguments) and returns the
 values in SI units. Pass a dict as `details` to receive the check figures as well. The script
 stops with a non-zero exit, and writes no file, when a run fails, ngspice reports an error or a
-failed measure, a figure or data file is missing or garbled, a value is not finite, or an operating
-point or a value lies outside a wide plausible range. The five runs take 96 to 108 s of ngspice CPU
+failed measure, a figure or data file is missing or garbled, a value is not finite, a bench servo missed
+its operating point, or a capacitance, resistance or DAC charge is not positive. Values far from the
+design are passed on, so that a circuit fault shows in the model's figures. The five runs take 96 to 108 s of ngspice CPU
 time at each corner on one core.
 
 ## Block runs
@@ -43,8 +40,8 @@ edges, and carries the top level's estimated wire loads. The decks are in `model
 
 ## How each parameter is read
 
-The sink line runs through the currents sunk from SUM at 20 and 180 uA in normal mode, and
-`sink_curvature` is the quadratic term of the parabola through 20, 100 and 180 uA.
+`sink_offset`, `sink_gain` and `sink_curvature` are the coefficients of the parabola through the
+currents sunk from SUM at 20, 100 and 180 uA in normal mode.
 `sum_conductance` is the change of that current over the change of V(SUM) for SUM moved 10 mV
 either side of VCM1 at 100 uA. `mirror_pole_hz` is where the sunk current falls 3 dB below its
 value at 1 kHz for an AC input current at 100 uA. Note that the response first rises by about
@@ -92,8 +89,8 @@ Integrated from 150 Hz to 39 kHz, the dump-state fit gives 4.14 nA, while the no
 
 ## Values
 
-Figures from `signoff sim signoff/yelmon.toml params --corner CORNER --samples 0 -j 1` at each
-corner. Capacitors follow the kit's MIM corner and resistors its rppd corner, so C1 to Rz2 move
+Figures from a command bench that ran `python3 model/characterise.py` alone, one corner at a time
+(`signoff sim ... --samples 0 -j 1`), before the model bench took the script over. Capacitors follow the kit's MIM corner and resistors its rppd corner, so C1 to Rz2 move
 with them.
 
 | Parameter | Unit | Expected | tt | slow | fast |
@@ -131,7 +128,8 @@ scale in density. The test currents agree with the transfer bench's test-current
 
 ## Density check
 
-The parameters predict the density d = (sink_gain * Iin + sink_offset) * period / dac_charge. The
+The parameters predict the density d = (sink_offset + sink_gain * Iin + sink_curvature * Iin^2) *
+period / dac_charge. The
 table compares it with the density that `signoff sim signoff/yelmon.toml transfer --corner CORNER
 --samples 0 -j 1` prints for 20 and 180 uA, and gives the error in % of full scale (density error
 over 0.8).
@@ -158,8 +156,8 @@ in-loop figure is printed beside it (`dac_charge_loop_fc`).
 
 ## What was run
 
-The values and the predicted densities come from the runs of the params bench named above, one at
-each corner, with the script and decks as committed in e6edf2f. A run at tt after the last change
+The values and the predicted densities come from the runs of that command bench, one at each
+corner, with the script and decks as committed in e6edf2f. A run at tt after the last change
 to the script's comments gave the same figures. The transfer densities come from the transfer
 bench at tt, slow and fast on the same day. The noise, ota1_loop and ota2_loop benches were run at
 tt alone, as a cross-check of the noise densities and of the crossings. The pattern-dependent
