@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 DECK_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
-DECKS = ("filter", "input", "dac", "dac_loop", "frontend")
+DECKS = ("filter", "input", "dac", "dac_loop", "frontend", "reset")
 PERIOD = 50e-9
 HIGH_TIME = 25e-9
 LATCH_CLOCKS = 40
@@ -24,6 +24,7 @@ REQUIRED = {
               "dac_test_low_a", "sink_test_high_a", "dac_test_high_a", "mirror_ac_points",
               "input_done"],
     "dac": ["dac_charge_c", "high_time_s", "dac_done"],
+    "reset": ["reset_20u_v", "reset_100u_v", "reset_180u_v", "reset_sum_error_v", "reset_done"],
     "dac_loop": ["dac_charge_loop_c", "sum_offset_v", "sum_swing_v", "dac_loop_done"],
     "frontend": ["vdd_v", "sum_error_v", "out1_error_v", "out2_error_v", "ota2_offset_v",
                  "sum_error_dac_v", "ota1_ac_points", "ota2_ac_points", "noise_dump_points",
@@ -56,6 +57,9 @@ PRINTED = [
     ("ota1_unity_hz", "mhz", 1e-6),
     ("ota2_unity_hz", "mhz", 1e-6),
     ("latch_offset", "mv", 1e3),
+    ("reset_offset", "mv", 1e3),
+    ("reset_gain", "ohm", 1.0),
+    ("reset_curvature", "v_per_a2", 1.0),
     ("noise_white", "pa2", 1e24),
     ("noise_flicker", "pa2", 1e24),
     ("dac_noise_white", "pa2", 1e24),
@@ -279,7 +283,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         raise CharacteriseError("no cell netlist (SIGNOFF_NETLIST)")
     os.makedirs(work_dir, exist_ok=True)
     figures = {name: run_deck(name, work_dir, header, netlist) for name in DECKS}
-    filter_, input_, dac, dac_loop, front = (figures[name] for name in DECKS)
+    filter_, input_, dac, dac_loop, front = (figures[name] for name in DECKS[:5])
     extra = {} if details is None else details
 
     # check the operating points
@@ -299,6 +303,13 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     curve = parabola(points)
     params.update(sink_offset=curve[0], sink_gain=curve[1], sink_curvature=curve[2],
                   sum_conductance=input_["sum_conductance_s"])
+
+    # fit OUT1's reset state above VCM1, which the reset switch's drop moves with the sink current
+    reset = figures["reset"]
+    check_range("reset_sum_error_v", reset["reset_sum_error_v"], -10e-3, 10e-3)
+    curve_reset = parabola([(20e-6, reset["reset_20u_v"]), (100e-6, reset["reset_100u_v"]),
+                            (180e-6, reset["reset_180u_v"])])
+    params.update(reset_offset=curve_reset[0], reset_gain=curve_reset[1], reset_curvature=curve_reset[2])
     # Test mode loads VBP with the test units, so its DAC runs below normal mode's. Refer the test
     # sink to normal mode's DAC, so that the test current gives test mode's density in the model.
     for level, nominal in (("low", 20e-6), ("high", 180e-6)):

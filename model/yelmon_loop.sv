@@ -33,6 +33,9 @@ module yelmon_loop (
   real ota1_unity_hz     = 53e6;
   real ota2_unity_hz     = 64e6;
   real latch_offset      = 0.0;
+  real reset_offset      = 0.03;
+  real reset_gain        = 200.0;
+  real reset_curvature   = 0.0;
 
   // Noise defaults: the input-referred fits of the block runs at tt
   real noise_white       = 2.6e-22;
@@ -143,6 +146,9 @@ module yelmon_loop (
     else if (name == "ota1_unity_hz") ota1_unity_hz = value;
     else if (name == "ota2_unity_hz") ota2_unity_hz = value;
     else if (name == "latch_offset") latch_offset = value;
+    else if (name == "reset_offset") reset_offset = value;
+    else if (name == "reset_gain") reset_gain = value;
+    else if (name == "reset_curvature") reset_curvature = value;
     else if (name == "noise_white") noise_white = value;
     else if (name == "noise_flicker") noise_flicker = value;
     else if (name == "dac_noise_white") dac_noise_white = value;
@@ -151,11 +157,17 @@ module yelmon_loop (
   endtask
 
   // Reset: both capacitors shorted, latch at 0, DAC on the dump node
+  // OTA1 feeds the current sunk from SUM through the reset switch, so OUT1 sits above VCM1 by the
+  // switch's drop, which grows with the input current.
+  function automatic real reset_level(input real current);
+    return vcm1 + reset_offset + reset_gain * current + reset_curvature * current * current;
+  endfunction
+
   task automatic hold_reset();
-    out1 = vcm1;
-    out1_seen = vcm1;
+    out1 = reset_level(test ? (tsel ? test_current_high : test_current_low) : iin);
+    out1_seen = out1;
     charge2_v = 0.0;
-    out2 = vcm2 - rz2 * (vcm1 - vcm2) / r2 / (1.0 + (1.0 + rz2 / r2) / ota2_gain);
+    out2 = vcm2 - rz2 * (out1 - vcm2) / r2 / (1.0 + (1.0 + rz2 / r2) / ota2_gain);
     decision = 1'b0;
     bitstream = 1'b0;
   endtask
@@ -245,7 +257,7 @@ module yelmon_loop (
       sum_error = -(out1 - vcm2) / ota1_gain;
       into_sum = dac_current - mirror_current - sink_offset - sum_conductance * sum_error;
       if (rst_level)
-        out1 = vcm1;
+        out1 = reset_level(input_current);
       else
         out1 = out1 - into_sum / c1 * dt;
       out1_seen = out1 + lag1 * (out1_seen - out1);

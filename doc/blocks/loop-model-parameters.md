@@ -2,7 +2,7 @@
 
 The loop model reads its parameters from a plain text file, one `name value` pair a line in SI
 units, when you give it `+loop_params=FILE`. `model/characterise.py` writes that file for one corner
-from five short ngspice runs of the blocks, with the kit's models at that corner and the drawn core
+from six short ngspice runs of the blocks, with the kit's models at that corner and the drawn core
 as extracted. It runs as a command bench of signoff, which hands it the corner's header and the
 cells' netlist, so every parameter belongs to exactly the corner that signoff names.
 
@@ -21,7 +21,7 @@ values in SI units. Pass a dict as `details` to receive the check figures as wel
 stops with a non-zero exit, and writes no file, when a run fails, ngspice reports an error or a
 failed measure, a figure or data file is missing or garbled, a value is not finite, a bench servo missed
 its operating point, or a capacitance, resistance or DAC charge is not positive. Values far from the
-design are passed on, so that a circuit fault shows in the model's figures. The five runs take 96 to 108 s of ngspice CPU
+design are passed on, so that a circuit fault shows in the model's figures. The first five runs took 96 to 108 s of ngspice CPU
 time at each corner on one core.
 
 ## Block runs
@@ -36,6 +36,7 @@ edges, and carries the top level's estimated wire loads. The decks are in `model
 | dac | core, support, bias, rzdrv, latch on the strobe | SUM held at VCM1, 100 uA in, Q low for six clocks and then high | dac_charge |
 | dac_loop | the whole front end with OTA1 integrating | 100 uA in, a pulse every other clock, DC servos with 1 MH chokes | DAC charge in the integrator (check only) |
 | filter | loop filter | every node held by the bench, AC on OUT1 and then on OUT2 | c1, r2, c2, rz2 |
+| reset | front end, OTA1, loop filter and OTA2 | RST held high, DAC on the dump node, operating points at 20, 100 and 180 uA | reset_offset, reset_gain, reset_curvature: OUT1's reset level above VCM1 |
 | frontend | the whole front end, the latch's decision on its own nets | DC servos with 1 GH chokes, Tian probes at both OTA outputs, noise with the DAC on the dump node and on SUM, a 14 nA ramp into S2 for the latch | OTA gains and crossings, noise, latch offset |
 
 ## How each parameter is read

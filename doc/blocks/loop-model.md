@@ -22,7 +22,7 @@ The model integrates between clock and reset edges in steps of at most 2.5 ns.
 | Second integrator | x = OUT1 - VCM2, y = OUT2 - VCM2: y = -(x Rz2/R2 + V_C2) / (1 + (1 + Rz2/R2)/A2), C2 dV_C2/dt = (x + y/A2)/R2 |
 | OTA2 settling | OUT2 lags y + VCM2 with 1/(2 pi f_u2) |
 | Comparator | at each falling edge, the bit is 1 when VCM2 - OUT2 > V_os |
-| Reset | OUT1 = VCM1, V_C2 = 0 and the bit at 0; the first decision is at the first falling edge after the release |
+| Reset | OUT1 = VCM1 + a_r + b_r i + c_r i^2 (the reset switch's drop), V_C2 = 0 and the bit at 0; the first decision is at the first falling edge after the release |
 
 The second integrator's finite gain matters: OTA2's gain of about 20 puts the integrator's pole near
 40 kHz and delivers about 0.93 of the zero's step, which the node equations above carry.
