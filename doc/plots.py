@@ -94,17 +94,21 @@ def transfer_plot(output, models, circuits):
             density = sum(bits[settling:]) / clocks
             errors.append((density - 0.1 - 0.8 * level) / 0.8 * 100)
         axes.plot([200 * level for level in levels], errors, marker=".", linewidth=0.9,
-                  label=f"model, {corner_of(folder)}")
+                  label=f"model, {corner_of(folder)}, 8192 clocks")
 
-    # Mark the whole circuit's 512-clock means from the agreement runs
+    # Mark the 512-clock means after reset of the agreement runs, the circuit's and the model's
     for folder in circuits:
-        with open(os.path.join(folder, "run.log")) as handle:
+        with open(os.path.join(folder, "command.log")) as handle:
             figures = dict(line.split(" = ") for line in handle.read().splitlines() if " = " in line)
         level = float(folder.rstrip("/").split("level_")[1].split("_")[0])
-        error = (float(figures["circuit_ones"]) / bitstream.CLOCKS - 0.1 - 0.8 * level) / 0.8 * 100
-        axes.plot([200 * level], [error], marker="s", linestyle="none", color="black", markersize=4)
+        for name, marker in (("circuit_ones", "s"), ("model_ones", "o")):
+            error = (float(figures[name]) / bitstream.CLOCKS - 0.1 - 0.8 * level) / 0.8 * 100
+            axes.plot([200 * level], [error], marker=marker, linestyle="none", color="black", markersize=4,
+                      fillstyle="full" if marker == "s" else "none")
     axes.plot([], [], marker="s", linestyle="none", color="black", markersize=4,
-              label="transistors, 512 clocks")
+              label="transistors, 512 clocks after reset")
+    axes.plot([], [], marker="o", linestyle="none", color="black", markersize=4, fillstyle="none",
+              label="model, 512 clocks after reset")
     axes.set_xlabel("input current (uA)")
     axes.set_ylabel("transfer error (% FS)")
     axes.grid(True, linewidth=0.3)

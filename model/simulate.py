@@ -39,7 +39,7 @@ def run_loop(image, work_dir, name, clocks, iin_dc, iin_amplitude=0.0, iin_hz=0.
                f"+iin_amplitude={iin_amplitude:.9e}", f"+iin_hz={iin_hz:.9e}", f"+bits={bits_path}",
                f"+loop_noise={int(noise)}", f"+loop_seed={seed}", f"+test={int(test)}", f"+tsel={int(tsel)}"]
     if params is not None:
-        command.append(f"+loop_params={params}")
+        command.append(f"+loop_params={os.path.abspath(params)}")
     print(f"model: {name}, {clocks} clocks", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, cwd=work_dir)
     log = result.stdout + result.stderr
