@@ -83,6 +83,7 @@ def transfer_plot(output, models, circuits):
     levels = [k / 20 for k in range(21)]
     clocks, settling = 8192, 1024
     figure, axes = plt.subplots(figsize=(7, 3.6))
+    colours = {}
     for folder in models:
         params = os.path.join(folder, "loop_params.txt")
         work = tempfile.mkdtemp(prefix="transfer_")
@@ -93,8 +94,9 @@ def transfer_plot(output, models, circuits):
                                 params=params)
             density = sum(bits[settling:]) / clocks
             errors.append((density - 0.1 - 0.8 * level) / 0.8 * 100)
-        axes.plot([200 * level for level in levels], errors, marker=".", linewidth=0.9,
-                  label=f"model, {corner_of(folder)}, 8192 clocks")
+        line, = axes.plot([200 * level for level in levels], errors, marker=".", linewidth=0.9,
+                          label=f"model, {corner_of(folder)}, 8192 clocks")
+        colours[corner_of(folder)] = line.get_color()
 
     # Mark the 512-clock means after reset of the agreement runs, the circuit's and the model's
     for folder in circuits:
@@ -103,7 +105,8 @@ def transfer_plot(output, models, circuits):
         level = float(folder.rstrip("/").split("level_")[1].split("_")[0])
         for name, marker in (("circuit_ones", "s"), ("model_ones", "o")):
             error = (float(figures[name]) / bitstream.CLOCKS - 0.1 - 0.8 * level) / 0.8 * 100
-            axes.plot([200 * level], [error], marker=marker, linestyle="none", color="black", markersize=4,
+            axes.plot([200 * level], [error], marker=marker, linestyle="none", markersize=5,
+                      color=colours.get(corner_of(folder), "black"),
                       fillstyle="full" if marker == "s" else "none")
     axes.plot([], [], marker="s", linestyle="none", color="black", markersize=4,
               label="transistors, 512 clocks after reset")

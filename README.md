@@ -43,15 +43,16 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 64d45b6 with an empty
-HOME, on 2026-12-25, which calls `make test`: `signoff run signoff/core.toml` and then
-`signoff run signoff/yelmon.toml`. An earlier run on e13a7c3 gave the same figures. The whole-circuit figures
-come from transistors with the kit's models: the drawn core from its extracted layout (Magic's
-netlist, its parallel fingers joined and its shorted dummies dropped by layout/merge_fingers.py, every
-capacitance kept), and every other block from its schematic with junction areas and estimated wire
-loads. The loop model is not built. signoff/core.toml ends `SIGNOFF PASS` and signoff/yelmon.toml
-`SIGNOFF OPEN`, which is not signed off: every item that does not pass is on the open list,
-signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 03eeafd with an empty
+HOME, on 2026-12-26, which calls `make test`: the unit tests, `signoff run signoff/core.toml` and
+then `signoff run signoff/yelmon.toml`. The whole-circuit figures come from transistors with the kit's
+models: the drawn core from its extracted layout (Magic's netlist, its parallel fingers joined and its
+shorted dummies dropped by layout/merge_fingers.py, every capacitance kept), and every other block
+from its schematic with junction areas and estimated wire loads. The SNDR rows come from the loop
+model, whose parameters the same run measured on those blocks at each corner; its noise is an estimate
+from .noise. signoff/core.toml ends `SIGNOFF PASS` and signoff/yelmon.toml `SIGNOFF OPEN`, which is
+not signed off: every item that does not pass is on the open list, signoff/pending. Mismatch rows are
+mean minus and plus 3 sigma over 30 samples at tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -65,9 +66,13 @@ signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples a
 | ota1_phase_margin | 60 deg | 79.0 | 87.7 | 65.0 | met |
 | ota2_phase_margin | 60 deg | 66.8 | 64.8 | 69.8 | met |
 | supply_current at 200 uA | 400 uA | 397.7 | | | met |
-| sndr | 75 dB | | | | not built (loop model) |
-| model_agreement | 0.5 %FS | | | | not built (loop model) |
-| counter_bench, counter_reset, counter_route, counter setup and hold at slow and fast | 0 failures, 0 ns slack | | | | not built (counter) |
+| sndr: -6 dBFS at 19.07 kHz, OSR 256 (model) | 75 dB | 73.17 | 73.86 | 73.80 | missed |
+| model_agreement: 512 clocks at 10, 50 and 90% | 0.5 %FS | 0.00 | 0.00 | 0.24 | met |
+| counter_bench: failures | 0 | 0 | | | met |
+| counter_reset: unknown outputs after reset | 0 | 0 | | | met |
+| counter_route: violations in the stock flow | 0 | 0 | | | met |
+| counter setup slack at slow and fast Liberty, 5% derate | 0 ns | | 18.20 | 20.26 | met |
+| counter hold slack at slow and fast Liberty, 5% derate | 0 ns | | 0.543 | 0.198 | met |
 | Core DRC, LVS and extraction (signoff/core.toml) | 0 errors, match | | | | met |
 | gain_error_corners (own row): nominal gain error | +-1.5 %FS | -0.12 | -0.37 | +0.67 | met |
 | offset_corners (own row): nominal offset | +-0.5 %FS | -0.05 | -0.08 | +0.02 | met |
@@ -88,6 +93,8 @@ signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples a
 | dump_hold_phase_margin (own row): dump hold amplifier, pulse and dump states | 60 deg | 70.5 | 78.3 | 80.7 | met |
 | power_up_settling (own row): mirror output within 0.1% FS after a 1 us ramp | 20 us | 16.3 | 14.8 | 11.1 | met |
 | front_end_noise (own row): in-band input noise, estimate from .noise | 4.5 nA | 8.05 | 7.89 | 8.18 | missed |
+| sndr_2khz (own row): -6 dBFS at 1.98 kHz (model) | 75 dB | 73.99 | 74.52 | 73.08 | missed |
+| sndr_noiseless (own row): the model at 19.07 kHz without noise sources | 85 dB | 88.63 | 85.28 | 87.46 | met |
 
 In the first ratio row the whole circuit's benches see the merged netlist; signoff/core.toml holds the
 same row on Magic's netlist of the core alone, with the support cell, test source and bias from their
@@ -96,12 +103,21 @@ layout is described in doc/blocks/core-layout.md, with the own rule checks of `m
 5.86 um, no wide-metal spacing violation).
 
 The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode,
-which the external input does not share; the noise is open as well. Each has three recorded attempts
-(signoff/pending). The crossed corners, run once outside CI on the schematic before the core was drawn,
-are in doc/crossings.md. The design reviews of this circuit are in doc/design_review.rst.
+which the external input does not share; each has three recorded attempts (signoff/pending). The SNDR
+rows miss on the front end's noise: about 7.1 nA rms in band at the input in the model, where 75 dB
+allows 6.3 nA, with the DAC's white noise, mostly the reference unit's copied into the five DAC units,
+60% of its power. Without its noise sources the model reaches 85.3 to 88.6 dB. The noise row's three
+attempts (doc/failures/front-end-noise.md) are the record for these rows as well; each SNDR figure is
+one seeded realization, good to about +-0.5 dB. The crossed corners, run once outside CI on the
+schematic before the core was drawn, are in doc/crossings.md. The design reviews of this circuit, the
+loop model and the counter are in doc/design_review.rst.
 
-The spec check of signoff/yelmon.toml took 989 s of wall time on 8 cores, and the whole of `.ci/run`
-18 minutes. Each 530-clock loop run is one single-thread ngspice process of about 8 minutes.
+All three planted faults of signoff/yelmon.toml were caught (OTA1's compensation on its phase margin,
+the zero resistor on the model's SNDR without noise, the counter's lower limit on its bench), and the
+layout fault of signoff/core.toml. The spec check of signoff/yelmon.toml took 1876 s of wall time on
+8 cores, its faults 449 s, and the whole of `.ci/run` 39 minutes. Each 530-clock loop run is one
+single-thread ngspice process of about 7 minutes, and each corner's block runs for the model about 2
+minutes.
 
 ## Where the circuit departs from the plan and the specification
 

@@ -26,8 +26,11 @@ tester can check offset and gain without capturing the stream.
 4. Sink the photodiode current into IIN, with the photodiode returned to its own supply.
 5. Read BIT on the rising edge of CLK. It changes just after each falling edge.
 
-Each release of RST starts both integrators from the same state, which costs about 1.25 DAC pulses
-(-0.3% of full scale) in a 512-clock mean taken right after the release.
+A mean taken right after the release of RST carries the reset state. OUT1 is held at VCM1 plus the
+drop of the reset switch, which carries the current sunk from SUM, so the state is worth between
+about -1.25 DAC pulses (low input, -0.3% FS in a 512-clock mean) and +2.4 pulses (180 uA at slow).
+A window that starts a few clocks after the release, as the test counter's does after its 64-clock
+wait, sees the loop's own state at both ends instead, which is worth about one count.
 
 ## Pins
 
@@ -71,11 +74,11 @@ current that follows the input node.
 
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
-| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | GAIN_MC | 1.5% FS |
-| Gain error | nominal at tt, slow, fast | GAIN_CORNERS | 1.5% FS |
-| Offset | 30 mismatch samples at tt, mean +- 3 sigma | OFFSET_MC | 0.5% FS |
-| Offset | nominal at tt, slow, fast | OFFSET_CORNERS | 0.5% FS |
-| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | FUNCTION | +-1% FS |
+| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | -0.46 to +0.34% FS | 1.5% FS |
+| Gain error | nominal at tt, slow, fast | -0.12, -0.37, +0.67% FS | 1.5% FS |
+| Offset | 30 mismatch samples at tt, mean +- 3 sigma | -0.15 to +0.09% FS | 0.5% FS |
+| Offset | nominal at tt, slow, fast | -0.05, -0.08, +0.02% FS | 0.5% FS |
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | -0.24, 0.00, +0.24% FS | +-1% FS |
 
 These come from the transfer and loop benches: transistors, with the core's matched arrays from their
 extracted layout and the other blocks from their schematics.
@@ -85,13 +88,15 @@ extracted layout and the other blocks from their schematics.
 The curves are the loop model with each corner's block parameters, 8192 clocks at each of 21 input
 currents after 1024 clocks of settling. The squares are the whole circuit's 512-clock means after
 reset from the agreement runs, at 10, 50 and 90% of full scale at each corner, which include the
-reset state's -0.3% FS. TRANSFER_RUN
+reset state's -0.3% FS. The plot is written by `python3 doc/plots.py transfer` from the model and agreement runs of the `.ci/run` on a clean clone of commit 03eeafd (2026-12-26): the curves and circles come from the model, the squares from transistors with the core's extracted layout.
 
 The model agrees with the transistors over the same 512 clocks from the same reset state:
 
 | Input | tt | slow | fast | Limit |
 |---|---|---|---|---|
-AGREEMENT_ROWS
+| 10% (20 uA) | 0.00 (91, 91) | 0.00 (91, 91) | 0.24 (91, 92) | 0.5% FS |
+| 50% (100 uA) | 0.00 (255, 255) | 0.00 (256, 256) | 0.24 (256, 257) | 0.5% FS |
+| 90% (180 uA) | 0.00 (419, 419) | 0.00 (421, 421) | 0.24 (421, 422) | 0.5% FS |
 
 The gap is in % of full scale, and one count in 512 clocks is 0.24%.
 
@@ -100,20 +105,25 @@ The gap is in % of full scale, and one count in 512 clocks is 0.24%.
 ![Spectrum of the loop model, -6 dBFS near 19 kHz, tt](spectrum.png)
 
 The spectrum is the loop model's bit stream at tt with noise, 2^17 clocks, Hann window, for a
--6 dBFS sine at 19.07 kHz about mid-scale. SPECTRUM_RUN The dotted line is the band edge, 39 kHz
+-6 dBFS sine at 19.07 kHz about mid-scale. The plot is written by `python3 doc/plots.py spectrum` from the model bench's run at tt of the `.ci/run` on a clean clone of commit 03eeafd (2026-12-26). The dotted line is the band edge, 39 kHz
 (OSR 256).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-SNDR_ROWS
+| SNDR, -6 dBFS at 19.07 kHz (model, noise from .noise) | 73.17 | 73.86 | 73.80 dB | 75 dB, missed |
+| SNDR, -6 dBFS at 1.98 kHz (model, noise from .noise) | 73.99 | 74.52 | 73.08 dB | 75 dB, missed |
+| SNDR without noise sources, 19.07 kHz (model) | 88.63 | 85.28 | 87.46 dB | 85 dB |
+| In-band input noise, 150 Hz to 39 kHz, at 100 uA (transistors, .noise) | 8.05 | 7.89 | 8.18 nA rms | 4.5 nA, missed |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
 are silent in transient. The block runs fit the input-referred density with the DAC on its dump node
 and held on SUM, and the model gates the DAC's share with its pulse. The SNDR misses the
-specification's 75 dB by 0.7 to 1.3 dB at 19 kHz: the in-band input noise is about 7.1 nA rms in
+specification's 75 dB by 1.1 to 1.8 dB at 19 kHz: the in-band input noise is about 7.1 nA rms in
 the model, where 75 dB allows 6.3 nA, and 60% of its power is the DAC's white noise, mostly the
 reference unit's noise copied into the five DAC units. Without its noise sources the model reaches
-86 to 88 dB, so the noise alone sets the figure.
+85 to 89 dB, so the noise sets the figure. Each figure is one realization from a fixed seed, and the
+draws follow the loop's states: two runs whose model differed only in the sink's bow and the reset
+state gave 73.75 and 73.17 dB at tt, so read the SNDR to about +-0.5 dB.
 
 ## Test mode and the test counter
 
@@ -131,30 +141,59 @@ offset and gain from the two counts as from the 10% and 90% points of the transf
 
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
-| Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | TEST_MODE | +-1% FS |
-| Test current against the external input, 20 uA | tt, slow, fast (transistors) | TEST_LOW | 0.1% FS |
-| Test current against the external input, 180 uA | tt, slow, fast (transistors) | TEST_HIGH | 0.2% FS |
-| Counter bench failures | test mode through the loop model, limits around, at and one count off the count, streams of known count | COUNTER | 0 |
-| Unknown counter outputs after reset | Icarus | RESET | 0 |
-| Counter routed by the stock flow | violations | ROUTE | 0 |
-| Counter setup and hold slack | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate | SLACK | 0 ns |
+| Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | -0.28 and -0.45% FS | +-1% FS |
+| Test current against the external input, 20 uA | tt, slow, fast (transistors) | -0.031, -0.014, -0.047% FS | 0.1% FS |
+| Test current against the external input, 180 uA | tt, slow, fast (transistors) | -0.28, -0.22, -0.75% FS (missed) | 0.2% FS |
+| Counter bench failures | test mode through the loop model, limits around, at and one count off the count, streams of known count | 0 | 0 |
+| Unknown counter outputs after reset | Icarus | 0 | 0 |
+| Counter routed by the stock flow | violations | 0 | 0 |
+| Counter setup and hold slack | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate | setup 18.20 and 20.26 ns, hold 0.543 and 0.198 ns | 0 ns |
 
 The test reading at 180 uA misses its own budget, because VBP's gate tunnelling lowers the DAC below
 IREF in normal mode, which the external input does not share: a tester should allow for about -0.3%
 of full scale at tt and -0.75% at fast in the high reading. The counter is placed and routed by the
-kit's stock OpenROAD flow (FLOW_CELLS). See doc/blocks/counter.md for its timing.
+kit's stock OpenROAD flow (29 flip-flops, 416 cells and a die of 23,838 um^2 in the run that the counter's note describes). See doc/blocks/counter.md for its timing.
 
 ## Performance
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
-PERFORMANCE_ROWS
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / +0.24% FS | +-1% FS | loop bench |
+| Longest run of equal bits at 100 uA | tt / slow / fast | 3 / 4 / 4 | 5 | loop bench |
+| Test mode, 20 and 180 uA | 512 clocks after reset, tt | -0.28 / -0.45% FS | +-1% FS | loop bench |
+| Gain error | 30 samples at tt; slow and fast nominal | -0.46 to +0.34% FS; -0.37 and +0.67% FS | 1.5% FS | transfer bench |
+| Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.09% FS; -0.08 and +0.02% FS | 0.5% FS | transfer bench |
+| Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.28, -0.52 / +1.08, +0.26% FS | 1.5% FS | transfer_duty bench |
+| Mirror ratio change, 0.35 to 0.75 V | tt / slow / fast | 0.020 / 0.020 / 0.047% | 0.2% | mirror bench |
+| Input pin at 200 uA | slow | 0.73 V | 0.9 V | mirror bench |
+| OTA1 phase margin | tt / slow / fast | 79.0 / 87.7 / 65.0 deg | 60 deg | ota1_loop bench |
+| OTA2 phase margin | tt / slow / fast | 66.8 / 64.8 / 69.8 deg | 60 deg | ota2_loop bench |
+| Gate-line driver phase margin | 0 to 200 uA, 2 and 20 pF, -40 to 105 C: tt / slow / fast | 64.5 / 66.3 / 62.1 deg | 60 deg | gate_loop bench |
+| Mirror equalizer phase margin | tt / slow / fast | 80.7 / 82.6 / 78.7 deg | 60 deg | mirror_eq_loop bench |
+| Dump hold amplifier phase margin | tt / slow / fast | 70.5 / 78.3 / 80.7 deg | 60 deg | dump_hold_loop bench |
+| Supply current at 200 uA | tt | 397.7 uA | 400 uA | supply bench |
+| DAC pulse width error | tt / slow / fast | -6.8 / -13.3 / -16.5 ps | +-100 ps | rzdrv bench |
+| Power-up, mirror output within 0.1% FS | tt / slow / fast | 16.3 / 14.8 / 11.1 us | 20 us | power_up bench |
+| Test current against the external input, 20 uA | tt / slow / fast | -0.031 / -0.014 / -0.047% FS | 0.1% FS | transfer bench |
+| Test current against the external input, 180 uA | tt / slow / fast | -0.28 / -0.22 / -0.75% FS | 0.2% FS | transfer bench |
+| Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -84.2 / -89.8 / -86.4 dBc | -80 dBc | mirror_sine bench |
+| In-band input noise, 150 Hz to 39 kHz | tt / slow / fast | 8.05 / 7.89 / 8.18 nA rms | 4.5 nA | noise bench, an estimate from .noise |
+| SNDR, -6 dBFS at 19.07 kHz, OSR 256 | tt / slow / fast | 73.17 / 73.86 / 73.80 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR, -6 dBFS at 1.98 kHz, OSR 256 | tt / slow / fast | 73.99 / 74.52 / 73.08 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR without noise sources, 19.07 kHz | tt / slow / fast | 88.63 / 85.28 / 87.46 dB | 85 dB | model bench |
+| Model against transistors, 512 clocks after reset | 10, 50, 90% at tt / slow / fast | 0.00 / 0.00 / 0.24% FS at most | 0.5% FS | agreement bench |
+| Counter bench failures, unknown outputs after reset | Icarus | 0, 0 | 0 | counter bench |
+| Counter route violations, setup and hold slack | stock flow, slow and fast Liberty, 5% derate | 0; 18.20 / 20.26 ns; 0.543 / 0.198 ns | 0; 0 ns | flow bench |
+
+Every figure in this table comes from the `.ci/run` on a clean clone of commit 03eeafd. The transistor
+figures use the core's extracted layout and the other blocks' schematics; the model figures come from
+the loop model with block parameters measured at each corner in the same run.
 
 ## Integrator waveforms
 
 ![Integrator outputs and the bit stream at 100 uA, tt, released from reset at 0.81 us](loop_tt.png)
 
-LOOP_RUN During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
+The plot is written by `python3 doc/plots.py loop` from the loop bench's run at tt of the `.ci/run` on a clean clone of commit 03eeafd (2026-12-26), with the core from its extracted layout. During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
 on SUM are the charge of the DAC's steering switch at each edge.
 
 ## Drawn core

@@ -101,8 +101,8 @@ with them.
 | vdd | V | corner supply | 1.20 | 1.08 | 1.32 |
 | vcm1 | V | 0.3625 VDD | 0.4352 | 0.3916 | 0.4787 |
 | vcm2 | V | 0.45 VDD | 0.5402 | 0.4862 | 0.5943 |
-| sink_gain | A/A | 1/8 = 0.125 | 0.124687 | 0.124665 | 0.124691 |
-| sink_offset | uA | 25 uA / 8 = 3.125 | 3.1043 | 3.1083 | 3.0878 |
+| sink_gain | A/A | 1/8 = 0.125 | 0.124660 | 0.124627 | 0.124675 |
+| sink_offset | uA | 25 uA / 8 = 3.125 | 3.1048 | 3.1089 | 3.0881 |
 | sink_curvature | 1/A | 0 | 0.133 | 0.192 | 0.081 |
 | sum_conductance | nS | near 0 (cascoded mirror) | 8.53 | 8.73 | 11.41 |
 | mirror_pole_hz | MHz | above the loop's 1 MHz band | 8.30 | 10.25 | 6.44 |
@@ -118,6 +118,9 @@ with them.
 | ota1_unity_hz | MHz | ugf_mhz of the ota1_loop bench | 53.37 | 66.84 | 45.03 |
 | ota2_unity_hz | MHz | ugf_mhz of the ota2_loop bench | 63.92 | 62.59 | 62.37 |
 | latch_offset | mV | 0 without kickback | -2.26 | -1.42 | -3.70 |
+| reset_offset | mV | 0 | 6.11 | 3.16 | 2.88 |
+| reset_gain | Ohm | the reset switch over 8 | 278 | 1188 | 220 |
+| reset_curvature | V/A^2 | 0 | 3.30e5 | 3.21e6 | 4.75e4 |
 | noise_white | pA^2/Hz | | 261.6 | 248.5 | 267.7 |
 | noise_flicker | pA^2 | | 1.257e6 | 1.531e6 | 0.980e6 |
 | dac_noise_white | pA^2/Hz | | 3151 | 2799 | 3522 |
@@ -156,6 +159,10 @@ charge removes the residual at both ends at fast. The file holds the charge with
 in-loop figure is printed beside it (`dac_charge_loop_fc`).
 
 ## What was run
+
+sink_gain, sink_offset and the three reset figures come from the model bench's runs in the `.ci/run`
+on commit 03eeafd, after the sink's parabola replaced its line and the reset run was added; every
+other figure is unchanged by those changes.
 
 The values and the predicted densities come from the runs of that command bench, one at each
 corner, with the script and decks as committed in e6edf2f. A run at tt after the last change

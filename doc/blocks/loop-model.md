@@ -52,3 +52,22 @@ model/simulate.py compiles and runs it, and model/spectrum.py gives the SNDR at 
 Hann-windowed FFT, with the tone summed over its main lobe and everything else from the first bin to
 fs/512 counted as noise and distortion. The model bench (benches/model.py) discards 1024 settling
 clocks and analyses 2^17.
+
+## Agreement with the transistors
+
+The agreement bench runs the block runs, the model and the whole circuit (the core from its extracted
+layout) over the same 512 clocks from the same reset state. Ones counted in the `.ci/run` on commit
+03eeafd, model against circuit, with the ideal count:
+
+| Input | Ideal | tt | slow | fast |
+|---|---|---|---|---|
+| 10% (20 uA) | 92.16 | 91 / 91 | 91 / 91 | 91 / 92 |
+| 50% (100 uA) | 256.00 | 255 / 255 | 256 / 256 | 256 / 257 |
+| 90% (180 uA) | 419.84 | 419 / 419 | 421 / 421 | 421 / 422 |
+
+One count is 0.24% of full scale against the 0.5% row. The reset state matters at slow: there OUT1
+starts 321 mV above VCM1 at 180 uA, which is worth about 2.4 pulses. The means agree, but the
+patterns do not: at 50% the circuit changes state 251 times in 512 clocks at tt (299 at slow, 230 at
+fast) and the model 342 times (392, 307), so the circuit's switching energy lies lower. The cause is
+not found; the SNDR without noise is 0.8 dB lower with a slower OTA2 that reproduces the circuit's
+pattern.
