@@ -105,8 +105,9 @@ parasitics that the flow extracted. Both corners use the flow's one extraction c
 | setup_slack_fast_ns | flow | 0 | 20.26 |
 | hold_slack_fast_ns | flow | 0 | 0.198 |
 
-The loop model's noise densities are zero at its design values, so enabling its noise does not change
-these counts. The counter has 29 flip-flops. The flow places 416 cells, fill excluded, at 37%
+The loop model's default noise densities are the block runs' figures at tt, so the counts carry that
+noise with seed 1; the same counts came out before those defaults were set, when the noise was zero.
+The counter has 29 flip-flops. The flow places 416 cells, fill excluded, at 37%
 utilization in a die of 23838 um^2, and a whole flow run took about 80 s on 2 cores. The setup slack
 is set by the bitstream, which arrives half a period after the launching edge, and the hold slack by
 the count's own feedback paths.
