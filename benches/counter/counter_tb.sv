@@ -197,6 +197,18 @@ module yelmon_counter_tb;
     $display("%s: COUNT %0d, PASS checked at and beside it", source.name(), measured);
   endtask
 
+  // Start a measurement for one clock with ones on the stream
+  task automatic start_on_ones();
+    use_pattern = 1'b1;
+    pattern_bit = 1'b1;
+    @(negedge clk);
+    #2;
+    start = 1'b1;
+    @(negedge clk);
+    #2;
+    start = 1'b0;
+  endtask
+
   initial begin
     int reference, measured, n;
     bit passed;
@@ -229,14 +241,7 @@ module yelmon_counter_tb;
     $display("START held for three clocks: COUNT %0d", measured);
 
     // Abandon a measurement by a START inside the window
-    @(negedge clk);
-    #2;
-    use_pattern = 1'b1;
-    pattern_bit = 1'b1;
-    start = 1'b1;
-    @(negedge clk);
-    #2;
-    start = 1'b0;
+    start_on_ones();
     repeat (2000) @(posedge clk);
     check(done == 1'b0, "no DONE halfway through a window");
     measure(PATTERN, PATTERN_ONES, PATTERN_ONES, 1, reference, measured, passed);
@@ -244,14 +249,7 @@ module yelmon_counter_tb;
     $display("START inside the window: COUNT %0d, PASS %0d", measured, passed);
 
     // Reset inside the window with ones on the stream, then measure again
-    use_pattern = 1'b1;
-    pattern_bit = 1'b1;
-    @(negedge clk);
-    #2;
-    start = 1'b1;
-    @(negedge clk);
-    #2;
-    start = 1'b0;
+    start_on_ones();
     repeat (1000) @(posedge clk);
     #2;
     rst_n = 1'b0;

@@ -23,7 +23,7 @@ rtest test_drv test 50
 vtsel tsel_drv 0 0
 rtsel tsel_drv tsel 50
 
-* reset held, DAC on the dump node, as the clock driver holds them in reset
+* reset held, DAC on the dump node and the strobe low, as the clock driver holds them in reset
 vrst rst_drv 0 {vdd}
 rrst rst_drv rst 50
 vrstb rstb_drv 0 0
@@ -32,6 +32,8 @@ vdacon dacon_drv 0 0
 rdacon dacon_drv dacon 50
 vdaconb daconb_drv 0 {vdd}
 rdaconb daconb_drv daconb 50
+vclks clks_drv 0 0
+rclks clks_drv clks 50
 
 * blocks
 xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
@@ -43,6 +45,7 @@ xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 xota1 vdd 0 vcm1 sum out1 ib1 yelmon_ota1
 xfilter sum out1 s2 out2 rst rstb vdd 0 yelmon_loopfilter
 xota2 vdd 0 vcm2 s2 out2 ib2 yelmon_ota2
+xlatch vdd 0 vcm2 out2 clks rst ql qbl yelmon_latch
 
 * wire loads as on the top level
 xw_sum sum 0 cparasitic c=40f
