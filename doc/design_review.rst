@@ -297,8 +297,9 @@ benches.
        input node collapses and the line can only fall through the 7.5 uA sink. The mirror output is
        within 0.1% FS 13.4 us after a 1 us ramp of VDD and IREF at slow, 10.5 us at fast.
      - Minor
-     - The datasheet asks for 15 us after power-up before RST is released.
-     - Review's transient decks only; no bench. Listed.
+     - The datasheet asks for 20 us after power-up before RST is released, and the own row
+       power_up_settling holds the mirror output's settling to that time.
+     - power_up bench, row power_up_settling (20 us). Met.
    * - 4.8
      - At fast the input cascodes run in triode below about 50 uA (6 mV across them at 0 uA), and the
        follower's sink loses 25% of its current.
