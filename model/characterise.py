@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model parameters from block runs."""
 
+import itertools
 import math
 import os
 import re
@@ -9,12 +10,17 @@ import shutil
 import subprocess
 import sys
 
+import numpy
+
 DECK_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 DECKS = ("filter", "input", "dac", "dac_loop", "frontend", "reset")
 PERIOD = 50e-9
 HIGH_TIME = 25e-9
 LATCH_CLOCKS = 40
 DECK_TIMEOUT = 900
+NOISE_BAND_HZ = 39e3
+# A part of the DAC's noise fit is kept only when it lowers the rms relative error by this much
+NOISE_PART_GAIN = 0.01
 
 # Figures each deck must print
 REQUIRED = {
@@ -28,7 +34,7 @@ REQUIRED = {
     "dac_loop": ["dac_charge_loop_c", "sum_offset_v", "sum_swing_v", "dac_loop_done"],
     "frontend": ["vdd_v", "sum_error_v", "out1_error_v", "out2_error_v", "ota2_offset_v",
                  "sum_error_dac_v", "ota1_ac_points", "ota2_ac_points", "noise_dump_points",
-                 "noise_on_points", "frontend_done"]
+                 "noise_dump_sum_points", "noise_on_sum_points", "frontend_done"]
     + ["latch_input_%d" % k for k in range(LATCH_CLOCKS)]
     + ["latch_bit_%d" % k for k in range(LATCH_CLOCKS)],
 }
@@ -62,8 +68,12 @@ PRINTED = [
     ("reset_curvature", "v_per_a2", 1.0),
     ("noise_white", "pa2", 1e24),
     ("noise_flicker", "pa2", 1e24),
-    ("dac_noise_white", "pa2", 1e24),
-    ("dac_noise_flicker", "pa2", 1e24),
+    ("dac_sum_white", "pa2", 1e24),
+    ("dac_sum_flicker", "pa2", 1e24),
+    ("dac_sum_pole", "pa2", 1e24),
+    ("dac_sum_pole_hz", "mhz", 1e-6),
+    ("dac_sum_rise", "pa2", 1e24),
+    ("dac_sum_rise_hz", "mhz", 1e-6),
 ]
 
 # ngspice output that voids a run
@@ -129,6 +139,105 @@ def noise_fit(frequencies, density):
     white = (r1 * s22 - r2 * s12) / determinant
     flicker = (s11 * r2 - s12 * r1) / determinant
     return white, flicker
+
+
+def noise_parts(frequencies, pole_hz, rise_hz):
+    """Spectra of the DAC noise parts at unit amplitude: white, flicker, one pole and rise."""
+    f = numpy.asarray(frequencies, dtype=float)
+    return numpy.stack([numpy.ones_like(f), 1.0 / f, 1.0 / (1.0 + (f / pole_hz) ** 2),
+                        f * f / (f * f + rise_hz * rise_hz)], axis=1)
+
+
+def positive_fit(basis, density, columns):
+    """Non-negative amplitudes of the columns that fit density with the least rms relative error."""
+    scaled = basis / density[:, None]
+    target = numpy.ones(len(density))
+    best = None
+    for count in range(1, len(columns) + 1):
+        for subset in itertools.combinations(columns, count):
+            amplitudes = numpy.linalg.lstsq(scaled[:, subset], target, rcond=None)[0]
+            if numpy.any(amplitudes < 0):
+                continue
+            error = math.sqrt(float(numpy.mean((scaled[:, subset] @ amplitudes - 1.0) ** 2)))
+            if best is None or error < best[0]:
+                full = numpy.zeros(basis.shape[1])
+                full[list(subset)] = amplitudes
+                best = (error, full)
+    return best
+
+
+def corner_search(frequencies, density, columns):
+    """Best fit over the pole and rise corners, on a log grid that narrows around the best point."""
+    low, high = math.log10(frequencies[0]), math.log10(frequencies[-1])
+    pole_log = rise_log = 0.5 * (low + high)
+    span = 0.5 * (high - low)
+    best = None
+    for _ in range(6):
+        poles = numpy.linspace(pole_log - span, pole_log + span, 13) if 2 in columns else [pole_log]
+        rises = numpy.linspace(rise_log - span, rise_log + span, 13) if 3 in columns else [rise_log]
+        for trial_pole in poles:
+            for trial_rise in rises:
+                pole = min(max(trial_pole, low), high)
+                rise = min(max(trial_rise, low), high)
+                if 2 in columns and 3 in columns and pole > rise:
+                    continue
+                found = positive_fit(noise_parts(frequencies, 10 ** pole, 10 ** rise), density, columns)
+                if found is not None and (best is None or found[0] < best[0]):
+                    best = (found[0], found[1], 10 ** pole, 10 ** rise)
+        pole_log, rise_log = math.log10(best[2]), math.log10(best[3])
+        span /= 3
+    return best
+
+
+def dac_noise_fit(frequencies, density):
+    """Parts of S(f) = white + flicker/f + pole/(1 + (f/pole_hz)^2) + rise f^2/(f^2 + rise_hz^2).
+
+    Least squares on the relative error with non-negative amplitudes. The one-pole and rise parts
+    are kept only when each lowers the rms relative error by NOISE_PART_GAIN, so that a spectrum
+    without them gives zero for both. Returns the parts and the rms and largest relative errors.
+    """
+    if len(frequencies) != len(density) or len(frequencies) < 8:
+        raise ValueError("DAC noise fit needs eight or more matching points")
+    f = numpy.asarray(frequencies, dtype=float)
+    s = numpy.asarray(density, dtype=float)
+    if not numpy.all(numpy.isfinite(f)) or not numpy.all(numpy.isfinite(s)):
+        raise ValueError("DAC noise fit needs finite frequencies and densities")
+    if numpy.any(f <= 0) or numpy.any(s <= 0) or numpy.any(numpy.diff(f) <= 0):
+        raise ValueError("DAC noise fit needs rising positive frequencies and positive densities")
+
+    # fit every choice of optional parts, then keep the fewest within NOISE_PART_GAIN of the best
+    choices = {}
+    for pole_on in (False, True):
+        for rise_on in (False, True):
+            columns = (0, 1) + ((2,) if pole_on else ()) + ((3,) if rise_on else ())
+            choices[(pole_on, rise_on)] = corner_search(f, s, columns)
+    if any(found is None for found in choices.values()):
+        raise ValueError("DAC noise fit found no non-negative solution")
+    least = min(found[0] for found in choices.values())
+    ranked = sorted(choices.items(), key=lambda item: (sum(item[0]), item[1][0]))
+    (pole_on, rise_on), (error, amplitudes, pole_hz, rise_hz) = next(
+        item for item in ranked if item[1][0] <= least + NOISE_PART_GAIN)
+    pole_on = pole_on and amplitudes[2] > 0
+    rise_on = rise_on and amplitudes[3] > 0
+
+    model = noise_parts(f, pole_hz, rise_hz) @ amplitudes
+    return {"white": float(amplitudes[0]), "flicker": float(amplitudes[1]),
+            "pole": float(amplitudes[2]) if pole_on else 0.0, "pole_hz": float(pole_hz) if pole_on else 0.0,
+            "rise": float(amplitudes[3]) if rise_on else 0.0, "rise_hz": float(rise_hz) if rise_on else 0.0,
+            "rms_error": error, "largest_error": float(numpy.max(numpy.abs(model / s - 1.0)))}
+
+
+def dac_noise_density(fit, frequencies):
+    """The fitted DAC noise spectrum at the given frequencies."""
+    total = []
+    for f in frequencies:
+        value = fit["white"] + fit["flicker"] / f
+        if fit["pole"] > 0:
+            value += fit["pole"] / (1.0 + (f / fit["pole_hz"]) ** 2)
+        if fit["rise"] > 0:
+            value += fit["rise"] * f * f / (f * f + fit["rise_hz"] ** 2)
+        total.append(value)
+    return total
 
 
 def crossing(frequencies, values, level, last=False):
@@ -344,17 +453,11 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         raise CharacteriseError("latch input left +-50 mV, a measure failed")
     params["latch_offset"] = latch_offset(inputs, bits)
 
-    # fit the noise, the DAC's share as the difference of the two spectra
-    rows = int(front["noise_dump_points"])
-    frequency, dump = read_table(os.path.join(work_dir, "frontend", "noise_dump.txt"), 2, rows)
-    rows = int(front["noise_on_points"])
-    frequency_on, on = read_table(os.path.join(work_dir, "frontend", "noise_on.txt"), 2, rows)
-    if frequency_on != frequency:
-        raise CharacteriseError("the two noise runs have different frequencies")
-    dump_psd = [value * value for value in dump]
-    dac_psd = [b * b - a * a for a, b in zip(dump, on)]
-    params["noise_white"], params["noise_flicker"] = noise_fit(frequency, dump_psd)
-    params["dac_noise_white"], params["dac_noise_flicker"] = noise_fit(frequency, dac_psd)
+    # fit the noise
+    noise, fit = noise_parameters(os.path.join(work_dir, "frontend"), front)
+    params.update(noise)
+    extra["dac_sum_fit_rms_error_pct"] = 100 * fit["rms_error"]
+    extra["dac_sum_fit_largest_error_pct"] = 100 * fit["largest_error"]
 
     # Pass on what the blocks measure, even far from the design values, so that a circuit fault
     # shows in the model's figures instead of stopping the run
@@ -365,8 +468,12 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     check_range("rz2", params["rz2"], 0.0, 1e9)
 
     # A negative noise fit would silence that source in the model
-    for name in ("noise_white", "noise_flicker", "dac_noise_white", "dac_noise_flicker"):
+    for name in ("noise_white", "noise_flicker", "dac_sum_white", "dac_sum_flicker", "dac_sum_pole",
+                 "dac_sum_rise"):
         check_range(name, params[name], 0.0, 1.0)
+    for name in ("dac_sum_pole", "dac_sum_rise"):
+        if params[name] > 0:
+            check_range(name + "_hz", params[name + "_hz"], 1.0, 1e10)
     for name, value in params.items():
         finite(float(value), name)
 
@@ -384,6 +491,33 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         extra["density_" + level] = sink * PERIOD / params["dac_charge"]
         extra["density_%s_loop_charge" % level] = sink * PERIOD / dac_loop["dac_charge_loop_c"]
     return params
+
+
+def noise_parameters(folder, front):
+    """Noise parameters from the front end's three .noise runs, and the DAC fit's details."""
+    spectra = {}
+    for name in ("noise_dump", "noise_dump_sum", "noise_on_sum"):
+        rows = int(front[name + "_points"])
+        spectra[name] = read_table(os.path.join(folder, name + ".txt"), 2, rows)
+    frequency = spectra["noise_dump"][0]
+    if any(spectra[name][0] != frequency for name in spectra):
+        raise CharacteriseError("the noise runs have different frequencies")
+
+    # fit the input path's noise at IIN in the band
+    band = [k for k, f in enumerate(frequency) if f <= NOISE_BAND_HZ]
+    dump_psd = [spectra["noise_dump"][1][k] ** 2 for k in band]
+    params = {}
+    params["noise_white"], params["noise_flicker"] = noise_fit([frequency[k] for k in band], dump_psd)
+
+    # fit the DAC's noise at SUM over the whole sweep, as the excess of the DAC-on spectrum
+    dac_psd = [b * b - a * a for a, b in zip(spectra["noise_dump_sum"][1], spectra["noise_on_sum"][1])]
+    try:
+        fit = dac_noise_fit(frequency, dac_psd)
+    except ValueError as error:
+        raise CharacteriseError("DAC noise fit: %s" % error)
+    for part in ("white", "flicker", "pole", "pole_hz", "rise", "rise_hz"):
+        params["dac_sum_" + part] = fit[part]
+    return params, fit
 
 
 def write_params(path, params, corner):

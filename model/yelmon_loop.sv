@@ -37,11 +37,15 @@ module yelmon_loop (
   real reset_gain        = 200.0;
   real reset_curvature   = 0.0;
 
-  // Noise defaults: the input-referred fits of the block runs at tt
+  // Noise defaults: the fits of the block runs at tt, the input's at IIN and the DAC's at SUM
   real noise_white       = 2.6e-22;
   real noise_flicker     = 1.26e-18;
-  real dac_noise_white   = 3.15e-21;
-  real dac_noise_flicker = 8.3e-18;
+  real dac_sum_white     = 8.4e-24;
+  real dac_sum_flicker   = 1.28e-19;
+  real dac_sum_pole      = 4.17e-23;
+  real dac_sum_pole_hz   = 1.38e5;
+  real dac_sum_rise      = 3.51e-23;
+  real dac_sum_rise_hz   = 1.77e7;
 
   // Integration step and the flicker generator's poles
   localparam real MAX_STEP = 2.5e-9;
@@ -58,6 +62,8 @@ module yelmon_loop (
   real mirror_current;
   real input_flicker [0:POLES-1];
   real dac_flicker [0:POLES-1];
+  real dac_pole_state;
+  real dac_rise_state;
   real last_time;
   real last_iin;
   logic clk_level;
@@ -83,6 +89,8 @@ module yelmon_loop (
       input_flicker[k] = 0.0;
       dac_flicker[k] = 0.0;
     end
+    dac_pole_state = 0.0;
+    dac_rise_state = 0.0;
     mirror_current = sink_gain * iin;
     last_time = 0.0;
     last_iin = iin;
@@ -151,8 +159,12 @@ module yelmon_loop (
     else if (name == "reset_curvature") reset_curvature = value;
     else if (name == "noise_white") noise_white = value;
     else if (name == "noise_flicker") noise_flicker = value;
-    else if (name == "dac_noise_white") dac_noise_white = value;
-    else if (name == "dac_noise_flicker") dac_noise_flicker = value;
+    else if (name == "dac_sum_white") dac_sum_white = value;
+    else if (name == "dac_sum_flicker") dac_sum_flicker = value;
+    else if (name == "dac_sum_pole") dac_sum_pole = value;
+    else if (name == "dac_sum_pole_hz") dac_sum_pole_hz = value;
+    else if (name == "dac_sum_rise") dac_sum_rise = value;
+    else if (name == "dac_sum_rise_hz") dac_sum_rise_hz = value;
     else $fatal(1, "yelmon_loop: unknown parameter %s", name);
   endtask
 
@@ -205,6 +217,40 @@ module yelmon_loop (
     return $sqrt(density / (2.0 * dt)) * gaussian();
   endfunction
 
+  // DAC noise at SUM, one-pole and rise parts: the mean current over a step of dt
+  // Both parts are drawn as their exact means over the step, because the rise part lives near the
+  // clock's harmonics, where a value held over a step would be wrong. The rise s/(s + w) of white
+  // noise is the derivative of a one-pole process over w, so its mean is the process's change over
+  // w*dt. The one-pole part's mean is the white drive's mean less that same change.
+  function automatic real step_dac_noise(input real dt);
+    real omega, decay, drive, tail, spread, previous, value;
+    value = 0.0;
+
+    // one-pole part: drive mean and end state drawn jointly
+    if (dac_sum_pole > 0.0) begin
+      omega = 2.0 * PI * dac_sum_pole_hz;
+      decay = $exp(-omega * dt);
+      drive = $sqrt(dac_sum_pole * dt / 2.0) * gaussian();
+      spread = dac_sum_pole * (1.0 - decay * decay) / (4.0 * omega)
+             - (1.0 - decay) * (1.0 - decay) / (omega * omega * dt) * dac_sum_pole / 2.0;
+      tail = (1.0 - decay) / (omega * dt) * drive + $sqrt(spread > 0.0 ? spread : 0.0) * gaussian();
+      previous = dac_pole_state;
+      dac_pole_state = decay * previous + omega * tail;
+      value += (drive - (dac_pole_state - previous) / omega) / dt;
+    end
+
+    // rise part
+    if (dac_sum_rise > 0.0) begin
+      omega = 2.0 * PI * dac_sum_rise_hz;
+      decay = $exp(-omega * dt);
+      previous = dac_rise_state;
+      dac_rise_state = decay * previous
+                     + $sqrt((1.0 - decay * decay) * dac_sum_rise * omega / 4.0) * gaussian();
+      value += (dac_rise_state - previous) / (omega * dt);
+    end
+    return value;
+  endfunction
+
   // Integrate the loop from the last event to now, with the clock and reset as they were
   task automatic advance(input real now);
     real span, dt, fraction, input_current, noise_current, dac_current, dac_noise;
@@ -230,7 +276,7 @@ module yelmon_loop (
     flicker_dac = 0.0;
     if (noise_on) begin
       flicker_in = step_flicker(1'b0, noise_flicker, span);
-      flicker_dac = step_flicker(1'b1, dac_noise_flicker, span);
+      flicker_dac = step_flicker(1'b1, dac_sum_flicker, span);
     end
 
     for (int n = 1; n <= steps; n++) begin
@@ -246,11 +292,13 @@ module yelmon_loop (
              + sink_curvature * input_current * input_current;
       mirror_current = target + mirror_decay * (mirror_current - target);
 
-      // DAC pulse in the high phase after a 1, with its own noise while it is on SUM
+      // DAC pulse in the high phase after a 1; its noise runs every step and the pulse gates it
+      dac_noise = noise_on ? step_dac_noise(dt) : 0.0;
       dac_current = 0.0;
       if (dac_on) begin
-        dac_noise = noise_on ? flicker_dac + white(dac_noise_white, dt) : 0.0;
-        dac_current = dac_charge / high_time + sink_gain * dac_noise;
+        if (noise_on)
+          dac_noise += flicker_dac + white(dac_sum_white, dt);
+        dac_current = dac_charge / high_time + dac_noise;
       end
 
       // First integrator: charge on C1, and the current lost into SUM's conductance

@@ -52,6 +52,115 @@ def test_noise_fit_rejects_a_negative_density():
         characterise.noise_fit([150.0, 1e3, 1e4], [1e-22, -1e-22, 1e-22])
 
 
+SWEEP = [150 * 10 ** (k / 20) for k in range(117)]
+
+
+def dac_spectrum(white, flicker, pole=0.0, pole_hz=1.0, rise=0.0, rise_hz=1.0):
+    return [white + flicker / f + pole / (1 + (f / pole_hz) ** 2) + rise * f * f / (f * f + rise_hz ** 2)
+            for f in SWEEP]
+
+
+def test_dac_noise_fit_recovers_every_part():
+    print("DAC noise fit of a spectrum built from known parts, 150 Hz to 100 MHz")
+    density = dac_spectrum(8.4e-24, 1.28e-19, 4.2e-23, 1.4e5, 3.5e-23, 1.8e7)
+    fit = characterise.dac_noise_fit(SWEEP, density)
+    assert fit["white"] == pytest.approx(8.4e-24, rel=0.03)
+    assert fit["flicker"] == pytest.approx(1.28e-19, rel=0.03)
+    assert fit["pole"] == pytest.approx(4.2e-23, rel=0.03)
+    assert fit["pole_hz"] == pytest.approx(1.4e5, rel=0.03)
+    assert fit["rise"] == pytest.approx(3.5e-23, rel=0.03)
+    assert fit["rise_hz"] == pytest.approx(1.8e7, rel=0.03)
+    assert fit["largest_error"] < 0.01
+
+
+def test_dac_noise_fit_recovers_parts_under_ripple():
+    print("the same spectrum with a 2% ripple, as a block run's spectrum may have")
+    clean = dac_spectrum(8.4e-24, 1.28e-19, 4.2e-23, 1.4e5, 3.5e-23, 1.8e7)
+    density = [s * (1 + 0.02 * math.sin(1.7 * k)) for k, s in enumerate(clean)]
+    fit = characterise.dac_noise_fit(SWEEP, density)
+    for part, value in (("white", 8.4e-24), ("flicker", 1.28e-19), ("pole", 4.2e-23),
+                        ("pole_hz", 1.4e5), ("rise", 3.5e-23), ("rise_hz", 1.8e7)):
+        assert fit[part] == pytest.approx(value, rel=0.05), part
+
+
+def test_dac_noise_fit_invents_no_pole():
+    print("a white and flicker spectrum must give no pole and no rise")
+    fit = characterise.dac_noise_fit(SWEEP, dac_spectrum(8.4e-24, 1.28e-19))
+    assert fit["white"] == pytest.approx(8.4e-24, rel=0.01)
+    assert fit["flicker"] == pytest.approx(1.28e-19, rel=0.01)
+    assert fit["pole"] == 0.0 and fit["pole_hz"] == 0.0
+    assert fit["rise"] == 0.0 and fit["rise_hz"] == 0.0
+
+
+def test_dac_noise_fit_of_a_pole_without_a_rise():
+    print("a spectrum with a pole and no rise keeps the pole alone")
+    fit = characterise.dac_noise_fit(SWEEP, dac_spectrum(8.4e-24, 1.28e-19, 4.2e-23, 1.4e5))
+    assert fit["pole"] == pytest.approx(4.2e-23, rel=0.03)
+    assert fit["pole_hz"] == pytest.approx(1.4e5, rel=0.03)
+    assert fit["rise"] == 0.0
+
+
+@pytest.mark.parametrize("change", ["negative", "nan", "short", "unequal", "unordered"])
+def test_dac_noise_fit_rejects_bad_input(change):
+    print(f"DAC noise fit of a {change} spectrum must raise")
+    frequencies = list(SWEEP)
+    density = dac_spectrum(8.4e-24, 1.28e-19, 4.2e-23, 1.4e5)
+    if change == "negative":
+        density[40] = -1e-24
+    elif change == "nan":
+        density[40] = float("nan")
+    elif change == "short":
+        frequencies, density = frequencies[:5], density[:5]
+    elif change == "unequal":
+        density = density[:-1]
+    else:
+        frequencies[40], frequencies[41] = frequencies[41], frequencies[40]
+    with pytest.raises(ValueError):
+        characterise.dac_noise_fit(frequencies, density)
+
+
+def write_noise_runs(folder, quiet_dac=False, drop=None, garble=None):
+    dump = [math.sqrt(2.6e-22 + 1.26e-18 / f) for f in SWEEP]
+    dump_sum = [0.125 * value for value in dump]
+    dac = dac_spectrum(8.4e-24, 1.28e-19, 4.2e-23, 1.4e5, 3.5e-23, 1.8e7)
+    on_sum = [math.sqrt(a * a + d) for a, d in zip(dump_sum, dac)]
+    if quiet_dac:
+        on_sum = [0.9 * a for a in dump_sum]
+    for name, values in (("noise_dump", dump), ("noise_dump_sum", dump_sum), ("noise_on_sum", on_sum)):
+        if name == drop:
+            continue
+        lines = [" frequency  %s_density" % name]
+        lines += [" %.9e  %.9e" % (f, v) for f, v in zip(SWEEP, values)]
+        if name == garble:
+            lines[60] = " %.9e  1.2e-1x" % SWEEP[59]
+        (folder / (name + ".txt")).write_text("\n".join(lines) + "\n")
+    return {name + "_points": float(len(SWEEP)) for name in ("noise_dump", "noise_dump_sum", "noise_on_sum")}
+
+
+def test_noise_parameters_from_the_runs(tmp_path):
+    print("noise parameters from three written .noise runs")
+    points = write_noise_runs(tmp_path)
+    params, fit = characterise.noise_parameters(str(tmp_path), points)
+    assert params["noise_white"] == pytest.approx(2.6e-22, rel=1e-6)
+    assert params["noise_flicker"] == pytest.approx(1.26e-18, rel=1e-6)
+    assert params["dac_sum_white"] == pytest.approx(8.4e-24, rel=0.03)
+    assert params["dac_sum_pole_hz"] == pytest.approx(1.4e5, rel=0.03)
+    assert params["dac_sum_rise_hz"] == pytest.approx(1.8e7, rel=0.03)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "below the dump state"])
+def test_noise_parameters_fail_on_bad_runs(tmp_path, fault):
+    print(f"a {fault} DAC-on run must stop the parameter extraction")
+    if fault == "missing":
+        points = write_noise_runs(tmp_path, drop="noise_on_sum")
+    elif fault == "garbled":
+        points = write_noise_runs(tmp_path, garble="noise_on_sum")
+    else:
+        points = write_noise_runs(tmp_path, quiet_dac=True)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.noise_parameters(str(tmp_path), points)
+
+
 def test_crossing_of_a_single_pole_loop():
     # |T| = 1000/sqrt(1 + (f/10 kHz)^2) crosses unity near 10 MHz
     frequencies = [10 ** (k / 20) for k in range(200)]

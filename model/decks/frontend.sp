@@ -85,6 +85,9 @@ lsv2 sv2 s2 1g
 * ramp current into S2 for the latch, zero at the operating point
 iramp 0 s2 pwl(0 0 1n 14n)
 
+* noise reference on SUM, open at every analysis
+isum 0 sum dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -139,26 +142,41 @@ wrdata ota2_ac.txt loop_db gain_mag
 let ota2_ac_points = length(loop_db)
 print ota2_ac_points
 
-* read the input-referred noise at OUT1, DAC on the dump node
+* read the noise at OUT1 referred to the photodiode, DAC on the dump node
+* The sweeps run to 100 MHz, past the clock's second harmonic, because the DAC pulse folds the
+* density near the harmonics into the band.
 alter ipd acmag=1
-noise v(out1) ipd dec 20 150 39k
+noise v(out1) ipd dec 20 150 100meg
 setplot previous
 let dump_density = inoise_spectrum
 wrdata noise_dump.txt dump_density
 let noise_dump_points = length(dump_density)
 print noise_dump_points
+alter ipd acmag=0
+
+* read it referred to a current into SUM, where the DAC's noise enters
+* Above the mirror's pole the photodiode's path falls off, so only a source on SUM refers the
+* DAC's noise without the mirror's response.
+alter isum acmag=1
+noise v(out1) isum dec 20 150 100meg
+setplot previous
+let dump_sum_density = inoise_spectrum
+wrdata noise_dump_sum.txt dump_sum_density
+let noise_dump_sum_points = length(dump_sum_density)
+print noise_dump_sum_points
 
 * repeat it with the DAC on SUM, Q and the clock high
 alter vq dc = $vdd_text
 op
 let sum_error_dac_v = v(sum) - v(vcm1)
 print sum_error_dac_v
-noise v(out1) ipd dec 20 150 39k
+noise v(out1) isum dec 20 150 100meg
 setplot previous
-let on_density = inoise_spectrum
-wrdata noise_on.txt on_density
-let noise_on_points = length(on_density)
-print noise_on_points
+let on_sum_density = inoise_spectrum
+wrdata noise_on_sum.txt on_sum_density
+let noise_on_sum_points = length(on_sum_density)
+print noise_on_sum_points
+alter isum acmag=0
 
 * read the latch's decisions while a small current into S2 walks OUT2 down through VCM2
 * The level is read 0.3 ns before each falling clock edge and the decision 20 ns later. The
