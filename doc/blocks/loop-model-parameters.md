@@ -37,7 +37,7 @@ edges, and carries the top level's estimated wire loads. The decks are in `model
 | dac_loop | the whole front end with OTA1 integrating | 100 uA in, a pulse every other clock, DC servos with 1 MH chokes | DAC charge in the integrator (check only) |
 | filter | loop filter | every node held by the bench, AC on OUT1 and then on OUT2 | c1, r2, c2, rz2 |
 | reset | front end, OTA1, loop filter and OTA2 | RST held high, DAC on the dump node, operating points at 20, 100 and 180 uA | reset_offset, reset_gain, reset_curvature: OUT1's reset level above VCM1 |
-| frontend | the whole front end, the latch's decision on its own nets | DC servos with 1 GH chokes, Tian probes at both OTA outputs, noise with the DAC on the dump node and on SUM, a 14 nA ramp into S2 for the latch | OTA gains and crossings, noise, latch offset |
+| frontend | the whole front end, the latch's decision on its own nets | DC servos with 1 GH chokes, Tian probes at both OTA outputs, noise from 150 Hz to 100 MHz with the DAC on the dump node (referred to the photodiode and to SUM) and on SUM (referred to SUM), a 14 nA ramp into S2 for the latch | OTA gains and crossings, noise, latch offset |
 
 ## How each parameter is read
 
@@ -79,14 +79,32 @@ input that gave 0 and the lowest that gave 1 (resolution about +-0.13 mV). The o
 kickback, which most likely moves OUT2 (about 0.3 pF) more than VCM2 (2 pF). A negative offset
 means that the latch decides 1 while OUT2 is still above VCM2. OUT2 walks in one direction only.
 
-The noise densities are ngspice's input-referred density at the IIN pin for OUT1 as output, at
-100 uA, 20 points a decade from 150 Hz (the sweep's last point is 37.7 kHz). The fit
-S(f) = white + flicker/f minimizes the relative error, so the white floor weighs as much as the
-low end. The largest relative residual is 0.3% on the dump-state spectrum and 4% on the DAC's
-share, which is the DAC-on spectrum less the dump-state one. At tt the densities equal those of
-the noise bench at 150 Hz and 39 kHz (92.97 and 17.20 pA/rtHz with the DAC on the dump node).
-Integrated from 150 Hz to 39 kHz, the dump-state fit gives 4.14 nA, while the noise bench prints
-4.34 nA from ngspice's own integral of the same densities.
+The noise densities are ngspice's input-referred densities for OUT1 as output at 100 uA, 20 points
+a decade from 150 Hz to 100 MHz. The input path's noise is referred to the photodiode (IPD) with the
+DAC on the dump node, and S(f) = white + flicker/f is fitted to the points up to 39 kHz (the last is
+37.7 kHz), minimizing the relative error so that the white floor weighs as much as the low end. The
+largest relative residual is 0.3%. At tt the densities equal those of the noise bench at 150 Hz and
+39 kHz (92.97 and 17.20 pA/rtHz). Integrated from 150 Hz to 39 kHz, the fit gives 4.14 nA, while the
+noise bench prints 4.34 nA from ngspice's own integral of the same densities. Above the band the
+density rises (to 350 pA/rtHz at the photodiode at 84 MHz, mostly the mirror's fall-off), but that
+noise is not gated, and the loop filter keeps it out of the band.
+
+The DAC's noise is read from two runs referred to a zero-current source on SUM (ISUM), one with the
+DAC on the dump node and one with it on SUM, and is the excess of the second's power over the first's.
+A source on SUM is needed because the photodiode's path falls off above the mirror's pole, which
+would inflate a photodiode-referred density fourfold at 84 MHz. The fit is
+
+S(f) = dac_sum_white + dac_sum_flicker/f + dac_sum_pole/(1 + (f/dac_sum_pole_hz)^2)
+     + dac_sum_rise f^2/(f^2 + dac_sum_rise_hz^2)
+
+over the whole sweep, with the relative error minimized and every amplitude held non-negative. The
+amplitudes are linear least squares for given corners, and the two corners are searched on a log grid
+within the sweep that narrows six times around the best point. The one-pole part and the rise are
+kept only when each lowers the rms relative error by 1% of the density or more, so a spectrum without
+them gets zero for both, amplitude and corner. The fit's rms and largest relative errors are printed
+as `dac_sum_fit_rms_error_pct` and `dac_sum_fit_largest_error_pct`: 1.9% and 5.0% at tt. Without the
+rise the rms error is 29%, and without the pole 36%. The loop model note describes how the model draws
+each part.
 
 ## Values
 
@@ -123,8 +141,13 @@ with them.
 | reset_curvature | V/A^2 | 0 | 3.30e5 | 3.21e6 | 4.75e4 |
 | noise_white | pA^2/Hz | | 261.6 | 248.5 | 267.7 |
 | noise_flicker | pA^2 | | 1.257e6 | 1.531e6 | 0.980e6 |
-| dac_noise_white | pA^2/Hz | | 3151 | 2799 | 3522 |
-| dac_noise_flicker | pA^2 | | 8.29e6 | 8.25e6 | 8.23e6 |
+| dac_sum_white | pA^2/Hz | | 8.41 | 7.45 | 9.47 |
+| dac_sum_flicker | pA^2 | | 1.279e5 | 1.275e5 | 1.266e5 |
+| dac_sum_pole | pA^2/Hz | | 41.7 | 36.8 | 46.8 |
+| dac_sum_pole_hz | kHz | | 138 | 165 | 119 |
+| dac_sum_rise | pA^2/Hz | | 35.1 | 30.0 | 45.6 |
+| dac_sum_rise_hz | MHz | | 17.7 | 21.4 | 12.2 |
+| fit error, rms / largest | % | | 1.9 / 5.0 | 1.9 / 5.1 | 1.1 / 2.7 |
 
 The sink's bow is small. At 100 uA the parabola lies 0.85 nA below the line at tt, 0.003% of full
 scale in density. The test currents agree with the transfer bench's test-current rows within
@@ -160,6 +183,11 @@ in-loop figure is printed beside it (`dac_charge_loop_fc`).
 
 ## What was run
 
+The DAC noise rows and their fit errors come from the model bench
+(`signoff sim signoff/yelmon.toml model --corner CORNER --samples 0 -j 1`) at tt, slow and fast on
+commit 2e0c4c1, the first with the DAC's noise referred to SUM and swept to 100 MHz. The same runs gave
+noise_white and noise_flicker unchanged to the last printed digit.
+
 sink_gain, sink_offset and the three reset figures come from the model bench's runs in the `.ci/run`
 on commit 03eeafd, after the sink's parabola replaced its line and the reset run was added; every
 other figure is unchanged by those changes.
@@ -171,7 +199,10 @@ bench at tt, slow and fast on the same day. The noise, ota1_loop and ota2_loop b
 tt alone, as a cross-check of the noise densities and of the crossings. The pattern-dependent
 charges at fast come from the scratch copy of the transfer bench, which is not part of the project.
 The fits are tested by `python3 -m pytest tests/test_characterise.py`, which also checks that a
-failed run, a missing figure and a garbled data file each raise.
+failed run, a missing figure and a garbled data file each raise. For the DAC's noise they check that
+a spectrum built from known parts returns each within 3% (5% under a 2% ripple), that a white and
+flicker spectrum gets no pole and no rise, and that a missing, garbled or negative DAC-on spectrum
+stops the extraction.
 
 Failures met on the way are in doc/failures: latch-ramp-servo-gain.md, test-current-same-sink.md,
 ota-gain-servo-resonance.md and servo-choke-first-step.md.
