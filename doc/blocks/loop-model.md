@@ -112,8 +112,9 @@ clocks and analyses 2^17. It runs the tone near 19 kHz with the noise seeds 7, 8
 each (`sndr_seed7_db` and on) and their worst (`sndr_worst_db`), with `sndr_db` as seed 7's. The tone
 near 2 kHz and the run without noise use seed 7. The five runs go to Icarus three at a time, or fewer
 when the process may use fewer cores. One run of 2^17 clocks with noise took 86 s at tt, and 19 s
-without noise. The whole bench took 5 min 6 s at tt with two runs at a time, about 2 min of it the
-block runs.
+without noise, with two runs at a time. The whole bench took 5 min 6 s at tt that way, about 2 min
+of it the block runs, and 5 min 43 s with three runs at a time on a busier machine, where each noisy
+run took 132 to 147 s. The figures were the same.
 
 ## Agreement with the transistors
 
