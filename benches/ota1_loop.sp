@@ -21,7 +21,7 @@ vpd pdsup 0 1.2
 ipd pdsup iin_int 100u
 cpd iin_int 0 2p
 
-* DAC held on the dump node, logic through 50 Ohm
+* DAC on the dump node, logic through 50 Ohm; the pulse states below raise DACON
 vdacon dacond 0 0
 rdacon dacond dacon 50
 vdaconb daconbd 0 {vdd}
@@ -35,8 +35,12 @@ rrstb rstbd rstb 50
 vclks clksd 0 0
 rclks clksd clks 50
 
-* DAC average at half scale
-ibal 0 sum 15.625u
+* state currents, set per state below
+* C1 is open at DC, so the current that C1 carries in the loop is supplied here instead: ibal
+* returns the mirror current less the DAC's into SUM, and iload draws the same current out of OUT1.
+* OTA1's sink and source then carry the state's current, and the AC response is unchanged.
+ibal 0 sum 0
+iload out1 0 0
 
 * blocks
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
@@ -72,52 +76,87 @@ lsv2 sv2 s2 1g
 
 .control
 set num_threads=1
+set worst = 1000
+set opok = 1
 
-* check the operating point
-op
-let sum_err_mv = 1000*(v(sum)-v(vcm1))
-let out1_err_mv = 1000*(v(out1)-v(vcm2))
-let s2_err_mv = 1000*(v(s2)-v(vcm2))
-let out2_err_mv = 1000*(v(out2)-v(vcm2))
-let iref_ua = 1e6*i(viref)
-let servo1_ua = 1e6*i(lsv1)
-let vcm1_v = v(vcm1)
-let vcm2_v = v(vcm2)
-echo "iref_ua = $&iref_ua"
-echo "vcm1_v = $&vcm1_v"
-echo "vcm2_v = $&vcm2_v"
-echo "servo1_ua = $&servo1_ua"
-echo "sum_err_mv = $&sum_err_mv"
-echo "out1_err_mv = $&out1_err_mv"
-echo "s2_err_mv = $&s2_err_mv"
-echo "out2_err_mv = $&out2_err_mv"
-set opok = 0
-if abs(sum_err_mv) lt 5
-  if abs(out1_err_mv) lt 10
-    set opok = 1
+* loop states: the gap between pulses (DAC on the dump node) and the pulse (DACON high, so the
+* DAC sources 62.5 uA into SUM and OUT1 sinks the excess over the mirror current)
+set names = ( gap_0u gap_100u gap_200u pulse_0u pulse_100u pulse_200u )
+set inputs = ( 0 100e-6 200e-6 0 100e-6 200e-6 )
+set pulses = ( 0 0 0 1 1 1 )
+foreach index 1 2 3 4 5 6
+  set state = $names[$index]
+  let input_a = $inputs[$index]
+  let mirror_a = (input_a + 25e-6)/8
+  let dac_a = 62.5e-6*$pulses[$index]
+  let state_a = mirror_a - dac_a
+  alter ipd dc = $&input_a
+  alter ibal dc = $&state_a
+  alter iload dc = $&state_a
+  op
+  let supply_v = v(vdd)
+  if $pulses[$index] = 1
+    alter vdacon dc = $&supply_v
+    alter vdaconb dc = 0
+  else
+    alter vdacon dc = 0
+    alter vdaconb dc = $&supply_v
+  end
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+
+  * check the operating point
+  op
+  let sum_err_mv = 1000*(v(sum)-v(vcm1))
+  let out1_err_mv = 1000*(v(out1)-v(vcm2))
+  let servo1_ua = 1e6*i(lsv1)
+  let sink_ua = 1e6*@n.xota1.xm12.nsg13_lv_nmos[ids]
+  let iref_ua = 1e6*i(viref)
+  echo "$state: iref_ua = $&iref_ua, vcm1_v = $&v(vcm1), vcm2_v = $&v(vcm2), servo1_ua = $&servo1_ua, sum_err_mv = $&sum_err_mv, out1_err_mv = $&out1_err_mv, sink_ua = $&sink_ua"
+  echo "{$state}_sink_ua = $&sink_ua"
+  if abs(sum_err_mv) gt 5
+    set opok = 0
+  end
+  if abs(out1_err_mv) gt 10
+    set opok = 0
+  end
+
+  * loop gain by Tian's method
+  ac dec 40 1k 10g
+  set first = $curplot
+  let vb1 = v(out1)
+  let ip1 = i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 1k 10g
+  let vb2 = v(out1)
+  let ip2 = i(vprobe)
+  let tloop = -1/(1-1/(2*({$first}.ip1*vb2-{$first}.vb1*ip2)+{$first}.vb1+ip2))
+  let tdb = db(tloop)
+  let tph = 180/pi*cph(tloop)
+
+  * Start from figures that fail, because a meas that finds no crossing keeps the old value.
+  let ugf = -1
+  let phu = -180
+  meas ac ugf when tdb=0 fall=last
+  meas ac phu find tph when tdb=0 fall=last
+  if ugf le 0
+    set opok = 0
+  end
+  let ugf_mhz = ugf/1e6
+  let pm = 180 + phu
+  if pm > 180
+    let pm = pm - 360
+  end
+  echo "{$state}_ugf_mhz = $&ugf_mhz"
+  echo "{$state}_pm_deg = $&pm"
+  if pm < $worst
+    set worst = "$&pm"
   end
 end
 
-* loop gain by Tian's method
-ac dec 40 1k 10g
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 10g
-let vb1 = ac1.v(out1)
-let ip1 = ac1.i(vprobe)
-let vb2 = ac2.v(out1)
-let ip2 = ac2.i(vprobe)
-let tloop = -1/(1-1/(2*(ip1*vb2-vb1*ip2)+vb1+ip2))
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac ugf when tdb=0 fall=last
-meas ac phu find tph when tdb=0 fall=last
-meas ac peak_db max tdb
-let ugf_mhz = ugf/1e6
-let pm = 180 + phu
-echo "ugf_mhz = $&ugf_mhz"
 if $opok = 1
-  echo "pm_deg = $&pm"
+  echo "pm_deg = $worst"
 else
   echo "operating point off target, no phase margin reported"
 end
