@@ -121,6 +121,11 @@ foreach index 1 2 3 4 5 6
     set opok = 0
   end
 
+  * A servo current above 2 uA means that the devices are not at the state's current.
+  if abs(servo1_ua) gt 2
+    set opok = 0
+  end
+
   * loop gain by Tian's method
   ac dec 40 1k 10g
   set first = $curplot
@@ -152,10 +157,12 @@ foreach index 1 2 3 4 5 6
   echo "{$state}_pm_deg = $&pm"
   if pm < $worst
     set worst = "$&pm"
+    set worst_ugf = "$&ugf_mhz"
   end
 end
 
 if $opok = 1
+  echo "ugf_mhz = $worst_ugf"
   echo "pm_deg = $worst"
 else
   echo "operating point off target, no phase margin reported"
