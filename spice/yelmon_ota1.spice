@@ -23,8 +23,8 @@ xmb6 VBPC IB1 VSS VSS sg13_lv_nmos w=1.25u l=1u as=0.425p ad=0.425p ps=3.18u pd=
 xmb7 VBPC VBPC PCX VDD sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmb8 PCX VBPC VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tail, 80 uA
-xmt TAIL VBT VDD VDD sg13_lv_pmos w=260u l=1u ng=26 as=47.6p ad=44.2p ps=289.5u pd=268.8u
+* tail, 65 uA
+xmt TAIL VBT VDD VDD sg13_lv_pmos w=210u l=1u ng=21 as=37.4p ad=34p ps=227.5u pd=206.8u
 
 * input pair
 * Use a wide pair near weak inversion, so that the source-gate drop stays below 0.5 V at slow.
@@ -33,34 +33,39 @@ xmt TAIL VBT VDD VDD sg13_lv_pmos w=260u l=1u ng=26 as=47.6p ad=44.2p ps=289.5u 
 xm1 FA INN TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
 xm2 FB INP TAIL TAIL sg13_lv_pmos w=120u l=0.5u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
 
-* folding current sinks, about 58 uA each
-xm3 FA IB1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
-xm4 FB IB1 VSS VSS sg13_lv_nmos w=24u l=1u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+* folding current sinks, about 48 uA each
+xm3 FA IB1 VSS VSS sg13_lv_nmos w=21u l=1u ng=4 as=5.355p ad=3.57p ps=33.54u pd=22.36u
+xm4 FB IB1 VSS VSS sg13_lv_nmos w=21u l=1u ng=4 as=5.355p ad=3.57p ps=33.54u pd=22.36u
 
 * NMOS cascodes
 xm5 MD VBNC FA VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xm6 Y VBNC FB VSS sg13_lv_nmos w=20u l=0.3u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 
-* low-voltage cascode mirror load, about 18 uA each at rest
+* low-voltage cascode mirror load, about 16 uA each at rest
 xm7 PA MD VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm8 PB MD VDD VDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm9 MD VBPC PA VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm10 Y VBPC PB VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* output source, 63 uA, enough for the 28 uA that SUM can sink between pulses
-xm11 OUT VBT VDD VDD sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u
+* output source, 79 uA
+* Between pulses OUT1 sources the mirror current into C1, up to 28 uA at full scale, and the
+* sink keeps the rest. The source is sized so that the sink still carries about 50 uA then,
+* because below about 40 uA its 1/gm passes the zero resistor and the margin falls.
+xm11 OUT VBT VDD VDD sg13_lv_pmos w=250u l=1u ng=25 as=44.2p ad=40.8p ps=268.8u pd=248.2u
 
 * output sink
 * Drive the sink from Y, so that the DAC pulse is taken by a common-source NMOS whose current
-* is not limited by a bias. Its length holds Y at 0.28 V at fast, 90 mV above FB. A wider or
-* shorter sink pulls Y lower, takes that cascode further below its Vdsat and costs loop gain
-* and offset at fast.
+* is not limited by a bias. Its length holds Y at 0.28 V at fast, 90 mV above FB, between
+* pulses at half scale. A wider or shorter sink pulls Y lower, takes that cascode further below
+* its Vdsat and costs loop gain and offset at fast.
 xm12 OUT Y VSS VSS sg13_lv_nmos w=16u l=0.7u ng=2 as=4.08p ad=2.72p ps=24.68u pd=16.68u
 
-* Miller compensation, 1.8 pF with a 2.4 kOhm zero resistor
-* The resistor is above 1/gm of the sink, so the zero sits in the left half plane and lifts
-* the margin at fast. The capacitor is sized for the 1 pF at SUM, which loads OUT1 through C1.
+* Miller compensation, 1.8 pF with a 2.9 kOhm zero resistor
+* The resistor is above 1/gm of the sink in every state of the loop, so the zero stays in the
+* left half plane. A larger one lets the loop gain level off above the zero and cuts the margin
+* in the pulse state at slow. The capacitor is sized for the 1 pF at SUM, which loads OUT1
+* through C1.
 xcc OUT CZ cap_cmim w=34.64u l=34.64u
-xrz CZ Y VSS rppd w=1u l=9u
+xrz CZ Y VSS rppd w=1u l=11u
 
 .ends yelmon_ota1
