@@ -10,7 +10,7 @@ iref irefs 0 12.5u
 rirefs irefs 0 1g
 cirefs irefs 0 1p
 
-* photodiode at half scale
+* photodiode, set per state below
 ipd vpd iin 100u
 cpd iin vpd 2p
 
@@ -34,7 +34,7 @@ rrstb rstb_drv rstb 50
 vclks clks_drv 0 0
 rclks clks_drv clks 50
 
-* mirror current at half scale, returned into SUM; the pulse state takes the DAC's 62.5 uA back out
+* mirror current returned into SUM, less the DAC's 62.5 uA in the pulse state, set per state below
 ibal 0 sum 15.625u
 
 * blocks, with the held node split from the pair's sensing gate at the probe
@@ -81,16 +81,25 @@ set num_threads=1
 set worst = 1000
 set opok = 1
 
-* run the dump state (DACON low), then the pulse state (DACON high, the dump switch open)
-set names = ( dump pulse )
-foreach index 1 2
+* run the dump state (DACON low) and the pulse state (DACON high, the dump switch open) at
+* 0, 100 and 200 uA in
+set names = ( dump_0u dump_100u dump_200u pulse_0u pulse_100u pulse_200u )
+set inputs = ( 0 100e-6 200e-6 0 100e-6 200e-6 )
+set pulses = ( 0 0 0 1 1 1 )
+foreach index 1 2 3 4 5 6
   set state = $names[$index]
+  let input_a = $inputs[$index]
+  let state_a = (input_a + 25e-6)/8 - 62.5e-6*$pulses[$index]
+  alter ipd dc = $&input_a
+  alter ibal dc = $&state_a
   op
   let supply_v = v(vdd)
-  if $index = 2
+  if $pulses[$index] = 1
     alter vdacon dc = $&supply_v
     alter vdaconb dc = 0
-    alter ibal dc = -46.875u
+  else
+    alter vdacon dc = 0
+    alter vdaconb dc = $&supply_v
   end
   alter vprobe acmag = 1
   alter iprobe acmag = 0
@@ -105,7 +114,7 @@ foreach index 1 2
   if abs(sum_err_mv) gt 5
     set opok = 0
   end
-  if $index = 1
+  if $pulses[$index] = 0
     if abs(hold_err_mv) gt 50
       set opok = 0
     end
@@ -124,9 +133,16 @@ foreach index 1 2
   let tloop = -1/(1-1/(2*({$first}.ip1*vb2-{$first}.vb1*ip2)+{$first}.vb1+ip2))
   let tdb = db(tloop)
   let tph = 180/pi*cph(tloop)
+
+  * Start from figures that fail, because a meas that finds no crossing keeps the old value.
+  let ugf = -1
+  let phu = -180
   meas ac ugf when tdb=0 fall=last
   meas ac phu find tph when tdb=0 fall=last
   meas ac gain_low find tdb at=1k
+  if ugf le 0
+    set opok = 0
+  end
   let ugf_mhz = ugf/1e6
   let pm = 180 + phu
   if pm > 180

@@ -57,6 +57,12 @@ xw_out2 out2 0 cparasitic c=20f
 xw_vcm1 vcm1 0 cparasitic c=30f
 xw_vcm2 vcm2 0 cparasitic c=40f
 
+* OUT1 state currents, set per state below
+* vshift moves OUT1 off VCM2. C2 is open at DC, so the current that R2 and Rz2 carry into OUT2
+* in the loop is drawn from S2 by ir2 and returned into OUT2 by iout2, where OTA2 sinks it.
+ir2 s2 0 dc 0
+iout2 0 out2 dc 0
+
 * Tian probe between OTA2 and OUT2
 vprobe out2 o2x dc 0 ac 1
 iprobe 0 out2 dc 0 ac 0
@@ -65,59 +71,93 @@ iprobe 0 out2 dc 0 ac 0
 * Each integrator is closed at DC through a 1 GH choke from a level-shifted copy of its output,
 * so OUT1 and OUT2 sit at VCM2 and the chokes are open above a few Hz.
 esv1 sv1 vcm1 out1 vcm2 1
-lsv1 sv1 sum 1g
+vshift sv1 sv1r dc 0
+lsv1 sv1r sum 1g
 esv2 sv2 vcm2 out2 vcm2 1
 lsv2 sv2 s2 1g
 .nodeset v(sum)={0.35*vdd} v(out1)={0.45*vdd} v(o2x)={0.45*vdd} v(s2)={0.45*vdd} v(out2)={0.45*vdd}
 
 .control
 set num_threads=1
+set worst = 1000
+set opok = 1
 
-* check the operating point
-op
-let sum_err_mv = 1000*(v(sum)-v(vcm1))
-let out1_err_mv = 1000*(v(out1)-v(vcm2))
-let s2_err_mv = 1000*(v(s2)-v(vcm2))
-let out2_err_mv = 1000*(v(out2)-v(vcm2))
-let iref_ua = 1e6*i(viref)
-let servo2_ua = 1e6*i(lsv2)
-let vcm1_v = v(vcm1)
-let vcm2_v = v(vcm2)
-echo "iref_ua = $&iref_ua"
-echo "vcm1_v = $&vcm1_v"
-echo "vcm2_v = $&vcm2_v"
-echo "servo2_ua = $&servo2_ua"
-echo "sum_err_mv = $&sum_err_mv"
-echo "out1_err_mv = $&out1_err_mv"
-echo "s2_err_mv = $&s2_err_mv"
-echo "out2_err_mv = $&out2_err_mv"
-set opok = 0
-if abs(s2_err_mv) lt 5
-  if abs(out2_err_mv) lt 10
-    set opok = 1
+* OUT1 states: its lowest and highest point in the loop at 0 and 200 uA, and VCM2
+set names = ( out1_low out1_mid out1_high )
+set shifts = ( -0.25 0 0.25 )
+foreach index 1 2 3
+  set state = $names[$index]
+  let shift_v = $shifts[$index]
+  let r2_a = shift_v/100e3
+  alter vshift dc = $&shift_v
+  alter ir2 dc = $&r2_a
+  alter iout2 dc = $&r2_a
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+
+  * check the operating point
+  op
+  let sum_err_mv = 1000*(v(sum)-v(vcm1))
+  let out1_err_mv = 1000*(v(out1)-v(vcm2)-shift_v)
+  let s2_err_mv = 1000*(v(s2)-v(vcm2))
+  let out2_err_mv = 1000*(v(out2)-v(vcm2))
+  let iref_ua = 1e6*i(viref)
+  let servo2_ua = 1e6*i(lsv2)
+  echo "$state: iref_ua = $&iref_ua, out1_v = $&v(out1), vcm2_v = $&v(vcm2), servo2_ua = $&servo2_ua, sum_err_mv = $&sum_err_mv, out1_err_mv = $&out1_err_mv, s2_err_mv = $&s2_err_mv, out2_err_mv = $&out2_err_mv"
+
+  * Allow 25 mV at S2 and OUT2, because OTA2 needs about 10 mV of input at fast to sink the
+  * 2.5 uA of the high state.
+  if abs(s2_err_mv) gt 25
+    set opok = 0
+  end
+  if abs(out2_err_mv) gt 25
+    set opok = 0
+  end
+  if abs(servo2_ua) gt 1
+    set opok = 0
+  end
+  if abs(out1_err_mv) gt 20
+    set opok = 0
+  end
+
+  * loop gain by Tian's method
+  ac dec 40 1k 10g
+  set first = $curplot
+  let vb1 = v(out2)
+  let ip1 = i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 1k 10g
+  let vb2 = v(out2)
+  let ip2 = i(vprobe)
+  let tloop = -1/(1-1/(2*({$first}.ip1*vb2-{$first}.vb1*ip2)+{$first}.vb1+ip2))
+  let tdb = db(tloop)
+  let tph = 180/pi*cph(tloop)
+
+  * Start from figures that fail, because a meas that finds no crossing keeps the old value.
+  let ugf = -1
+  let phu = -180
+  meas ac ugf when tdb=0 fall=last
+  meas ac phu find tph when tdb=0 fall=last
+  if ugf le 0
+    set opok = 0
+  end
+  let ugf_mhz = ugf/1e6
+  let pm = 180 + phu
+  if pm > 180
+    let pm = pm - 360
+  end
+  echo "{$state}_ugf_mhz = $&ugf_mhz"
+  echo "{$state}_pm_deg = $&pm"
+  if pm < $worst
+    set worst = "$&pm"
+    set worst_ugf = "$&ugf_mhz"
   end
 end
 
-* loop gain by Tian's method
-ac dec 40 1k 10g
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 10g
-let vb1 = ac1.v(out2)
-let ip1 = ac1.i(vprobe)
-let vb2 = ac2.v(out2)
-let ip2 = ac2.i(vprobe)
-let tloop = -1/(1-1/(2*(ip1*vb2-vb1*ip2)+vb1+ip2))
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac ugf when tdb=0 fall=last
-meas ac phu find tph when tdb=0 fall=last
-meas ac peak_db max tdb
-let ugf_mhz = ugf/1e6
-let pm = 180 + phu
-echo "ugf_mhz = $&ugf_mhz"
 if $opok = 1
-  echo "pm_deg = $&pm"
+  echo "ugf_mhz = $worst_ugf"
+  echo "pm_deg = $worst"
 else
   echo "operating point off target, no phase margin reported"
 end
