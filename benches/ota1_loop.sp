@@ -67,10 +67,11 @@ iprobe 0 out1 dc 0 ac 0
 
 * DC servos, bench only
 * Each integrator is closed at DC through a 1 GH choke from a level-shifted copy of its output,
-* so OUT1 and OUT2 sit at VCM2 and the chokes are open above a few Hz.
-esv1 sv1 vcm1 out1 vcm2 1
+* so OUT1 and OUT2 sit at VCM2 and the chokes are open above a few Hz. The copies are referred to
+* ground, so that no servo current flows into the VCM taps.
+bsv1 sv1 0 v=v(vcm1)+v(out1)-v(vcm2)
 lsv1 sv1 sum 1g
-esv2 sv2 vcm2 out2 vcm2 1
+bsv2 sv2 0 v=v(vcm2)+v(out2)-v(vcm2)
 lsv2 sv2 s2 1g
 .nodeset v(sum)={0.35*vdd} v(out1)={0.45*vdd} v(o1x)={0.45*vdd} v(s2)={0.45*vdd} v(out2)={0.45*vdd}
 
