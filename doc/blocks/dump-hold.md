@@ -77,19 +77,24 @@ dump_hold_phase_margin row takes the worse of the two states.
 ## Loop bench
 
 The dump_hold_loop bench runs the support cell with the core, the bias cell, OTA1 with C1, the
-second integrator and the latch, as the ota1_loop bench does. The photodiode is at 100 uA, DC servos
-through 1 GH chokes hold OUT1 and OUT2 at VCM2, and DACON and DACONB come through 50 Ohm. A Tian probe
-sits between HOLD and HOLD_SENSE. The bench first sets the dump state (DACON low), then the pulse state
-(DACON high), where a bench current source takes the DAC's 62.5 uA back out of SUM so that the servo
-carries under 1 uA. It reports no margin unless SUM is within 5 mV of VCM1 and, in the dump state,
-HOLD is within 50 mV of SUM. Ten mismatch samples at tt (kit mismatch models, seeds 1 to 10, hand
-runs of the bench's deck) gave 69.9 to 71.6 degrees in the pulse state.
+second integrator and the latch, as the ota1_loop bench does. DC servos through 1 GH chokes hold OUT1
+and OUT2 at VCM2, and DACON and DACONB come through 50 Ohm. A Tian probe sits between HOLD and
+HOLD_SENSE. The bench runs the dump state (DACON low) and the pulse state (DACON high) with the
+photodiode at 0, 100 and 200 uA. A bench current source returns the mirror current into SUM, less the
+DAC's 62.5 uA in the pulse state, so that the servo carries under 1 uA. It reports the worst of the six
+margins as pm_deg, and no margin unless SUM is within 5 mV of VCM1 and, in the dump states, HOLD is
+within 50 mV of SUM. The amplifier's currents do not depend on the input, so the three inputs give the
+same margin within 0.01 degrees. Ten mismatch samples at tt (kit mismatch models, seeds 1 to 10, hand
+runs of the bench's deck at 100 uA) gave 69.9 to 71.6 degrees in the pulse state.
+
+The figures below come from `signoff sim signoff/yelmon.toml dump_hold_loop --corner CORNER
+--samples 0` at 100 uA.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Phase margin, dump state, deg | 98.3 | 104.2 | 83.6 |
-| Phase margin, pulse state, deg | 70.5 | 78.3 | 80.8 |
-| Unity-gain frequency, dump / pulse, MHz | 32.9 / 27.8 | 43.6 / 35.3 | 26.6 / 11.4 |
+| Phase margin, dump state, deg | 98.5 | 104.2 | 84.3 |
+| Phase margin, pulse state, deg | 70.5 | 78.3 | 80.7 |
+| Unity-gain frequency, dump / pulse, MHz | 32.9 / 27.8 | 43.6 / 35.3 | 26.7 / 11.5 |
 | HOLD minus SUM, dump state, mV | -0.13 | 0.63 | -1.21 |
 
 ## Offset and pulse charge

@@ -69,8 +69,9 @@ the Tian probe, read at 100 Hz. That is above the servo chokes' resonance with C
 3.6 Hz) and below OTA1's first pole (about 12 kHz at tt). It is the gain with the loop's own loads
 at DC. At 8 MHz the same ratio is 7.5 for OTA1 and 14.3 for OTA2 at tt (`ota1_gain_8mhz`,
 `ota2_gain_8mhz`), so the model's OTA2 needs a pole near 8 MHz as well as its DC gain. The unity-gain frequencies are the last fall of the Tian loop gain through 0 dB,
-interpolated on log frequency. At tt they agree with the ugf_mhz of the ota1_loop and ota2_loop
-benches within 0.1%.
+interpolated on log frequency. OTA2's agrees at tt with the out1_mid state of the ota2_loop bench
+within 0.1%. OTA1's is read where its sink carries the source's current, a point between the
+ota1_loop bench's gap and pulse states.
 
 The latch offset comes from 40 decisions while a 14 nA current into S2 walks OUT2 down from about
 5 mV above VCM2, about 0.25 mV a clock, with the clock through rzdrv. VCM2 - OUT2 is read 0.3 ns

@@ -91,5 +91,9 @@ its figures with VCM1 at 0.35 VDD. Its mismatch samples were not run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ota1_loop, degrees | 79.3 | 88.1 | 65.6 |
-| ota2_loop, degrees | 66.8 | 64.8 | 69.8 |
+| ota1_loop, worst of the gap and pulse states at 0, 100 and 200 uA, degrees | 83.1 | 71.0 | 70.9 |
+| ota2_loop, worst of OUT1 at VCM2 and 0.25 V either side, degrees | 66.8 | 64.9 | 69.9 |
+
+Each figure is one nominal run of `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0`.
+OUT1 reached 0.43 to 0.77 V at fast in the half-scale loop run, 0.17 V below and 0.18 V above VCM2,
+so 0.25 V either side covers it. The block note "First integrator OTA" lists OTA1's states.
