@@ -95,5 +95,5 @@ its figures with VCM1 at 0.35 VDD. Its mismatch samples were not run.
 | ota2_loop, worst of OUT1 at VCM2 and 0.25 V either side, degrees | 66.8 | 64.9 | 69.9 |
 
 Each figure is one nominal run of `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0`.
-OUT1 reached 0.43 to 0.77 V at fast in the half-scale loop run, 0.17 V below and 0.18 V above VCM2,
-so 0.25 V either side covers it. The block note "First integrator OTA" lists OTA1's states.
+OUT1 reached 0.43 to 0.77 V at fast (VCM2 at 0.59 V) in the half-scale loop run, and 0.42 to 0.80 V
+in the hand runs at 10 and 90% FS above, so 0.25 V either side of VCM2 covers the loop's range. The block note "First integrator OTA" lists OTA1's states.
