@@ -49,8 +49,8 @@ xm10 Y VBPC PB VDD sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * output source, 79 uA
 * Between pulses OUT1 sources the mirror current into C1, up to 28 uA at full scale, and the
-* sink keeps the rest. The source is sized so that the sink still carries about 50 uA then,
-* because below about 40 uA its 1/gm passes the zero resistor and the margin falls.
+* sink keeps the rest, 41 to 58 uA over the corners. The source is sized so that the sink's 1/gm
+* then stays well below the zero resistor, and the current is taken from the tail.
 xm11 OUT VBT VDD VDD sg13_lv_pmos w=250u l=1u ng=25 as=44.2p ad=40.8p ps=268.8u pd=248.2u
 
 * output sink
