@@ -116,3 +116,29 @@ more than 2 uA, or the loop gain does not cross 0 dB.
 | pulse, 100 uA | 94.2 | 74.9 | 86.8 |
 | pulse, 200 uA | 94.4 | 78.8 | 84.8 |
 | pm_deg | 83.1 | 71.0 | 70.9 |
+
+## Effect on other rows
+
+The new currents and resistor move the whole-circuit rows as below. Each figure is one nominal run
+of `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0`, before the change (OTA1 with
+the 63 uA source, 80 uA tail and 2.34 kOhm) and after it. The loop bench runs 512 clocks at half
+scale. The before figures of the loop and supply benches are those of the last CI run.
+
+| Figure | tt before / after | slow before / after | fast before / after |
+|---|---|---|---|
+| transfer gain_error_pct | -0.12 / -0.10 | -0.37 / -0.37 | +0.668 / +0.888 |
+| transfer offset_pct | -0.05 / -0.05 | -0.08 / -0.08 | +0.021 / +0.012 |
+| transfer test_current_hi_pct | -0.277 / -0.275 | -0.220 / -0.220 | -0.755 / -0.750 |
+| loop mean_error_pct | -0.24 / -0.24 | 0.00 / 0.00 | +0.24 / +0.49 |
+| loop longest_run | 3 / 3 | 4 / 4 | 4 / 4 |
+| loop sum_min_v | 0.401 / 0.407 | 0.365 / 0.369 | 0.432 / 0.442 |
+| loop sum_max_v | | 0.427 / 0.423 | |
+| supply idd_ua | 397.7 / 395.5 | | |
+| noise inband_na | 8.05 / 8.05 | 7.89 / 7.89 | 8.18 / 8.19 |
+
+The gain at fast rises by 0.22% FS, at 180 uA alone (d90 0.8250 before, 0.8265 after). Of the two
+parts of the change, the source current alone gives +0.857% FS and the resistor alone +0.765% FS in
+the same bench, so both add to it through OTA1's response while it sources the mirror current. The
+transfer_duty bench at fast now gives +1.30 and +0.48% FS at 24.9 and 25.1 ns of clock high time
+(limit 1.5), and -0.406% FS per 100 ps. The loop's mean error at fast is one count of 512 higher
+(258 ones against 257).
