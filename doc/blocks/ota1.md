@@ -122,7 +122,8 @@ more than 2 uA, or the loop gain does not cross 0 dB.
 The new currents and resistor move the whole-circuit rows as below. Each figure is one nominal run
 of `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0`, before the change (OTA1 with
 the 63 uA source, 80 uA tail and 2.34 kOhm) and after it. The loop bench runs 512 clocks at half
-scale. The before figures of the loop and supply benches are those of the last CI run.
+scale. The before figures come from the last CI run, except those of the transfer bench at fast,
+which was run again with the earlier OTA1.
 
 | Figure | tt before / after | slow before / after | fast before / after |
 |---|---|---|---|
