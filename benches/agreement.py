@@ -11,9 +11,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from bitstream import CLOCKS, FULL_SCALE_SPAN, measure, read_meta, read_waves  # noqa: E402
+from bitstream import CLOCKS, FULL_SCALE_SPAN, decisions, read_meta, read_waves, transitions  # noqa: E402
 from characterise import characterise  # noqa: E402
 from simulate import FULL_SCALE, compile_model, run_loop  # noqa: E402
+
+
+def transition_gap_pct(model_transitions, circuit_transitions):
+    """The model's transitions off the circuit's, in % of the circuit's."""
+    if circuit_transitions <= 0:
+        raise ValueError("the circuit's bits never changed state")
+    return 100.0 * abs(model_transitions - circuit_transitions) / circuit_transitions
+
+
+def write_bits(path, bits):
+    with open(path, "w") as handle:
+        handle.writelines(f"{int(bit)}\n" for bit in bits)
 
 
 def circuit_deck(level):
@@ -41,7 +53,7 @@ def circuit_deck(level):
 
 
 def run_circuit(level, work_dir):
-    """Figures of the whole circuit's bitstream over the 512 clocks."""
+    """The whole circuit's bits over the 512 clocks, also left in circuit.bits."""
     os.makedirs(work_dir, exist_ok=True)
     deck = os.path.join(work_dir, "loop.sp")
     with open(deck, "w") as handle:
@@ -56,7 +68,9 @@ def run_circuit(level, work_dir):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice stopped with code {result.returncode}, see {work_dir}/loop.log")
     meta = read_meta(os.path.join(work_dir, "loop.meta"))
-    return measure(meta, read_waves(os.path.join(work_dir, "loop.dat")))
+    bits = decisions(meta, read_waves(os.path.join(work_dir, "loop.dat")))
+    write_bits(os.path.join(work_dir, "circuit.bits"), bits)
+    return bits
 
 
 def main():
@@ -73,11 +87,13 @@ def main():
         image = compile_model(work_dir)
         bits = run_loop(image, work_dir, "agreement", CLOCKS, level * FULL_SCALE, params=params)
         model_ones = sum(bits)
-        model_transitions = sum(1 for k in range(1, CLOCKS) if bits[k] != bits[k - 1])
+        model_transitions = transitions(bits)
 
         # Run the whole circuit on the same clocks
         circuit = run_circuit(level, os.path.join(work_dir, "circuit"))
-        circuit_ones = circuit["ones"]
+        circuit_ones = sum(circuit)
+        circuit_transitions = transitions(circuit)
+        transition_gap = transition_gap_pct(model_transitions, circuit_transitions)
     except (KeyError, OSError, RuntimeError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
@@ -87,7 +103,8 @@ def main():
     print(f"circuit_ones = {circuit_ones}")
     print(f"ideal_ones = {ideal:.2f}")
     print(f"model_transitions = {model_transitions}")
-    print(f"circuit_transitions = {circuit['transitions']}")
+    print(f"circuit_transitions = {circuit_transitions}")
+    print(f"transition_gap_pct = {transition_gap:.2f}")
     print(f"gap_pct = {abs(model_ones - circuit_ones) / CLOCKS / FULL_SCALE_SPAN * 100:.4f}")
     return 0
 

@@ -64,15 +64,26 @@ def find(columns, stem):
     raise ValueError(f"no vector of node {stem}")
 
 
-def measure(meta, columns, clocks=CLOCKS):
+def transitions(bits):
+    """Changes of state between consecutive bits."""
+    return sum(1 for k in range(1, len(bits)) if bits[k] != bits[k - 1])
+
+
+def first_decision(meta):
+    """Time of the first falling clock edge after the release."""
+    edges = math.floor((meta["release"] - meta["fall"]) / meta["period"]) + 1
+    return meta["fall"] + edges * meta["period"]
+
+
+def decisions(meta, columns, clocks=CLOCKS):
+    """The bits of a whole-circuit run, the first decision after the release first."""
     times = columns["time"]
     bit = find(columns, "bit")
     high = meta.get("vdd", max(bit)) / 2
     period = meta["period"]
 
     # Find the first decision: the first falling clock edge after the release
-    edges = math.floor((meta["release"] - meta["fall"]) / period) + 1
-    first = meta["fall"] + edges * period
+    first = first_decision(meta)
 
     # Refuse a transient that stopped before the last bit it must count
     last = first + (clocks - 1) * period + 0.75 * period
@@ -80,7 +91,14 @@ def measure(meta, columns, clocks=CLOCKS):
         raise ValueError(f"the transient ended at {meta['end']:.4e} s, before the last bit at {last:.4e} s")
 
     # Sample each bit in the high phase that follows its decision
-    bits = [value_at(times, bit, first + k * period + 0.75 * period) > high for k in range(clocks)]
+    return [value_at(times, bit, first + k * period + 0.75 * period) > high for k in range(clocks)]
+
+
+def measure(meta, columns, clocks=CLOCKS):
+    times = columns["time"]
+    period = meta["period"]
+    first = first_decision(meta)
+    bits = decisions(meta, columns, clocks)
     ones = sum(bits)
 
     # Find the longest runs of equal bits
@@ -100,7 +118,7 @@ def measure(meta, columns, clocks=CLOCKS):
         "longest_run": max(longest.values()),
         "longest_ones": longest[True],
         "longest_zeros": longest[False],
-        "transitions": sum(1 for k in range(1, clocks) if bits[k] != bits[k - 1]),
+        "transitions": transitions(bits),
     }
     for stem, label in (("out1", "out1"), ("out2", "out2"), ("sum", "sum")):
         try:

@@ -14,6 +14,7 @@ DECKS = ("filter", "input", "dac", "dac_loop", "frontend", "reset")
 PERIOD = 50e-9
 HIGH_TIME = 25e-9
 LATCH_CLOCKS = 40
+FOLLOW_HZ = 1e6
 DECK_TIMEOUT = 900
 
 # Figures each deck must print
@@ -23,11 +24,12 @@ REQUIRED = {
               "sink_180u_a", "sum_conductance_s", "dac_normal_a", "sink_test_low_a",
               "dac_test_low_a", "sink_test_high_a", "dac_test_high_a", "mirror_ac_points",
               "input_done"],
-    "dac": ["dac_charge_c", "high_time_s", "dac_done"],
+    "dac": ["dac_charge_c", "high_time_s", "dac_late_charge_c", "strobe_delay_s", "dac_done"],
     "reset": ["reset_20u_v", "reset_100u_v", "reset_180u_v", "reset_sum_error_v", "reset_done"],
-    "dac_loop": ["dac_charge_loop_c", "sum_offset_v", "sum_swing_v", "dac_loop_done"],
+    "dac_loop": ["dac_charge_loop_c", "sum_offset_v", "sum_swing_v", "late_sum_loop_c", "late_c1_loop_v",
+                 "dac_loop_done"],
     "frontend": ["vdd_v", "sum_error_v", "out1_error_v", "out2_error_v", "ota2_offset_v",
-                 "sum_error_dac_v", "ota1_ac_points", "ota2_ac_points", "noise_dump_points",
+                 "sum_error_dac_v", "ota1_ac_points", "ota2_follow_points", "ota2_ac_points", "noise_dump_points",
                  "noise_on_points", "frontend_done"]
     + ["latch_input_%d" % k for k in range(LATCH_CLOCKS)]
     + ["latch_bit_%d" % k for k in range(LATCH_CLOCKS)],
@@ -48,6 +50,7 @@ PRINTED = [
     ("test_current_low", "ua", 1e6),
     ("test_current_high", "ua", 1e6),
     ("dac_charge", "fc", 1e15),
+    ("dac_late_charge", "fc", 1e15),
     ("c1", "pf", 1e12),
     ("c2", "pf", 1e12),
     ("r2", "kohm", 1e-3),
@@ -56,6 +59,7 @@ PRINTED = [
     ("ota2_gain", "", 1.0),
     ("ota1_unity_hz", "mhz", 1e-6),
     ("ota2_unity_hz", "mhz", 1e-6),
+    ("s2_follow", "", 1.0),
     ("latch_offset", "mv", 1e3),
     ("reset_offset", "mv", 1e3),
     ("reset_gain", "ohm", 1.0),
@@ -154,6 +158,21 @@ def value_at(frequencies, values, frequency):
             fraction = (math.log(frequency) - f1) / (f2 - f1)
             return values[k - 1] + fraction * (values[k] - values[k - 1])
     raise ValueError("%g Hz is outside the sweep" % frequency)
+
+
+def s2_follow(out1, s2, out2, gain):
+    """S2's share of OUT1's swing, 1/(1 + gm2 R2), from the swings of OUT1, S2 and OUT2.
+
+    The swings are phasors against VCM2. R2's current (OUT1 - S2)/R2 reaches OUT2 through Rz2 and
+    C2, and OTA2 sinks it as gm2 (S2 - VCM2) + (OUT2 - VCM2) gm2/A2.
+    """
+    across = s2 + out2 / gain
+    if abs(across) == 0 or abs(out1) == 0:
+        raise ValueError("S2 follow needs a swing at OUT1 and across OTA2")
+    transconductance_r2 = ((out1 - s2) / across).real
+    if transconductance_r2 <= -1:
+        raise ValueError("gm2 R2 of %g is not physical" % transconductance_r2)
+    return 1.0 / (1.0 + transconductance_r2)
 
 
 def latch_offset(inputs, bits):
@@ -337,6 +356,19 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
         extra[ota + "_gain_8mhz"] = value_at(frequency, gain_magnitude, 8e6)
         params[ota + "_unity_hz"] = crossing(frequency, loop_db, 0.0, last=True)
 
+    # Take the late charge where the model integrates it, on C1 with OTA1 in place. Besides the
+    # steering switch's tail, it holds the charge that SUM's capacitance gives up after the pulse.
+    params["dac_late_charge"] = params["c1"] * dac_loop["late_c1_loop_v"]
+    extra["dac_late_charge_held_fc"] = 1e15 * dac["dac_late_charge_c"]
+    extra["dac_late_charge_sum_fc"] = 1e15 * dac_loop["late_sum_loop_c"]
+
+    # find how far S2 follows OUT1, well below OTA2's own poles
+    rows = int(front["ota2_follow_points"])
+    frequency, *swing = read_table(os.path.join(work_dir, "frontend", "ota2_follow.txt"), 7, rows)
+    out1, s2, out2 = (complex(value_at(frequency, swing[2 * k], FOLLOW_HZ),
+                              value_at(frequency, swing[2 * k + 1], FOLLOW_HZ)) for k in range(3))
+    params["s2_follow"] = s2_follow(out1, s2, out2, params["ota2_gain"])
+
     # find the latch threshold
     inputs = [front["latch_input_%d" % k] for k in range(LATCH_CLOCKS)]
     bits = [int(front["latch_bit_%d" % k]) for k in range(LATCH_CLOCKS)]
@@ -361,6 +393,8 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
     check_range("c1", params["c1"], 0.0, 1e-9)
     check_range("c2", params["c2"], 0.0, 1e-9)
     check_range("dac_charge", params["dac_charge"], 0.0, 1e-9)
+    check_range("dac_late_charge", params["dac_late_charge"], 0.0, params["dac_charge"])
+    check_range("s2_follow", params["s2_follow"], 0.0, 1.0)
     check_range("r2", params["r2"], 0.0, 1e9)
     check_range("rz2", params["rz2"], 0.0, 1e9)
 
@@ -372,6 +406,7 @@ def characterise(out_path, work_dir, header=None, netlist=None, details=None):
 
     write_params(out_path, params, os.environ.get("SIGNOFF_CORNER", "unnamed"))
     extra["dac_high_time_ns"] = 1e9 * dac["high_time_s"]
+    extra["strobe_delay_ns"] = 1e9 * dac["strobe_delay_s"]
     extra["dac_current_ua"] = 1e6 * input_["dac_normal_a"]
     extra["ota2_offset_mv"] = 1e3 * front["ota2_offset_v"]
     extra["dac_charge_loop_fc"] = 1e15 * dac_loop["dac_charge_loop_c"]

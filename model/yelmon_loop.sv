@@ -24,6 +24,7 @@ module yelmon_loop (
   real test_current_low  = 20e-6;
   real test_current_high = 180e-6;
   real dac_charge        = 62.5e-6 * 25e-9;
+  real dac_late_charge   = 0.0;
   real c1                = 15e-12;
   real c2                = 2e-12;
   real r2                = 100e3;
@@ -32,6 +33,7 @@ module yelmon_loop (
   real ota2_gain         = 20.0;
   real ota1_unity_hz     = 53e6;
   real ota2_unity_hz     = 64e6;
+  real s2_follow         = 0.0;
   real latch_offset      = 0.0;
   real reset_offset      = 0.03;
   real reset_gain        = 200.0;
@@ -45,6 +47,9 @@ module yelmon_loop (
 
   // Integration step and the flicker generator's poles
   localparam real MAX_STEP = 2.5e-9;
+  // The steering switch's tail after DACON falls; its exact length hardly matters, because the
+  // next decision is 50 ns later
+  localparam real LATE_TIME = 2e-9;
   localparam int POLES = 12;
   localparam real LOWEST_POLE_HZ = 10.0;
   localparam real POLE_RATIO = 3.1622776601683795;
@@ -55,6 +60,8 @@ module yelmon_loop (
   real out1_seen;
   real charge2_v;
   real out2;
+  real out2_target;
+  real late_start;
   real mirror_current;
   real input_flicker [0:POLES-1];
   real dac_flicker [0:POLES-1];
@@ -137,6 +144,7 @@ module yelmon_loop (
     else if (name == "test_current_low") test_current_low = value;
     else if (name == "test_current_high") test_current_high = value;
     else if (name == "dac_charge") dac_charge = value;
+    else if (name == "dac_late_charge") dac_late_charge = value;
     else if (name == "c1") c1 = value;
     else if (name == "c2") c2 = value;
     else if (name == "r2") r2 = value;
@@ -145,6 +153,7 @@ module yelmon_loop (
     else if (name == "ota2_gain") ota2_gain = value;
     else if (name == "ota1_unity_hz") ota1_unity_hz = value;
     else if (name == "ota2_unity_hz") ota2_unity_hz = value;
+    else if (name == "s2_follow") s2_follow = value;
     else if (name == "latch_offset") latch_offset = value;
     else if (name == "reset_offset") reset_offset = value;
     else if (name == "reset_gain") reset_gain = value;
@@ -167,7 +176,9 @@ module yelmon_loop (
     out1 = reset_level(test ? (tsel ? test_current_high : test_current_low) : iin);
     out1_seen = out1;
     charge2_v = 0.0;
-    out2 = vcm2 - rz2 * (out1 - vcm2) / r2 / (1.0 + (1.0 + rz2 / r2) / ota2_gain);
+    out2 = vcm2 + out2_swing(out1 - vcm2, 0.0);
+    out2_target = out2;
+    late_start = -1.0;
     decision = 1'b0;
     bitstream = 1'b0;
   endtask
@@ -205,11 +216,31 @@ module yelmon_loop (
     return $sqrt(density / (2.0 * dt)) * gaussian();
   endfunction
 
+  // OTA2 as a transconductor: its input S2 moves by s2_follow = 1/(1 + gm2 R2) of OUT1's swing
+  // besides OUT2's swing over the gain, so the zero's step shrinks
+  function automatic real out2_swing(input real swing1, input real charge);
+    real ratio;
+    ratio = rz2 / r2;
+    return -((ratio - (1.0 + ratio) * s2_follow) * swing1 + charge)
+           / (1.0 + (1.0 + ratio) * (1.0 - s2_follow) / ota2_gain);
+  endfunction
+
+  function automatic real s2_swing(input real swing1, input real swing2);
+    return s2_follow * swing1 - (1.0 - s2_follow) * swing2 / ota2_gain;
+  endfunction
+
+  // One-pole lag over a step of dt, exact for an input that ramps from start to stop
+  function automatic real lag_ramp(input real lagged, input real start, input real stop,
+                                   input real decay, input real tau, input real dt);
+    return stop + decay * (lagged - start) - (stop - start) * tau / dt * (1.0 - decay);
+  endfunction
+
   // Integrate the loop from the last event to now, with the clock and reset as they were
   task automatic advance(input real now);
     real span, dt, fraction, input_current, noise_current, dac_current, dac_noise;
     real target, sum_error, into_sum, branch2, ideal_out2;
-    real mirror_decay, lag1, lag2, loaded2, flicker_in, flicker_dac, swing1, swing2;
+    real mirror_decay, lag1, lag2, tau1, tau2, flicker_in, flicker_dac, swing1, swing2;
+    real out1_start, target2_start, step_start, late_overlap;
     int steps;
     logic dac_on;
 
@@ -221,9 +252,10 @@ module yelmon_loop (
     dac_on = clk_level && decision && !rst_level;
 
     mirror_decay = $exp(-2.0 * PI * mirror_pole_hz * dt);
-    lag1 = $exp(-2.0 * PI * ota1_unity_hz * dt);
-    lag2 = $exp(-2.0 * PI * ota2_unity_hz * dt);
-    loaded2 = 1.0 + (1.0 + rz2 / r2) / ota2_gain;
+    tau1 = 1.0 / (2.0 * PI * ota1_unity_hz);
+    tau2 = 1.0 / (2.0 * PI * ota2_unity_hz);
+    lag1 = $exp(-dt / tau1);
+    lag2 = $exp(-dt / tau2);
 
     // Flicker sources change slowly: one draw per event
     flicker_in = 0.0;
@@ -250,28 +282,40 @@ module yelmon_loop (
       dac_current = 0.0;
       if (dac_on) begin
         dac_noise = noise_on ? flicker_dac + white(dac_noise_white, dt) : 0.0;
-        dac_current = dac_charge / high_time + sink_gain * dac_noise;
+        dac_current = (dac_charge - dac_late_charge) / high_time + sink_gain * dac_noise;
+      end
+
+      // Late part of the last pulse, which reaches SUM after the decision
+      step_start = last_time + (n - 1) * dt;
+      if (late_start >= 0.0) begin
+        late_overlap = ((step_start + dt < late_start + LATE_TIME) ? step_start + dt : late_start + LATE_TIME)
+                     - ((step_start > late_start) ? step_start : late_start);
+        if (late_overlap > 0.0)
+          dac_current += dac_late_charge / LATE_TIME * late_overlap / dt;
       end
 
       // First integrator: charge on C1, and the current lost into SUM's conductance
       sum_error = -(out1 - vcm2) / ota1_gain;
       into_sum = dac_current - mirror_current - sink_offset - sum_conductance * sum_error;
+      out1_start = out1;
       if (rst_level)
         out1 = reset_level(input_current);
       else
         out1 = out1 - into_sum / c1 * dt;
-      out1_seen = out1 + lag1 * (out1_seen - out1);
+      out1_seen = lag_ramp(out1_seen, out1_start, out1, lag1, tau1, dt);
 
-      // Second integrator: R2 into Rz2 and C2, with S2 off VCM2 by OUT2's swing over OTA2's gain
+      // Second integrator: R2 into Rz2 and C2, with S2 off VCM2 as OTA2's transconductance sets it
       swing1 = out1_seen - vcm2;
-      swing2 = -(swing1 * rz2 / r2 + charge2_v) / loaded2;
-      branch2 = (swing1 + swing2 / ota2_gain) / r2;
+      swing2 = out2_swing(swing1, charge2_v);
+      branch2 = (swing1 - s2_swing(swing1, swing2)) / r2;
       if (rst_level)
         charge2_v = 0.0;
       else
         charge2_v = charge2_v + branch2 / c2 * dt;
       ideal_out2 = vcm2 + swing2;
-      out2 = ideal_out2 + lag2 * (out2 - ideal_out2);
+      target2_start = out2_target;
+      out2_target = ideal_out2;
+      out2 = lag_ramp(out2, target2_start, ideal_out2, lag2, tau2, dt);
     end
 
     last_time = now;
@@ -284,6 +328,8 @@ module yelmon_loop (
 
     // Decide on the falling edge, for the next high phase
     if (clk_level && !clk) begin
+      if (decision && !rst_level)
+        late_start = $realtime * 1e-9;
       if (rst_level)
         decision = 1'b0;
       else

@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -201,3 +202,107 @@ def test_failed_ngspice_run_raises(tmp_path, monkeypatch):
         characterise.characterise(str(tmp_path / "params.txt"), str(tmp_path / "work"),
                                   header=str(header), netlist=str(netlist))
     assert not (tmp_path / "params.txt").exists()
+
+
+def follow_swings(follow, gain=19.8, ratio=0.6, charge=0.3 - 0.2j):
+    """OUT1, S2 and OUT2 swings of the second integrator with OTA2 as a transconductor."""
+    out1 = 1.0 + 0.0j
+    out2 = -((ratio - (1 + ratio) * follow) * out1 + charge) / (1 + (1 + ratio) * (1 - follow) / gain)
+    s2 = follow * out1 - (1 - follow) * out2 / gain
+    return out1, s2, out2
+
+
+@pytest.mark.parametrize("follow", [0.04, 0.08])
+def test_s2_follow_recovers_gm2_r2(follow):
+    print(f"S2 follows OUT1 by {follow}")
+    out1, s2, out2 = follow_swings(follow)
+    assert characterise.s2_follow(out1, s2, out2, 19.8) == pytest.approx(follow, rel=1e-9)
+
+
+def test_s2_follow_needs_the_output_term():
+    print("S2's swing alone over OUT1's is not the follow figure")
+    out1, s2, out2 = follow_swings(0.04)
+    assert abs(s2 / out1) > 0.055
+    assert characterise.s2_follow(out1, s2, out2, 19.8) < 0.045
+
+
+def test_s2_follow_without_a_swing_raises():
+    print("no swing across OTA2 must raise")
+    with pytest.raises(ValueError):
+        characterise.s2_follow(1.0 + 0j, 0.0 + 0j, 0.0 + 0j, 19.8)
+
+
+DAC_CONTROL = open(os.path.join(characterise.DECK_DIR, "dac.sp")).read()
+DAC_CONTROL = DAC_CONTROL[DAC_CONTROL.index(".control"):DAC_CONTROL.index(".endc") + len(".endc")]
+
+# A stand-in DAC: the bench's current into SUM less 62.5 uA pulses of 25 ns from 301 ns, each
+# ending 0.955 ns after the strobe, where CLKS crosses mid-supply as CLK falls
+DAC_STAND_IN = """* stand-in DAC for the measures of the dac deck
+.param vdd=1.2
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+%s
+vsumx sumx 0 0
+vsum sumx sum 0
+iload sum 0 dc 10u
+idac 0 sum pulse(0 62.5u 301n 10p 10p 24.99n 50n)
+.tran 0.1n 600n 0 20p
+"""
+
+
+def run_dac_measures(tmp_path, strobe):
+    deck = tmp_path / "dac.sp"
+    deck.write_text(DAC_STAND_IN % strobe + DAC_CONTROL + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    return characterise.parse_figures(result.stdout + result.stderr, characterise.REQUIRED["dac"])
+
+
+def test_late_charge_of_a_known_pulse(tmp_path):
+    print("a pulse that ends 0.955 ns after the strobe leaves 59.7 fC for after it")
+    figures = run_dac_measures(tmp_path, "bclks clks 0 v={vdd} - v(clk)")
+    assert figures["dac_charge_c"] == pytest.approx(62.5e-6 * 25e-9, rel=1e-3)
+    assert figures["dac_late_charge_c"] == pytest.approx(62.5e-6 * 0.955e-9, rel=0.01)
+    assert figures["strobe_delay_s"] == pytest.approx(50e-12, abs=5e-12)
+
+
+def test_late_charge_without_a_strobe_raises(tmp_path):
+    print("a deck whose strobe never rises must raise")
+    with pytest.raises(characterise.CharacteriseError):
+        run_dac_measures(tmp_path, "vclks clks 0 0")
+
+
+DAC_LOOP_CONTROL = open(os.path.join(characterise.DECK_DIR, "dac_loop.sp")).read()
+DAC_LOOP_CONTROL = DAC_LOOP_CONTROL[DAC_LOOP_CONTROL.index(".control"):
+                                    DAC_LOOP_CONTROL.index(".endc") + len(".endc")]
+
+# A stand-in first integrator: SUM held, 15 pF to OUT1, and 62.5 uA pulses of 25 ns out of OUT1 in
+# every other clock from 51 ns, each ending 0.95 ns after the clock's falling edge
+DAC_LOOP_STAND_IN = """* stand-in integrator for the measures of the dac_loop deck
+vclk clk 0 pulse(0 1.2 0 100p 100p 24.9n 50n)
+vsum sum 0 0.4
+vvcm1 vcm1 0 0.4
+c1 sum out1 15p
+r1 out1 0 1g
+vdac pulse_node out1 0
+idac pulse_node 0 pulse(0 %s 51n 10p 10p 24.99n 100n)
+"""
+
+
+def run_dac_loop_measures(tmp_path, current):
+    deck = tmp_path / "dac_loop.sp"
+    deck.write_text(DAC_LOOP_STAND_IN % current + DAC_LOOP_CONTROL + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    return characterise.parse_figures(result.stdout + result.stderr, characterise.REQUIRED["dac_loop"])
+
+
+def test_late_charge_on_c1_of_a_known_pulse(tmp_path):
+    print("a pulse that ends 0.95 ns after the strobe leaves 59.4 fC, 3.96 mV on 15 pF, for after it")
+    figures = run_dac_loop_measures(tmp_path, "62.5u")
+    assert figures["dac_charge_loop_c"] == pytest.approx(62.5e-6 * 25e-9, rel=0.01)
+    assert figures["late_sum_loop_c"] == pytest.approx(62.5e-6 * 0.95e-9, rel=0.03)
+    assert figures["late_c1_loop_v"] == pytest.approx(62.5e-6 * 0.95e-9 / 15e-12, rel=0.03)
+
+
+def test_late_charge_on_c1_keeps_its_sign(tmp_path):
+    print("a pulse of the other sign gives a negative late charge")
+    figures = run_dac_loop_measures(tmp_path, "-62.5u")
+    assert figures["late_c1_loop_v"] == pytest.approx(-62.5e-6 * 0.95e-9 / 15e-12, rel=0.03)

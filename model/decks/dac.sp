@@ -64,7 +64,7 @@ vsum sumx sum 0
 
 .control
 set num_threads=1
-save v(clk) i(vsum)
+save v(clk) v(clks) i(vsum)
 run
 
 * find the charge of one pulse from four clocks with pulses against four without
@@ -72,10 +72,33 @@ meas tran q_none integ i(vsum) from=100n to=300n
 meas tran q_pulses integ i(vsum) from=400n to=600n
 let dac_charge_c = (q_none - q_pulses)/4
 
+* find the charge that reaches SUM from the strobe to the next rising clock, three clocks with
+* pulses against three without
+* The strobe CLKS rises as CLK falls, so rise 3 is the strobe at 125 ns and rise 9 the one at 425 ns.
+let strobe_level = 0.5*vecmax(v(clks))
+let late_none = 0
+let late_pulses = 0
+let k = 0
+repeat 3
+  let rise_none = 3 + k
+  let rise_pulses = 9 + k
+  let stop_none = 150n + 50n*k
+  let stop_pulses = 450n + 50n*k
+  meas tran strobe_none when v(clks)=$&strobe_level rise=$&rise_none
+  meas tran strobe_pulses when v(clks)=$&strobe_level rise=$&rise_pulses
+  meas tran q_late_none integ i(vsum) from=$&strobe_none to=$&stop_none
+  meas tran q_late_pulses integ i(vsum) from=$&strobe_pulses to=$&stop_pulses
+  let late_none = late_none + q_late_none
+  let late_pulses = late_pulses + q_late_pulses
+  let k = k + 1
+end
+let dac_late_charge_c = (late_none - late_pulses)/3
+let strobe_delay_s = strobe_pulses - (425n + 50n*(k - 1))
+
 * find the clock high time at the pin
 let half = 0.5*vecmax(v(clk))
 meas tran high_time_s trig v(clk) val=$&half rise=9 targ v(clk) val=$&half fall=9
-print dac_charge_c high_time_s
+print dac_charge_c high_time_s dac_late_charge_c strobe_delay_s
 let dac_done = 1
 print dac_done
 .endc

@@ -84,7 +84,7 @@ ibal 0 sum pwl(0 15.625u 40n 15.625u 40.1n 0)
 
 .control
 set num_threads=1
-save v(clk) v(sum) v(vcm1) i(vdac)
+save v(clk) v(sum) v(vcm1) v(out1) i(vdac)
 tran 1n 700n
 
 * find the charge of the four pulses from 300 to 700 ns, and SUM against VCM1 over them
@@ -97,6 +97,38 @@ let dac_charge_loop_c = -q_window/4
 let sum_offset_v = sum_mean - vcm1_mean
 let sum_swing_v = sum_high - sum_low
 print dac_charge_loop_c sum_offset_v sum_swing_v
+
+* find the charge that reaches SUM and C1 from the strobe to the next rising clock, three clocks
+* after a pulse (strobes at 375, 475 and 575 ns) against three after none (425, 525 and 625 ns)
+let across_c1 = v(sum) - v(out1)
+let half = 0.5*vecmax(v(clk))
+let late_sum_pulse = 0
+let late_sum_none = 0
+let late_c1_pulse = 0
+let late_c1_none = 0
+let k = 0
+repeat 3
+  let fall_pulse = 8 + 2*k
+  let fall_none = 9 + 2*k
+  let stop_pulse = 400n + 100n*k
+  let stop_none = 450n + 100n*k
+  meas tran strobe_pulse when v(clk)=$&half fall=$&fall_pulse
+  meas tran strobe_none when v(clk)=$&half fall=$&fall_none
+  meas tran q_sum_pulse integ i(vdac) from=$&strobe_pulse to=$&stop_pulse
+  meas tran q_sum_none integ i(vdac) from=$&strobe_none to=$&stop_none
+  meas tran c1_pulse_start find across_c1 at=$&strobe_pulse
+  meas tran c1_pulse_stop find across_c1 at=$&stop_pulse
+  meas tran c1_none_start find across_c1 at=$&strobe_none
+  meas tran c1_none_stop find across_c1 at=$&stop_none
+  let late_sum_pulse = late_sum_pulse + q_sum_pulse
+  let late_sum_none = late_sum_none + q_sum_none
+  let late_c1_pulse = late_c1_pulse + c1_pulse_stop - c1_pulse_start
+  let late_c1_none = late_c1_none + c1_none_stop - c1_none_start
+  let k = k + 1
+end
+let late_sum_loop_c = (late_sum_none - late_sum_pulse)/3
+let late_c1_loop_v = (late_c1_pulse - late_c1_none)/3
+print late_sum_loop_c late_c1_loop_v
 let dac_loop_done = 1
 print dac_loop_done
 .endc

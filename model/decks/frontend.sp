@@ -121,6 +121,20 @@ wrdata ota1_ac.txt loop_db gain_mag
 let ota1_ac_points = length(loop_db)
 print ota1_ac_points
 
+* read how S2 and OUT2 follow OUT1 in the same run, where the probe drives OUT1
+let x_ac = {$run_v}.v(out1) - {$run_v}.v(vcm2)
+let s_ac = {$run_v}.v(s2) - {$run_v}.v(vcm2)
+let y_ac = {$run_v}.v(out2) - {$run_v}.v(vcm2)
+let x_re = real(x_ac)
+let x_im = imag(x_ac)
+let s_re = real(s_ac)
+let s_im = imag(s_ac)
+let y_re = real(y_ac)
+let y_im = imag(y_ac)
+wrdata ota2_follow.txt x_re x_im s_re s_im y_re y_im
+let ota2_follow_points = length(x_re)
+print ota2_follow_points
+
 * find the second integrator's likewise
 alter vprobe2 acmag=1
 ac dec 20 1 10g
