@@ -24,7 +24,7 @@ module yelmon_loop (
   real test_current_low  = 20e-6;
   real test_current_high = 180e-6;
   real dac_charge        = 62.5e-6 * 25e-9;
-  real dac_late_charge   = 0.0;
+  real dac_late_charge   = 88e-15;
   real c1                = 15e-12;
   real c2                = 2e-12;
   real r2                = 100e3;
@@ -33,7 +33,7 @@ module yelmon_loop (
   real ota2_gain         = 20.0;
   real ota1_unity_hz     = 53e6;
   real ota2_unity_hz     = 64e6;
-  real s2_follow         = 0.0;
+  real s2_follow         = 0.039;
   real latch_offset      = 0.0;
   real reset_offset      = 0.03;
   real reset_gain        = 200.0;
@@ -47,8 +47,8 @@ module yelmon_loop (
 
   // Integration step and the flicker generator's poles
   localparam real MAX_STEP = 2.5e-9;
-  // The steering switch's tail after DACON falls; its exact length hardly matters, because the
-  // next decision is 50 ns later
+  // Span of the late charge after the falling edge. Its length hardly matters, because the next
+  // decision is 50 ns later.
   localparam real LATE_TIME = 2e-9;
   localparam int POLES = 12;
   localparam real LOWEST_POLE_HZ = 10.0;
@@ -282,10 +282,12 @@ module yelmon_loop (
       dac_current = 0.0;
       if (dac_on) begin
         dac_noise = noise_on ? flicker_dac + white(dac_noise_white, dt) : 0.0;
-        dac_current = (dac_charge - dac_late_charge) / high_time + sink_gain * dac_noise;
+        dac_current = dac_charge / high_time + sink_gain * dac_noise;
       end
 
-      // Late part of the last pulse, which reaches SUM after the decision
+      // Late part of the pulse, which reaches C1 after the decision
+      if (dac_on)
+        dac_current -= dac_late_charge / high_time;
       step_start = last_time + (n - 1) * dt;
       if (late_start >= 0.0) begin
         late_overlap = ((step_start + dt < late_start + LATE_TIME) ? step_start + dt : late_start + LATE_TIME)

@@ -20,7 +20,8 @@ From Python, `characterise(out_path, work_dir)` runs the same decks with `SIGNOF
 values in SI units. Pass a dict as `details` to receive the check figures as well. The script
 stops with a non-zero exit, and writes no file, when a run fails, ngspice reports an error or a
 failed measure, a figure or data file is missing or garbled, a value is not finite, a bench servo missed
-its operating point, or a capacitance, resistance or DAC charge is not positive. Values far from the
+its operating point, a capacitance, resistance or DAC charge is not positive, the late charge lies
+outside zero to the whole pulse's charge, or S2's share of OUT1's swing lies outside 0 to 1. Values far from the
 design are passed on, so that a circuit fault shows in the model's figures. The first five runs took 96 to 108 s of ngspice CPU
 time at each corner on one core.
 
@@ -33,11 +34,11 @@ edges, and carries the top level's estimated wire loads. The decks are in `model
 | Deck | Blocks | Bench conditions | Gives |
 |---|---|---|---|
 | input | testsrc, core, support, bias, the OTAs' bias diodes | SUM held at VCM1 by the bench, DAC on the dump node, operating points at 0, 20, 100 and 180 uA, SUM 10 mV either side of VCM1, test mode with TSEL low and high, DAC on SUM for its steady current, AC input current at 100 uA | vdd, vcm1, vcm2, sink line and bow, SUM conductance, test currents, mirror pole |
-| dac | core, support, bias, rzdrv, latch on the strobe | SUM held at VCM1, 100 uA in, Q low for six clocks and then high | dac_charge |
-| dac_loop | the whole front end with OTA1 integrating | 100 uA in, a pulse every other clock, DC servos with 1 MH chokes | DAC charge in the integrator (check only) |
+| dac | core, support, bias, rzdrv, latch on the strobe | SUM held at VCM1, 100 uA in, Q low for six clocks and then high | dac_charge; the late charge with SUM held (check only) |
+| dac_loop | the whole front end with OTA1 integrating | 100 uA in, a pulse every other clock, DC servos with 1 MH chokes | dac_late_charge; DAC charge in the integrator (check only) |
 | filter | loop filter | every node held by the bench, AC on OUT1 and then on OUT2 | c1, r2, c2, rz2 |
 | reset | front end, OTA1, loop filter and OTA2 | RST held high, DAC on the dump node, operating points at 20, 100 and 180 uA | reset_offset, reset_gain, reset_curvature: OUT1's reset level above VCM1 |
-| frontend | the whole front end, the latch's decision on its own nets | DC servos with 1 GH chokes, Tian probes at both OTA outputs, noise with the DAC on the dump node and on SUM, a 14 nA ramp into S2 for the latch | OTA gains and crossings, noise, latch offset |
+| frontend | the whole front end, the latch's decision on its own nets | DC servos with 1 GH chokes, Tian probes at both OTA outputs, noise with the DAC on the dump node and on SUM, a 14 nA ramp into S2 for the latch | OTA gains and crossings, s2_follow, noise, latch offset |
 
 ## How each parameter is read
 
@@ -59,6 +60,24 @@ current is printed beside it (`test_current_low_same_sink_ua`, `test_current_hig
 divided by four, with SUM held at VCM1 and the clock and Q through the real rzdrv. The same figure
 read with OTA1 in place is lower (see the density check below), and the script prints it as
 `dac_charge_loop_fc` without using it.
+
+`dac_late_charge` is the part of each pulse that reaches C1 after the decision. The dac_loop deck
+reads the voltage across C1 (SUM - OUT1) from the strobe, where CLK falls, to the next rising edge,
+in three clocks that end a pulse and three that do not, and the difference times C1 is the late
+charge. It is 88 fC at tt. Two other figures are printed beside it. The current into SUM over the
+same span, with SUM held at VCM1 in the dac deck and the strobe read on CLKS, gives 60.3 fC
+(`dac_late_charge_held_fc`), which is the steering switch's tail after DACON falls. The same
+current in the loop gives 71.7 fC (`dac_late_charge_sum_fc`), because SUM falls by about 30 mV at
+the pulse's end. The rest is the charge that SUM's capacitance of about 1.4 pF holds while OTA1
+sinks the pulse, with SUM about 12 mV above VCM1. The model integrates into C1 and lets OTA1's lag
+stand for SUM's excursion, so it takes the charge on C1. With the held figure the model's OUT1
+kept about 2 mV more of each pulse before the decision than the circuit's.
+
+`s2_follow` is S2's share of OUT1's swing, 1/(1 + gm2 R2). In the run of the Tian probe that
+drives OUT1, the swings of OUT1, S2 and OUT2 against VCM2 are read at 1 MHz, and gm2 R2 is
+(OUT1 - S2)/(S2 + OUT2/A2), which follows from the node equation at OUT2 with OTA2's output
+resistance A2/gm2. The figure is flat within 0.5% from 0.3 to 2 MHz at tt (0.0408 to 0.0392), and
+rises above 4 MHz, where OTA2's own poles set in.
 
 The loop filter's elements are read from currents into held nodes: C1 from the current into SUM
 at 100 kHz for AC on OUT1, R2 from the current into S2 in the same run, and Rz2 and C2 from the
@@ -109,6 +128,7 @@ with them.
 | test_current_low | uA | 20 | 19.939 | 19.972 | 19.906 |
 | test_current_high | uA | 180 | 179.452 | 179.558 | 178.502 |
 | dac_charge | fC | 62.5 uA * 25 ns = 1562.5 | 1561.40 | 1564.39 | 1551.33 |
+| dac_late_charge | fC | 0 (every charge before the strobe) | TT_LATE | SLOW_LATE | FAST_LATE |
 | c1 | pF | 15 | 15.036 | 16.531 | 13.540 |
 | c2 | pF | 2 | 2.0093 | 2.2092 | 1.8095 |
 | r2 | kOhm | 100 | 100.03 | 108.96 | 91.45 |
@@ -117,6 +137,7 @@ with them.
 | ota2_gain | V/V | about 20 (five-transistor OTA) | 19.82 | 23.81 | 16.39 |
 | ota1_unity_hz | MHz | ugf_mhz of the ota1_loop bench | 53.37 | 66.84 | 45.03 |
 | ota2_unity_hz | MHz | ugf_mhz of the ota2_loop bench | 63.92 | 62.59 | 62.37 |
+| s2_follow | | 0 (S2 at VCM2) | TT_FOLLOW | SLOW_FOLLOW | FAST_FOLLOW |
 | latch_offset | mV | 0 without kickback | -2.26 | -1.42 | -3.70 |
 | reset_offset | mV | 0 | 6.11 | 3.16 | 2.88 |
 | reset_gain | Ohm | the reset switch over 8 | 278 | 1188 | 220 |

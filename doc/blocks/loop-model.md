@@ -8,24 +8,34 @@ the loop model's parameters), and the model holds the design values when it is g
 
 ## Equations
 
-The model integrates between clock and reset edges in steps of at most 2.5 ns.
+The model integrates between clock and reset edges in steps of at most 2.5 ns. The OTA lags are
+stepped exactly for an input that ramps linearly over each step, so their time constants hold at
+that step.
 
 | Part | Equation |
 |---|---|
 | Input | i = Iin (TEST low) or the test current of TSEL, plus the input noise n_in |
 | Mirror | i_m follows g_s (i + n_in) + k_2 i^2 with the gate line's pole f_m |
 | Current sunk from SUM | i_sink = i_m + I_off, where I_off holds the pedestal |
-| DAC | i_dac = Q_dac / T_high + g_s n_dac, in the high phase after a 1 only |
+| DAC | i_dac = (Q_dac - Q_late) / T_high + g_s n_dac, in the high phase after a 1 only |
+| Late charge | i_late = Q_late / 2 ns for 2 ns after each falling edge that ends a pulse |
 | SUM error | v_e = -(OUT1 - VCM2) / A1 |
-| First integrator | C1 dOUT1/dt = -(i_dac - i_sink - G_sum v_e) |
+| First integrator | C1 dOUT1/dt = -(i_dac + i_late - i_sink - G_sum v_e) |
 | OTA1 settling | OUT1 as OTA2 sees it lags OUT1 with 1/(2 pi f_u1) |
-| Second integrator | x = OUT1 - VCM2, y = OUT2 - VCM2: y = -(x Rz2/R2 + V_C2) / (1 + (1 + Rz2/R2)/A2), C2 dV_C2/dt = (x + y/A2)/R2 |
+| S2 | x = OUT1 - VCM2, y = OUT2 - VCM2, s = S2 - VCM2: s = k_s x - (1 - k_s) y/A2, with k_s = 1/(1 + g_m2 R2) |
+| Second integrator | y = -((Rz2/R2 - (1 + Rz2/R2) k_s) x + V_C2) / (1 + (1 + Rz2/R2)(1 - k_s)/A2), C2 dV_C2/dt = (x - s)/R2 |
 | OTA2 settling | OUT2 lags y + VCM2 with 1/(2 pi f_u2) |
 | Comparator | at each falling edge, the bit is 1 when VCM2 - OUT2 > V_os |
 | Reset | OUT1 = VCM1 + a_r + b_r i + c_r i^2 (the reset switch's drop), V_C2 = 0 and the bit at 0; the first decision is at the first falling edge after the release |
 
-The second integrator's finite gain matters: OTA2's gain of about 20 puts the integrator's pole near
-40 kHz and delivers about 0.93 of the zero's step, which the node equations above carry.
+The second integrator's finite gain matters. OTA2's gain of about 20 puts the integrator's pole near
+40 kHz. OTA2 is a transconductor, so S2 must move by R2's current over g_m2 for OTA2 to carry that
+current, and S2 follows OUT1 by k_s, about 4% at tt. Both together deliver about 0.83 of the zero's
+step at tt, where the gain alone would deliver 0.93.
+
+Q_late is the part of each pulse that reaches C1 after the decision: the steering switch's tail
+after DACON falls, and the charge that SUM's capacitance holds while OTA1 sinks the pulse. The
+model moves it past the falling edge, so the decision does not see it.
 
 ## Noise
 
