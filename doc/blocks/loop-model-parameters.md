@@ -64,11 +64,11 @@ read with OTA1 in place is lower (see the density check below), and the script p
 `dac_late_charge` is the part of each pulse that reaches C1 after the decision. The dac_loop deck
 reads the voltage across C1 (SUM - OUT1) from the strobe, where CLK falls, to the next rising edge,
 in three clocks that end a pulse and three that do not, and the difference times C1 is the late
-charge. It is 88 fC at tt. Two other figures are printed beside it. The current into SUM over the
-same span, with SUM held at VCM1 in the dac deck and the strobe read on CLKS, gives 60.3 fC
-(`dac_late_charge_held_fc`), which is the steering switch's tail after DACON falls. The same
-current in the loop gives 71.7 fC (`dac_late_charge_sum_fc`), because SUM falls by about 30 mV at
-the pulse's end. The rest is the charge that SUM's capacitance of about 1.4 pF holds while OTA1
+charge. It is 88 fC at tt, 95 fC at slow and 97 fC at fast. Two other figures are printed beside it. The current into SUM over the
+same span, with SUM held at VCM1 in the dac deck and the strobe read on CLKS, gives 60.3, 61.5 and
+69.1 fC at tt, slow and fast (`dac_late_charge_held_fc`), which is the steering switch's tail after
+DACON falls. The same current in the loop gives 71.7, 78.2 and 78.2 fC (`dac_late_charge_sum_fc`),
+because SUM falls by about 30 mV at the pulse's end. The rest is the charge that SUM's capacitance of about 1.4 pF holds while OTA1
 sinks the pulse, with SUM about 12 mV above VCM1. The model integrates into C1 and lets OTA1's lag
 stand for SUM's excursion, so it takes the charge on C1. With the held figure the model's OUT1
 kept about 2 mV more of each pulse before the decision than the circuit's.
@@ -76,8 +76,8 @@ kept about 2 mV more of each pulse before the decision than the circuit's.
 `s2_follow` is S2's share of OUT1's swing, 1/(1 + gm2 R2). In the run of the Tian probe that
 drives OUT1, the swings of OUT1, S2 and OUT2 against VCM2 are read at 1 MHz, and gm2 R2 is
 (OUT1 - S2)/(S2 + OUT2/A2), which follows from the node equation at OUT2 with OTA2's output
-resistance A2/gm2. The figure is flat within 0.5% from 0.3 to 2 MHz at tt (0.0408 to 0.0392), and
-rises above 4 MHz, where OTA2's own poles set in.
+resistance A2/gm2. The figure stays within 5% from 0.3 to 2 MHz at every corner (0.0408 to 0.0392 at
+tt), and rises above 4 MHz, where OTA2's own poles set in.
 
 The loop filter's elements are read from currents into held nodes: C1 from the current into SUM
 at 100 kHz for AC on OUT1, R2 from the current into S2 in the same run, and Rz2 and C2 from the
@@ -128,7 +128,7 @@ with them.
 | test_current_low | uA | 20 | 19.939 | 19.972 | 19.906 |
 | test_current_high | uA | 180 | 179.452 | 179.558 | 178.502 |
 | dac_charge | fC | 62.5 uA * 25 ns = 1562.5 | 1561.40 | 1564.39 | 1551.33 |
-| dac_late_charge | fC | 0 (every charge before the strobe) | TT_LATE | SLOW_LATE | FAST_LATE |
+| dac_late_charge | fC | 0 (every charge before the strobe) | 88.09 | 94.54 | 96.89 |
 | c1 | pF | 15 | 15.036 | 16.531 | 13.540 |
 | c2 | pF | 2 | 2.0093 | 2.2092 | 1.8095 |
 | r2 | kOhm | 100 | 100.03 | 108.96 | 91.45 |
@@ -137,7 +137,7 @@ with them.
 | ota2_gain | V/V | about 20 (five-transistor OTA) | 19.82 | 23.81 | 16.39 |
 | ota1_unity_hz | MHz | ugf_mhz of the ota1_loop bench | 53.37 | 66.84 | 45.03 |
 | ota2_unity_hz | MHz | ugf_mhz of the ota2_loop bench | 63.92 | 62.59 | 62.37 |
-| s2_follow | | 0 (S2 at VCM2) | TT_FOLLOW | SLOW_FOLLOW | FAST_FOLLOW |
+| s2_follow | | 0 (S2 at VCM2) | 0.0391 | 0.0331 | 0.0488 |
 | latch_offset | mV | 0 without kickback | -2.26 | -1.42 | -3.70 |
 | reset_offset | mV | 0 | 6.11 | 3.16 | 2.88 |
 | reset_gain | Ohm | the reset switch over 8 | 278 | 1188 | 220 |
@@ -191,8 +191,13 @@ to the script's comments gave the same figures. The transfer densities come from
 bench at tt, slow and fast on the same day. The noise, ota1_loop and ota2_loop benches were run at
 tt alone, as a cross-check of the noise densities and of the crossings. The pattern-dependent
 charges at fast come from the scratch copy of the transfer bench, which is not part of the project.
+dac_late_charge, s2_follow and the late-charge check figures come from the agreement bench's block
+runs at slow and fast (50% of full scale), and from the same script run by hand at tt with that
+bench's corner files; every other figure of those runs equals the table's.
 The fits are tested by `python3 -m pytest tests/test_characterise.py`, which also checks that a
-failed run, a missing figure and a garbled data file each raise.
+failed run, a missing figure and a garbled data file each raise. Its stand-in decks carry the
+control blocks of the dac and dac_loop decks unchanged, so the late-charge measures are checked
+against pulses of known charge.
 
 Failures met on the way are in doc/failures: latch-ramp-servo-gain.md, test-current-same-sink.md,
 ota-gain-servo-resonance.md and servo-choke-first-step.md.

@@ -8,14 +8,16 @@ found, all in the model:
 - The OTA lags were stepped short. Each 2.5 ns step applied the exponential of the step to the
   input's value at the step's end, as if the input had jumped at the step's start. That acts about
   1 ns faster than the time constant, so OTA1's 2.98 ns at tt acted like 1.9 ns.
-- About 60 fC of every 1560 fC pulse reaches SUM after the strobe, in the steering switch's tail
-  after DACON falls. The model delivered the whole charge before the decision.
+- About 88 fC of every 1560 fC pulse reaches C1 after the strobe at tt. With SUM held, 60 fC
+  reaches SUM in the steering switch's tail after DACON falls. In the loop the tail is longer, and
+  SUM's capacitance gives up the charge that it held while OTA1 sank the pulse. The model delivered
+  the whole charge before the decision.
 - OTA2 is a transconductor, so S2 follows OUT1 by 1/(1 + gm2 R2), about 4% at tt. The model took
   S2 off VCM2 by OUT2's swing over the gain alone, and its zero delivered about 0.93 of the ideal
   step where the circuit delivers about 0.83.
 
-Fix: both lags are now stepped exactly for an input that ramps over the step, the DAC deck measures
-the late charge (dac_late_charge) and the model delivers it in the 2 ns after the falling edge, and
+Fix: both lags are now stepped exactly for an input that ramps over the step, the dac_loop deck measures
+the late charge on C1 (dac_late_charge) and the model delivers it in the 2 ns after the falling edge, and
 the front-end deck measures S2's share of OUT1's swing (s2_follow), which enters the second
 integrator's node equations. The agreement bench's model_transitions row now judges the transition
 counts against the circuit's.
