@@ -66,18 +66,32 @@ clocks and analyses 2^17.
 ## Agreement with the transistors
 
 The agreement bench runs the block runs, the model and the whole circuit (the core from its extracted
-layout) over the same 512 clocks from the same reset state. Ones counted in the `.ci/run` on commit
-03eeafd, model against circuit, with the ideal count:
+layout) over the same 512 clocks from the same reset state. It judges the ones counted (the
+model_agreement row, at most 0.5% FS apart) and the changes of state (the model_transitions row, the
+model's count within 10% of the circuit's). It leaves the circuit's bits in `circuit/circuit.bits`
+of its run folder and the model's in `agreement.bits`, so you can run the model by hand against
+them. Figures from `signoff sim signoff/yelmon.toml agreement --corner CORNER --samples 0 -j 1
+--at level=LEVEL`, model against circuit:
 
-| Input | Ideal | tt | slow | fast |
-|---|---|---|---|---|
-| 10% (20 uA) | 92.16 | 91 / 91 | 91 / 91 | 91 / 92 |
-| 50% (100 uA) | 256.00 | 255 / 255 | 256 / 256 | 256 / 257 |
-| 90% (180 uA) | 419.84 | 419 / 419 | 421 / 421 | 421 / 422 |
+| Corner | Input | Ones | Ideal | Transitions | Gap, % of the circuit's |
+|---|---|---|---|---|---|
+AGREEMENT_ROWS
 
 One count is 0.24% of full scale against the 0.5% row. The reset state matters at slow: there OUT1
-starts 321 mV above VCM1 at 180 uA, which is worth about 2.4 pulses. The means agree, but the
-patterns do not: at 50% the circuit changes state 251 times in 512 clocks at tt (299 at slow, 230 at
-fast) and the model 342 times (392, 307), so the circuit's switching energy lies lower. The cause is
-not found; the SNDR without noise is 0.8 dB lower with a slower OTA2 that reproduces the circuit's
-pattern.
+starts 321 mV above VCM1 at 180 uA, which is worth about 2.4 pulses.
+
+Near mid-scale the transition count is chaotic. Over 21 inputs from 40 to 60% of full scale at tt
+(runs of the model by hand with the tt parameters of the bench's block runs) the model changes state 256 times on average, with a standard deviation of 12 and single counts
+from 228 to 280. The same inputs with a step of 0.25 ns in place of 2.5 ns give 260 on average,
+so the step does not bias the count. A single count at 50% can therefore lie 10 away from the mean
+for the same parameters, and the 10% row leaves about two standard deviations at slow, where the
+circuit's count is 299.
+
+The model's response to one pulse matches the circuit's within about 3 mV at the strobe. A fit of
+the change of OUT1 from one strobe to the next against the four latest bits, over the circuit's own
+bit sequence at 50% and tt, gives -85.7 mV in the clock of the pulse and -18.1 mV in the next for
+the circuit, and -86.3 and -17.5 mV for the model driven with the same bits (a scratch copy of the model that
+takes its decisions from a file, which is not part of the project). At slow the circuit
+keeps about 3 mV more for the next clock than the model (-77.3 and -17.4 against -80.4 and
+-14.2 mV), because SUM stands about 13.5 mV above VCM1 during the pulse where OTA1's small-signal
+lag gives 9 mV. At fast the model keeps about 1.5 mV more than the circuit.

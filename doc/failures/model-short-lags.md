@@ -16,8 +16,12 @@ found, all in the model:
   S2 off VCM2 by OUT2's swing over the gain alone, and its zero delivered about 0.93 of the ideal
   step where the circuit delivers about 0.83.
 
-Fix: both lags are now stepped exactly for an input that ramps over the step, the dac_loop deck measures
-the late charge on C1 (dac_late_charge) and the model delivers it in the 2 ns after the falling edge, and
-the front-end deck measures S2's share of OUT1's swing (s2_follow), which enters the second
-integrator's node equations. The agreement bench's model_transitions row now judges the transition
-counts against the circuit's.
+Fix: both lags are now stepped exactly for an input that ramps over the step, and a step of
+0.25 ns in place of 2.5 ns moves the mean transition count near mid-scale by less than its spread.
+The dac_loop deck measures the late charge on C1 (dac_late_charge), and the model delivers it in the
+2 ns after the falling edge. The front-end deck measures S2's share of OUT1's swing (s2_follow),
+which enters the second integrator's node equations. At 50% and tt the exact lags alone gave 295
+transitions against the circuit's 251 (agreement bench). All three corrections gave 293 with the
+late charge read with SUM held (60 fC) and 263 with the late charge on C1 (runs of the model by
+hand against the circuit's bits from that bench run). The model_transitions row of the agreement bench now
+judges the counts at 10, 50 and 90% of full scale.
