@@ -75,23 +75,35 @@ them. Figures from `signoff sim signoff/yelmon.toml agreement --corner CORNER --
 
 | Corner | Input | Ones | Ideal | Transitions | Gap, % of the circuit's |
 |---|---|---|---|---|---|
-AGREEMENT_ROWS
+| tt | 10% | 91 / 91 | 92.16 | 180 / 182 | 1.1 |
+| tt | 50% | 255 / 255 | 256.00 | 263 / 251 | 4.8 |
+| tt | 90% | 419 / 419 | 419.84 | 179 / 185 | 3.2 |
+| slow | 10% | 91 / 91 | 92.16 | 182 / 182 | 0 |
+| slow | 50% | 256 / 256 | 256.00 | 326 / 299 | 9.0 |
+| slow | 90% | 421 / 421 | 419.84 | 178 / 178 | 0 |
+| fast | 10% | 91 / 92 | 92.16 | 142 / 154 | 7.8 |
+| fast | 50% | 256 / 257 | 256.00 | 216 / 230 | 6.1 |
+| fast | 90% | 420 / 422 | 419.84 | 146 / 139 | 5.0 |
 
-One count is 0.24% of full scale against the 0.5% row. The reset state matters at slow: there OUT1
-starts 321 mV above VCM1 at 180 uA, which is worth about 2.4 pulses.
+One count is 0.24% of full scale against the 0.5% row. At fast and 90% the model's count lies two
+below the circuit's (0.49% FS), because the model's last bits end on two zeros. Over the 512 clocks
+the running difference of the two counts stays between -2 and +1. The reset state matters at slow:
+there OUT1 starts 321 mV above VCM1 at 180 uA, which is worth about 2.4 pulses.
 
 Near mid-scale the transition count is chaotic. Over 21 inputs from 40 to 60% of full scale at tt
-(runs of the model by hand with the tt parameters of the bench's block runs) the model changes state 256 times on average, with a standard deviation of 12 and single counts
-from 228 to 280. The same inputs with a step of 0.25 ns in place of 2.5 ns give 260 on average,
-so the step does not bias the count. A single count at 50% can therefore lie 10 away from the mean
-for the same parameters, and the 10% row leaves about two standard deviations at slow, where the
-circuit's count is 299.
+(runs of the model by hand with the tt parameters of the bench's block runs) the model changes state
+256 times on average, with a standard deviation of 12 and single counts from 228 to 280. The same
+inputs with a step of 0.25 ns in place of 2.5 ns give 260 on average, so the step does not bias the
+count. Over seven inputs from 47 to 53%, the mean is 302 at slow (273 to 326) and 219 at fast (213
+to 223). A single count at 50% can therefore lie 10 to 25 away from the mean for the same
+parameters. At slow the bench's count of 326 lies 24 above that mean and 9.0% above the circuit's
+299, so the row holds there with little margin.
 
 The model's response to one pulse matches the circuit's within about 3 mV at the strobe. A fit of
 the change of OUT1 from one strobe to the next against the four latest bits, over the circuit's own
 bit sequence at 50% and tt, gives -85.7 mV in the clock of the pulse and -18.1 mV in the next for
-the circuit, and -86.3 and -17.5 mV for the model driven with the same bits (a scratch copy of the model that
-takes its decisions from a file, which is not part of the project). At slow the circuit
-keeps about 3 mV more for the next clock than the model (-77.3 and -17.4 against -80.4 and
--14.2 mV), because SUM stands about 13.5 mV above VCM1 during the pulse where OTA1's small-signal
-lag gives 9 mV. At fast the model keeps about 1.5 mV more than the circuit.
+the circuit, and -86.3 and -17.5 mV for the model driven with the same bits (a scratch copy of the
+model that takes its decisions from a file, which is not part of the project). At slow the circuit
+keeps about 3 mV more for the next clock than the model (-77.3 and -17.4 against -80.4 and -14.2
+mV), because SUM stands about 13.5 mV above VCM1 during the pulse where OTA1's small-signal lag
+gives 9 mV. At fast the model keeps about 1.5 mV more than the circuit.
