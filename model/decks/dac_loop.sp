@@ -98,8 +98,9 @@ let sum_offset_v = sum_mean - vcm1_mean
 let sum_swing_v = sum_high - sum_low
 print dac_charge_loop_c sum_offset_v sum_swing_v
 
-* find the charge that reaches SUM and C1 from the strobe to the next rising clock, three clocks
-* after a pulse (strobes at 375, 475 and 575 ns) against three after none (425, 525 and 625 ns)
+* find the charge that reaches SUM and C1 from the falling clock to the next rising one, three
+* clocks after a pulse (falls at 375, 475 and 575 ns) against three after none (425, 525 and 625 ns)
+* The span starts at CLK rather than at the strobe, because the model decides at CLK's edge.
 let across_c1 = v(sum) - v(out1)
 let half = 0.5*vecmax(v(clk))
 let late_sum_pulse = 0

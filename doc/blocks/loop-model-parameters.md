@@ -62,22 +62,31 @@ read with OTA1 in place is lower (see the density check below), and the script p
 `dac_charge_loop_fc` without using it.
 
 `dac_late_charge` is the part of each pulse that reaches C1 after the decision. The dac_loop deck
-reads the voltage across C1 (SUM - OUT1) from the strobe, where CLK falls, to the next rising edge,
-in three clocks that end a pulse and three that do not, and the difference times C1 is the late
-charge. It is 88 fC at tt, 95 fC at slow and 97 fC at fast. Two other figures are printed beside it. The current into SUM over the
-same span, with SUM held at VCM1 in the dac deck and the strobe read on CLKS, gives 60.3, 61.5 and
-69.1 fC at tt, slow and fast (`dac_late_charge_held_fc`), which is the steering switch's tail after
-DACON falls. The same current in the loop gives 71.7, 78.2 and 78.2 fC (`dac_late_charge_sum_fc`),
-because SUM falls by about 30 mV at the pulse's end. The rest is the charge that SUM's capacitance of about 1.4 pF holds while OTA1
-sinks the pulse, with SUM about 12 mV above VCM1. The model integrates into C1 and lets OTA1's lag
-stand for SUM's excursion, so it takes the charge on C1. With the held figure the model's OUT1
-kept about 2 mV more of each pulse before the decision than the circuit's.
+reads the voltage across C1 (SUM - OUT1) from CLK's falling edge to the next rising edge, in three
+clocks that end a pulse and three that do not, and the difference times C1 is the late charge. It is
+88 fC at tt, 95 fC at slow and 97 fC at fast. Two other figures are printed beside it. The current
+into SUM over the same span, with SUM held at VCM1 in the dac deck and the strobe read on CLKS,
+gives 60.3, 61.5 and 69.1 fC at tt, slow and fast (`dac_late_charge_held_fc`), which is the steering
+switch's tail after DACON falls. The same current in the loop gives 71.7, 78.2 and 78.2 fC
+(`dac_late_charge_sum_fc`), because SUM falls by about 30 mV at the pulse's end. The rest is the
+charge that SUM's capacitance of about 1.4 pF holds while OTA1 sinks the pulse, with SUM about 12 mV
+above VCM1. The model integrates into C1 and lets OTA1's lag stand for SUM's excursion, so it takes
+the charge on C1. With the held figure the model's OUT1 kept about 2 mV more of each pulse before
+the decision than the circuit's.
 
-`s2_follow` is S2's share of OUT1's swing, 1/(1 + gm2 R2). In the run of the Tian probe that
-drives OUT1, the swings of OUT1, S2 and OUT2 against VCM2 are read at 1 MHz, and gm2 R2 is
-(OUT1 - S2)/(S2 + OUT2/A2), which follows from the node equation at OUT2 with OTA2's output
-resistance A2/gm2. The figure stays within 5% from 0.3 to 2 MHz at every corner (0.0408 to 0.0392 at
-tt), and rises above 4 MHz, where OTA2's own poles set in.
+The span starts where CLK falls at the pin, because that is where the model decides. The latch
+strobes 0.22 ns later at tt (`strobe_delay_ns`), and from that strobe the same run gives 77 fC (a
+hand run of the deck at tt). The charge of those 0.22 ns cannot pass OTA1's and OTA2's lags of about
+3 ns before the strobe, so it counts as late. With 77 fC the model's response to a pulse, fitted
+against the four latest bits over the circuit's bit sequence at 50% and tt, lay further from the
+circuit's than with 88 fC (-86.9 and -16.9 mV on OUT1 against the circuit's -86.4 and -17.4 mV read
+at the strobe, -86.3 and -17.5 mV with 88 fC).
+
+`s2_follow` is S2's share of OUT1's swing, 1/(1 + gm2 R2). In the run of the Tian probe that drives
+OUT1, the swings of OUT1, S2 and OUT2 against VCM2 are read at 1 MHz, and gm2 R2 is (OUT1 - S2)/(S2
++ OUT2/A2), which follows from the node equation at OUT2 with OTA2's output resistance A2/gm2. The
+figure stays within 5% from 0.3 to 2 MHz at every corner (0.0408 to 0.0392 at tt), and rises above 4
+MHz, where OTA2's own poles set in.
 
 The loop filter's elements are read from currents into held nodes: C1 from the current into SUM
 at 100 kHz for AC on OUT1, R2 from the current into S2 in the same run, and Rz2 and C2 from the
