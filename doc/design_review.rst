@@ -503,10 +503,127 @@ with the zero-resistor fault. The flow was not run in the review.
      - The cause is not found (candidates: SUM's jump at each DAC edge, the pulse's end after the
        falling edge). The agreement bench prints both streams' transitions, so the difference stays
        visible.
-     - agreement bench, model_transitions and circuit_transitions. Open.
+     - agreement bench, model_transitions and circuit_transitions. Closed by cases 9.6 to 9.8 below.
    * - 8.4
      - A negative noise fit (a share that rolls off inside the band) would reach the model, which treats
        a density at or below zero as no noise, and so would print a better SNDR than the data supports.
      - Minor
      - The block runs stop on a negative noise coefficient.
      - model bench. Fixed.
+
+Review of the loop's states and of the model's noise and bits
+-------------------------------------------------------------
+
+The landed model and counter were reviewed on a green run of `.ci/run` on a clean clone. The review
+read the cells, the benches, the model and its parameter extraction, and reran parts of them by hand
+on the schematic with the core's extracted layout. Two findings changed what a locked row and the
+SNDR rows mean. The covering figures come from the `.ci/run` that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 9.1
+     - The ota1_loop bench balanced SUM at the mirror current, so C1 carried nothing and OTA1's sink
+       sat at the output source's 63 uA, a point the loop never holds. Between pulses OUT1 sources
+       the mirror current into C1 (28.1 uA at 200 uA), which left the sink at about 35 uA, its 1/gm
+       above the 2.34 kOhm zero resistor, and the zero in the right half plane: 47.9 degrees at fast
+       in that state, where the bench printed 65.0.
+     - Serious
+     - The bench judges six states in one deck, the gap and the pulse at 0, 100 and 200 uA, with
+       DACON high in the pulse, and prints the worst. OTA1 moves 15 uA from its tail to its output
+       source (65 and 79 uA), its folding sinks fall to 48 uA, and its zero resistor rises to
+       2.86 kOhm, which lies above the sink's 1/gm in every state and keeps the plateau of the
+       Miller branch's gain near one in the pulse at slow (block note of OTA1).
+     - ota1_loop bench, row ota1_phase_margin: @OTA1@ degrees at tt, slow and fast, worst states.
+       Supply current at tt @SUPPLY@ uA. Fixed.
+   * - 9.2
+     - OTA2's bench judged one position of OUT1, and the dump hold amplifier's bench half scale
+       alone, although the loop moves both.
+     - Minor
+     - The ota2_loop bench sets OUT1 at VCM2 and 0.25 V either side, which covers OUT1's range in the
+       loop at 10 and 90% of full scale, and carries R2's current through S2 and OUT2. The
+       dump_hold_loop bench runs the dump and pulse states at 0, 100 and 200 uA. With the earlier
+       OTA1 the slow bench's high state found a false operating point and printed no margin, which
+       failed the row rather than passing it.
+     - ota2_loop bench, row ota2_phase_margin: @OTA2@ degrees. dump_hold_loop bench, row
+       dump_hold_phase_margin: @DUMP@ degrees; the input moves the margin by less than 0.01 degree.
+       Fixed.
+   * - 9.3
+     - The model fitted the DAC's noise from 150 Hz to 39 kHz and drew it white up to its 2.5 ns
+       step. Most of it is the reference unit's noise on VBP, band-limited by about 65 pF of gate,
+       and near the clock's harmonics the density rises again, so the model gated the in-band
+       density with the on-time and knew nothing of what folds from 20 and 40 MHz. It overstated the
+       DAC's in-band share by about a third.
+     - Serious
+     - The front-end block run refers the DAC's noise to SUM from 150 Hz to 100 MHz and fits it as a
+       floor, flicker, a one-pole part and a rise near the clock's harmonics. The model steps each
+       part through its own generator at every step and gates their sum with the pulse. The gated
+       in-band density at SUM is 7.9, 8.2 and 11.9 pA^2/Hz at tt, slow and fast (the block fits of
+       the model bench), where the earlier method gave 12.6, 12.7 and 13.4.
+     - model bench, rows sndr and sndr_2khz: @SNDR@ and @SNDR2K@ dB. The fit's tests recover known
+       parts within 3% and invent no pole. Fixed in the model; the rows stay open on the front
+       end's noise.
+   * - 9.4
+     - One seeded realization moves the SNDR by about 0.5 dB, so a figure near the limit says little.
+     - Minor
+     - The model bench runs the 19 kHz tone with the seeds 7, 8 and 9, and an own row judges the
+       worst.
+     - model bench, row sndr_worst: @WORST@ dB. Open on the front end's noise.
+   * - 9.5
+     - The front_end_noise row weights every DAC part with the on-time, 0.25, which the corrected
+       model no longer does.
+     - Minor
+     - The row keeps its definition and its 4.5 nA as the conservative bound, and the open list says
+       so.
+     - noise bench, row front_end_noise: @NOISE@ nA. Open.
+   * - 9.6
+     - The model's bits changed state 342, 392 and 307 times in 512 clocks at 50%, the circuit's
+       251, 299 and 230. The OTA lags were stepped with the exponential of each step against a
+       stepwise input, which acts about 1 ns faster than the time constant.
+     - Minor
+     - The lags are stepped exactly for an input that ramps over the step. A 0.25 ns step changes
+       the mean count over 21 inputs near half scale by 4, within its spread of 12.
+     - agreement bench, row model_transitions (below). Fixed.
+   * - 9.7
+     - About 58 fC of each pulse reaches SUM after the decision, through the steering switch's tail
+       after DACON falls, and part of the pulse stays on SUM's 1.4 pF. The model delivered the whole
+       pulse before the decision.
+     - Minor
+     - The dac_loop block run measures the late charge on C1, from CLK's falling edge to the next
+       rising edge, in clocks with a pulse less clocks without (88, 95 and 97 fC at tt, slow and
+       fast), and the model delivers it in the 2 ns after the pulse ends. The charge measured from
+       the latch's strobe, 77 fC, fits the circuit's response worse.
+     - agreement bench, row model_transitions. Fixed.
+   * - 9.8
+     - OTA2 is a transconductor, and S2 follows OUT1 by 1/(1 + gm2 R2), about 4%, which lowers the
+       zero's step to about 0.81 of its ideal. The model held S2 at VCM2 less OUT2's swing over the
+       gain.
+     - Minor
+     - The front-end block run reads s2_follow from OTA1's Tian voltage run at 1 MHz (0.039, 0.033
+       and 0.049 at tt, slow and fast), and the second integrator's node equations carry it.
+     - agreement bench, row model_transitions: the model's transitions within @TRANS@ of the
+       circuit's at 10, 50 and 90%; row model_agreement @AGREE@% FS at most. Fixed.
+   * - 9.9
+     - The README's table cited a run whose SNDR figures differed from the open list's.
+     - Minor
+     - The README, the datasheet and the open list give every figure from one `.ci/run`.
+     - README results. Fixed.
+   * - 9.10
+     - This review's power-up case gave 15 us where the datasheet and the row give 20 us, and its
+       dump hold margin at fast 80.8 degrees where the README gave 80.7.
+     - Minor
+     - Case 4.7 now names the row power_up_settling and its 20 us, and case 9.2 gives the margins
+       from one run.
+     - power_up bench, row power_up_settling. Fixed.
+   * - 9.11
+     - The open list's test_pin_shunt item, from a hand deck of an earlier circuit, disagrees with a
+       whole-loop run in test mode with 200 uA driven into IIN at slow (-0.28% FS).
+     - Minor
+     - Left to the next work on the front end, which adds a row for test mode with the photodiode on.
+     - None yet. Listed.

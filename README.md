@@ -144,9 +144,12 @@ minutes.
   feedforward capacitors) are a cell of their own, yelmon_support, so that yelmon_core is the regular
   array that is drawn (doc/blocks/core-layout.md).
 - OTA1 is the planned PMOS-input folded cascode followed by a common-source output stage with Miller
-  compensation (1.8 pF and 2.4 kOhm of rppd), about 195 uA in all, because the folded cascode alone
-  could not sink the DAC pulse (doc/failures/ota1-sink.md). A 1 pF capacitor holds SUM at the DAC's
-  edges.
+  compensation (1.8 pF and 2.9 kOhm of rppd), about 193 uA in all, because the folded cascode alone
+  could not sink the DAC pulse (doc/failures/ota1-sink.md). Its output source carries 79 uA and its
+  tail 65 uA, so that the sink keeps enough current between pulses, when OUT1 sources the mirror
+  current into C1, for its 1/gm to stay below the zero resistor (doc/blocks/ota1.md). Its margin is
+  judged in six states of the running loop, the gap between pulses and the pulse at 0, 100 and
+  200 uA. A 1 pF capacitor holds SUM at the DAC's edges.
 - Rz2 is 60 kOhm (Rz2*C2 = 120 ns) instead of 40 kOhm, because OTA2, a five-transistor OTA, drives Rz2
   into a virtual ground with a gain of only 5 to 7, and the loop zero's step reached the latch 20% short
   (doc/blocks/loopfilter.md).
@@ -177,6 +180,7 @@ means that every failing item is on the open list, signoff/pending, which CI pri
 | `make agreement CORNER=tt` | The loop model against the whole circuit at 10, 50 and 90% of full scale |
 | `make counter`, `make flow` | The counter's Icarus benches, and the counter through the stock OpenROAD flow |
 | `python3 doc/plots.py ...` | The datasheet's plots from signoff's run folders (usage in the script) |
+| `python3 model/dac_noise.py RUN_FOLDER [PNG]` | The model's DAC noise generator against the block fit of a model bench's run |
 | `python3 model/loop_lag.py` | The ideal loop with lagging integrators, for the lag budget |
 
 ## Files
