@@ -358,11 +358,15 @@ idac 0 sum pulse(0 62.5u 301n 10p 10p 24.99n 50n)
 """
 
 
-def run_dac_measures(tmp_path, strobe):
-    deck = tmp_path / "dac.sp"
-    deck.write_text(DAC_STAND_IN % strobe + DAC_CONTROL + "\n.end\n")
+def run_stand_in(tmp_path, name, text):
+    deck = tmp_path / (name + ".sp")
+    deck.write_text(text + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    return characterise.parse_figures(result.stdout + result.stderr, characterise.REQUIRED["dac"])
+    return characterise.parse_figures(result.stdout + result.stderr, characterise.REQUIRED[name])
+
+
+def run_dac_measures(tmp_path, strobe):
+    return run_stand_in(tmp_path, "dac", DAC_STAND_IN % strobe + DAC_CONTROL)
 
 
 def test_late_charge_of_a_known_pulse(tmp_path):
@@ -397,10 +401,7 @@ idac pulse_node 0 pulse(0 %s 51n 10p 10p 24.99n 100n)
 
 
 def run_dac_loop_measures(tmp_path, current):
-    deck = tmp_path / "dac_loop.sp"
-    deck.write_text(DAC_LOOP_STAND_IN % current + DAC_LOOP_CONTROL + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    return characterise.parse_figures(result.stdout + result.stderr, characterise.REQUIRED["dac_loop"])
+    return run_stand_in(tmp_path, "dac_loop", DAC_LOOP_STAND_IN % current + DAC_LOOP_CONTROL)
 
 
 def test_late_charge_on_c1_of_a_known_pulse(tmp_path):
