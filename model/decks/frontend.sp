@@ -85,6 +85,13 @@ lsv2 sv2 s2 1g
 * ramp current into S2 for the latch, zero at the operating point
 iramp 0 s2 pwl(0 0 1n 14n)
 
+* gap state at half scale
+* Between pulses OUT1 sources the mirror current, (100 uA + 25 uA)/8, into C1. A DC copy drawn from
+* OUT1 and returned into SUM holds OTA1's output stage there, where the loop spends most of its
+* time, because the sink's current sets OTA1's crossing.
+igap_out1 out1 0 dc 15.625u
+igap_sum 0 sum dc 15.625u
+
 * noise reference on SUM, open at every analysis
 isum 0 sum dc 0 ac 0
 

@@ -98,8 +98,10 @@ the Tian probe, read at 100 Hz. That is above the servo chokes' resonance with C
 at DC. At 8 MHz the same ratio is 7.5 for OTA1 and 14.3 for OTA2 at tt (`ota1_gain_8mhz`,
 `ota2_gain_8mhz`), so the model's OTA2 needs a pole near 8 MHz as well as its DC gain. The unity-gain frequencies are the last fall of the Tian loop gain through 0 dB,
 interpolated on log frequency. OTA2's agrees at tt with the out1_mid state of the ota2_loop bench
-within 0.1%. OTA1's is read where its sink carries the source's current, a point between the
-ota1_loop bench's gap and pulse states.
+within 0.1%. OTA1's is read in the gap state at half scale: a DC copy of the mirror current,
+15.625 uA, is drawn from OUT1 and returned into SUM, so that OTA1's sink carries what it carries
+between pulses, where the loop spends most of its time. The crossing agrees with the gap_100u state
+of the ota1_loop bench within 0.1% at every corner.
 
 The latch offset comes from 40 decisions while a 14 nA current into S2 walks OUT2 down from about
 5 mV above VCM2, about 0.25 mV a clock, with the clock through rzdrv. VCM2 - OUT2 is read 0.3 ns
@@ -161,9 +163,9 @@ with them.
 | c2 | pF | 2 | 2.0093 | 2.2092 | 1.8095 |
 | r2 | kOhm | 100 | 100.03 | 108.96 | 91.45 |
 | rz2 | kOhm | 60 | 60.24 | 65.59 | 55.09 |
-| ota1_gain | V/V | high | 5101 | 5907 | 1989 |
+| ota1_gain | V/V | high | 5272 | 6468 | 2028 |
 | ota2_gain | V/V | about 20 (five-transistor OTA) | 19.82 | 23.81 | 16.39 |
-| ota1_unity_hz | MHz | ugf_mhz of the ota1_loop bench | 53.37 | 66.84 | 45.03 |
+| ota1_unity_hz | MHz | gap_100u_ugf_mhz of the ota1_loop bench | 53.87 | 74.87 | 42.16 |
 | ota2_unity_hz | MHz | ugf_mhz of the ota2_loop bench | 63.92 | 62.59 | 62.37 |
 | s2_follow | | 0 (S2 at VCM2) | 0.0391 | 0.0331 | 0.0488 |
 | latch_offset | mV | 0 without kickback | -2.26 | -1.42 | -3.70 |
@@ -232,6 +234,8 @@ charges at fast come from the scratch copy of the transfer bench, which is not p
 dac_late_charge, s2_follow and the late-charge check figures come from the agreement bench's block
 runs at slow and fast (50% of full scale), and from the same script run by hand at tt with that
 bench's corner files; every other figure of those runs equals the table's.
+ota1_gain and ota1_unity_hz come from the model bench at tt, slow and fast with OTA1's output
+source at 79 uA and the front-end deck in the gap state, on the commit that put the deck there.
 The fits are tested by `python3 -m pytest tests/test_characterise.py`, which also checks that a
 failed run, a missing figure and a garbled data file each raise. For the DAC's noise they check that
 a spectrum built from known parts returns each within 3% (5% under a 2% ripple), that a white and
