@@ -540,8 +540,8 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
        source (65 and 79 uA), its folding sinks fall to 48 uA, and its zero resistor rises to
        2.86 kOhm, which lies above the sink's 1/gm in every state and keeps the plateau of the
        Miller branch's gain near one in the pulse at slow (block note of OTA1).
-     - ota1_loop bench, row ota1_phase_margin: @OTA1@ degrees at tt, slow and fast, worst states.
-       Supply current at tt @SUPPLY@ uA. Fixed.
+     - ota1_loop bench, row ota1_phase_margin: 83.1, 71.0 and 70.9 degrees at tt, slow and fast, worst states.
+       Supply current at tt 395.5 uA. Fixed.
    * - 9.2
      - OTA2's bench judged one position of OUT1, and the dump hold amplifier's bench half scale
        alone, although the loop moves both.
@@ -551,8 +551,8 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
        dump_hold_loop bench runs the dump and pulse states at 0, 100 and 200 uA. With the earlier
        OTA1 the slow bench's high state found a false operating point and printed no margin, which
        failed the row rather than passing it.
-     - ota2_loop bench, row ota2_phase_margin: @OTA2@ degrees. dump_hold_loop bench, row
-       dump_hold_phase_margin: @DUMP@ degrees; the input moves the margin by less than 0.01 degree.
+     - ota2_loop bench, row ota2_phase_margin: 66.8, 64.9 and 69.9 degrees at tt, slow and fast degrees. dump_hold_loop bench, row
+       dump_hold_phase_margin: 70.5, 78.3 and 80.7 degrees; the input moves the margin by less than 0.01 degree.
        Fixed.
    * - 9.3
      - The model fitted the DAC's noise from 150 Hz to 39 kHz and drew it white up to its 2.5 ns
@@ -564,24 +564,25 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - The front-end block run refers the DAC's noise to SUM from 150 Hz to 100 MHz and fits it as a
        floor, flicker, a one-pole part and a rise near the clock's harmonics. The model steps each
        part through its own generator at every step and gates their sum with the pulse. The gated
-       in-band density at SUM is 7.9, 8.2 and 11.9 pA^2/Hz at tt, slow and fast (the block fits of
-       the model bench), where the earlier method gave 12.6, 12.7 and 13.4.
-     - model bench, rows sndr and sndr_2khz: @SNDR@ and @SNDR2K@ dB. The fit's tests recover known
-       parts within 3% and invent no pole. Fixed in the model; the rows stay open on the front
-       end's noise.
+       in-band density at SUM is 7.9, 8.2 and 11.9 pA^2/Hz at tt, slow and fast (`model/dac_noise.py`
+       on the model bench's runs before OTA1's change), where the earlier method gave 12.6, 12.7
+       and 13.4. On the `.ci/run` that the README names it is 8.6 pA^2/Hz at tt.
+     - model bench, row sndr (seed 7): 75.71, 75.57 and 75.36 dB at tt, slow and fast, met; row
+       sndr_2khz: 75.57, 75.29 and 74.92 dB, open at fast on the front end's noise. The fit's tests
+       recover known parts within 3% and invent no pole. Fixed in the model.
    * - 9.4
      - One seeded realization moves the SNDR by about 0.5 dB, so a figure near the limit says little.
      - Minor
      - The model bench runs the 19 kHz tone with the seeds 7, 8 and 9, and an own row judges the
        worst.
-     - model bench, row sndr_worst: @WORST@ dB. Open on the front end's noise.
+     - model bench, row sndr_worst: 74.17, 75.06 and 73.50 dB. Open on the front end's noise.
    * - 9.5
      - The front_end_noise row weights every DAC part with the on-time, 0.25, which the corrected
        model no longer does.
      - Minor
      - The row keeps its definition and its 4.5 nA as the conservative bound, and the open list says
        so.
-     - noise bench, row front_end_noise: @NOISE@ nA. Open.
+     - noise bench, row front_end_noise: 8.05, 7.89 and 8.19 nA. Open.
    * - 9.6
      - The model's bits changed state 342, 392 and 307 times in 512 clocks at 50%, the circuit's
        251, 299 and 230. The OTA lags were stepped with the exponential of each step against a
@@ -607,8 +608,9 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - Minor
      - The front-end block run reads s2_follow from OTA1's Tian voltage run at 1 MHz (0.039, 0.033
        and 0.049 at tt, slow and fast), and the second integrator's node equations carry it.
-     - agreement bench, row model_transitions: the model's transitions within @TRANS@ of the
-       circuit's at 10, 50 and 90%; row model_agreement @AGREE@% FS at most. Fixed.
+     - agreement bench, row model_transitions: met at 10 and 90% of full scale and at fast, 12.5 and
+       18.5% at 50% at tt and slow against 10%, open (the loop model's failure note on OTA1's
+       crossing). Row model_agreement: 0.00, 0.00 and 0.49% FS at most, met.
    * - 9.9
      - The README's table cited a run whose SNDR figures differed from the open list's.
      - Minor

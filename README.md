@@ -43,7 +43,7 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 03eeafd with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 356c96b with an empty
 HOME, on 2026-12-26, which calls `make test`: the unit tests, `signoff run signoff/core.toml` and
 then `signoff run signoff/yelmon.toml`. The whole-circuit figures come from transistors with the kit's
 models: the drawn core from its extracted layout (Magic's netlist, its parallel fingers joined and its
@@ -57,67 +57,76 @@ mean minus and plus 3 sigma over 30 samples at tt.
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_tt: bitstream mean error at 100 uA, 512 clocks | +-1 %FS | -0.24 | | | met |
-| function: the same at every corner | +-1 %FS | -0.24 | 0.00 | +0.24 | met |
-| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.46 to +0.34 | | | met, stretch met |
+| function: the same at every corner | +-1 %FS | -0.24 | 0.00 | +0.49 | met |
+| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.44 to +0.36 | | | met, stretch met |
 | offset, 30 samples | +-0.5 %FS | -0.15 to +0.09 | | | met |
 | mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.020 | 0.020 | 0.047 | met |
 | mirror_ratio_change on the core alone (signoff/core.toml, Magic's netlist) | 0.2 % | 0.020 | 0.020 | 0.047 | met |
 | pin_voltage at 200 uA | 0.9 V | | 0.727 | | met |
-| ota1_phase_margin | 60 deg | 79.0 | 87.7 | 65.0 | met |
-| ota2_phase_margin | 60 deg | 66.8 | 64.8 | 69.8 | met |
-| supply_current at 200 uA | 400 uA | 397.7 | | | met |
-| sndr: -6 dBFS at 19.07 kHz, OSR 256 (model) | 75 dB | 73.17 | 73.86 | 73.80 | missed |
-| model_agreement: 512 clocks at 10, 50 and 90% | 0.5 %FS | 0.00 | 0.00 | 0.24 | met |
+| ota1_phase_margin: worst of the gap and pulse states at 0, 100 and 200 uA | 60 deg | 83.1 | 71.0 | 70.9 | met |
+| ota2_phase_margin: worst of OUT1 at VCM2 and 0.25 V either side | 60 deg | 66.8 | 64.9 | 69.9 | met |
+| supply_current at 200 uA | 400 uA | 395.5 | | | met |
+| sndr: -6 dBFS at 19.07 kHz, OSR 256, seed 7 (model) | 75 dB | 75.71 | 75.57 | 75.36 | met |
+| model_agreement: 512 clocks at 10, 50 and 90% | 0.5 %FS | 0.00 | 0.00 | 0.49 | met |
 | counter_bench: failures | 0 | 0 | | | met |
 | counter_reset: unknown outputs after reset | 0 | 0 | | | met |
 | counter_route: violations in the stock flow | 0 | 0 | | | met |
 | counter setup slack at slow and fast Liberty, 5% derate | 0 ns | | 18.20 | 20.26 | met |
 | counter hold slack at slow and fast Liberty, 5% derate | 0 ns | | 0.543 | 0.198 | met |
 | Core DRC, LVS and extraction (signoff/core.toml) | 0 errors, match | | | | met |
-| gain_error_corners (own row): nominal gain error | +-1.5 %FS | -0.12 | -0.37 | +0.67 | met |
-| offset_corners (own row): nominal offset | +-0.5 %FS | -0.05 | -0.08 | +0.02 | met |
-| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.28, -0.52 | | +1.08, +0.26 | met |
-| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.400 | | -0.408 | met |
+| gain_error_corners (own row): nominal gain error | +-1.5 %FS | -0.10 | -0.37 | +0.89 | met |
+| offset_corners (own row): nominal offset | +-0.5 %FS | -0.05 | -0.08 | +0.01 | met |
+| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.30, -0.50 | | +1.30, +0.48 | met |
+| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.399 | | -0.406 | met |
 | test_mode (own row): TEST = 1, TSEL = 0 and 1, 512 clocks | +-1 %FS | -0.28 and -0.45 | | | met |
-| sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.401 | 0.365 | 0.432 | met |
-| sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.427 | | met |
+| sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.407 | 0.369 | 0.442 | met |
+| sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.423 | | met |
 | run_length (own row): longest run of equal bits at half scale | 5 bits | 3 | 4 | 4 | met |
 | pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -6.8 | -13.3 | -16.5 | met |
-| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.031 | -0.014 | -0.047 | met |
-| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.277 | -0.220 | -0.755 | missed |
+| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.031 | -0.014 | -0.046 | met |
+| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.275 | -0.220 | -0.750 | missed |
 | test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.043 to -0.014 | | | met |
-| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.377 to -0.156 | | | missed |
+| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.378 to -0.156 | | | missed |
 | mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -84.2 | -89.8 | -86.4 | met |
 | gate_driver_phase_margin (own row): 0 to 200 uA, 2 and 20 pF, -40, 27 and 105 C | 60 deg | 64.5 | 66.3 | 62.1 | met |
 | mirror_equalizer_phase_margin (own row) | 60 deg | 80.7 | 82.6 | 78.7 | met |
-| dump_hold_phase_margin (own row): dump hold amplifier, pulse and dump states | 60 deg | 70.5 | 78.3 | 80.7 | met |
+| dump_hold_phase_margin (own row): dump and pulse states at 0, 100 and 200 uA | 60 deg | 70.5 | 78.3 | 80.7 | met |
 | power_up_settling (own row): mirror output within 0.1% FS after a 1 us ramp | 20 us | 16.3 | 14.8 | 11.1 | met |
-| front_end_noise (own row): in-band input noise, estimate from .noise | 4.5 nA | 8.05 | 7.89 | 8.18 | missed |
-| sndr_2khz (own row): -6 dBFS at 1.98 kHz (model) | 75 dB | 73.99 | 74.52 | 73.08 | missed |
-| sndr_noiseless (own row): the model at 19.07 kHz without noise sources | 85 dB | 88.63 | 85.28 | 87.46 | met |
+| front_end_noise (own row): in-band input noise, estimate from .noise, DAC share weighted by 0.25 | 4.5 nA | 8.05 | 7.89 | 8.19 | missed |
+| sndr_2khz (own row): -6 dBFS at 1.98 kHz, seed 7 (model) | 75 dB | 75.57 | 75.29 | 74.92 | missed |
+| sndr_worst (own row): worst of the seeds 7, 8 and 9 at 19.07 kHz (model) | 75 dB | 74.17 | 75.06 | 73.50 | missed |
+| sndr_noiseless (own row): the model at 19.07 kHz without noise sources | 85 dB | 87.28 | 86.71 | 85.43 | met |
+| model_transitions (own row): the model's changes of state against the circuit's, 10, 50 and 90% | 10 % | 12.5 | 18.5 | 6.8 | missed |
 
 In the first ratio row the whole circuit's benches see the merged netlist; signoff/core.toml holds the
 same row on Magic's netlist of the core alone, with the support cell, test source and bias from their
 schematics, and its figures agree within 0.001%. Magic extracts 3.78 pF of wiring on the core. The
 layout is described in doc/blocks/core-layout.md, with the own rule checks of `make rules` (LU.b worst
-5.86 um, no wide-metal spacing violation).
+5.86 um, no wide-metal spacing violation). The model_transitions figures are the worst of the three
+levels at each corner, which is 50% at every corner; at 10 and 90% the model is within 6.8% of the
+circuit.
 
 The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode,
-which the external input does not share; each has three recorded attempts (signoff/pending). The SNDR
-rows miss on the front end's noise: about 7.1 nA rms in band at the input in the model, where 75 dB
-allows 6.3 nA, with the DAC's white noise, mostly the reference unit's copied into the five DAC units,
-60% of its power. Without its noise sources the model reaches 85.3 to 88.6 dB. The noise row's three
-attempts (doc/failures/front-end-noise.md) are the record for these rows as well; each SNDR figure is
-one seeded realization, good to about +-0.5 dB. The crossed corners, run once outside CI on the
-schematic before the core was drawn, are in doc/crossings.md. The design reviews of this circuit, the
-loop model and the counter are in doc/design_review.rst.
+which the external input does not share; each has three recorded attempts (signoff/pending). The
+loop model steps every part of the DAC's noise (floor, flicker, a one-pole part and a rise near the
+clock's harmonics, fitted at SUM from 150 Hz to 100 MHz) through its own generator and gates the sum
+with the pulse, as the circuit does. With seed 7 the sndr row is met at every corner, by 0.36 to
+0.71 dB. The seeds 7, 8 and 9 spread by up to 1.9 dB, and the worst misses 75 dB at tt and fast, as
+does the tone near 2 kHz at fast: the front end's in-band noise sets these figures, and the front-end
+noise note's three attempts are their record. The front_end_noise row is the conservative bound,
+with every part of the DAC's noise weighted by the 0.25 on-time. The model's changes of state follow
+the circuit's within 7% at 10 and 90% of full scale, but at 50% the model changes state 12.5% (tt) and
+18.5% (slow) more often: its OTA1 is one small-signal lag, and the count there is chaotic. The crossed
+corners, run once outside CI on the schematic before the core was drawn, are in doc/crossings.md. The
+design reviews of this circuit, the loop model, the counter and the loop's states are in
+doc/design_review.rst.
 
 All three planted faults of signoff/yelmon.toml were caught (OTA1's compensation on its phase margin,
 the zero resistor on the model's SNDR without noise, the counter's lower limit on its bench), and the
-layout fault of signoff/core.toml. The spec check of signoff/yelmon.toml took 1876 s of wall time on
-8 cores, its faults 449 s, and the whole of `.ci/run` 39 minutes. Each 530-clock loop run is one
-single-thread ngspice process of about 7 minutes, and each corner's block runs for the model about 2
-minutes.
+layout fault of signoff/core.toml. The spec check of signoff/yelmon.toml took 2086 s of wall time on
+8 cores, its faults 676 s, and the whole of `.ci/run` 47 minutes. Each 530-clock loop run
+is one single-thread ngspice process of about 7 minutes, and each corner's model bench about 5 minutes
+(block runs, then five Icarus runs of 2^17 clocks, three at a time).
 
 ## Where the circuit departs from the plan and the specification
 

@@ -74,11 +74,11 @@ current that follows the input node.
 
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
-| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | -0.46 to +0.34% FS | 1.5% FS |
-| Gain error | nominal at tt, slow, fast | -0.12, -0.37, +0.67% FS | 1.5% FS |
+| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | -0.44 to +0.36% FS | 1.5% FS |
+| Gain error | nominal at tt, slow, fast | -0.10, -0.37, +0.89% FS | 1.5% FS |
 | Offset | 30 mismatch samples at tt, mean +- 3 sigma | -0.15 to +0.09% FS | 0.5% FS |
-| Offset | nominal at tt, slow, fast | -0.05, -0.08, +0.02% FS | 0.5% FS |
-| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | -0.24, 0.00, +0.24% FS | +-1% FS |
+| Offset | nominal at tt, slow, fast | -0.05, -0.08, +0.01% FS | 0.5% FS |
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | -0.24, 0.00, +0.49% FS | +-1% FS |
 
 These come from the transfer and loop benches: transistors, with the core's matched arrays from their
 extracted layout and the other blocks from their schematics.
@@ -88,15 +88,15 @@ extracted layout and the other blocks from their schematics.
 The curves are the loop model with each corner's block parameters, 8192 clocks at each of 21 input
 currents after 1024 clocks of settling. The squares are the whole circuit's 512-clock means after
 reset from the agreement runs, at 10, 50 and 90% of full scale at each corner, which include the
-reset state's -0.3% FS. The plot is written by `python3 doc/plots.py transfer` from the model and agreement runs of the `.ci/run` on a clean clone of commit 03eeafd (2026-12-26): the curves and circles come from the model, the squares from transistors with the core's extracted layout.
+reset state's -0.3% FS. The plot is written by `python3 doc/plots.py transfer` from the model and agreement runs of the `.ci/run` on a clean clone of commit 356c96b (2026-12-26): the curves and circles come from the model, the squares from transistors with the core's extracted layout.
 
 The model agrees with the transistors over the same 512 clocks from the same reset state:
 
 | Input | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | 10% (20 uA) | 0.00 (91, 91) | 0.00 (91, 91) | 0.24 (91, 92) | 0.5% FS |
-| 50% (100 uA) | 0.00 (255, 255) | 0.00 (256, 256) | 0.24 (256, 257) | 0.5% FS |
-| 90% (180 uA) | 0.00 (419, 419) | 0.00 (421, 421) | 0.24 (421, 422) | 0.5% FS |
+| 50% (100 uA) | 0.00 (255, 255) | 0.00 (256, 256) | 0.49 (256, 258) | 0.5% FS |
+| 90% (180 uA) | 0.00 (419, 419) | 0.00 (421, 421) | 0.49 (421, 423) | 0.5% FS |
 
 The gap is in % of full scale, and one count in 512 clocks is 0.24%.
 
@@ -105,25 +105,30 @@ The gap is in % of full scale, and one count in 512 clocks is 0.24%.
 ![Spectrum of the loop model, -6 dBFS near 19 kHz, tt](spectrum.png)
 
 The spectrum is the loop model's bit stream at tt with noise, 2^17 clocks, Hann window, for a
--6 dBFS sine at 19.07 kHz about mid-scale. The plot is written by `python3 doc/plots.py spectrum` from the model bench's run at tt of the `.ci/run` on a clean clone of commit 03eeafd (2026-12-26). The dotted line is the band edge, 39 kHz
+-6 dBFS sine at 19.07 kHz about mid-scale. The plot is written by `python3 doc/plots.py spectrum` from the model bench's run at tt of the `.ci/run` on a clean clone of commit 356c96b (2026-12-26). The dotted line is the band edge, 39 kHz
 (OSR 256).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| SNDR, -6 dBFS at 19.07 kHz (model, noise from .noise) | 73.17 | 73.86 | 73.80 dB | 75 dB, missed |
-| SNDR, -6 dBFS at 1.98 kHz (model, noise from .noise) | 73.99 | 74.52 | 73.08 dB | 75 dB, missed |
-| SNDR without noise sources, 19.07 kHz (model) | 88.63 | 85.28 | 87.46 dB | 85 dB |
-| In-band input noise, 150 Hz to 39 kHz, at 100 uA (transistors, .noise) | 8.05 | 7.89 | 8.18 nA rms | 4.5 nA, missed |
+| SNDR, -6 dBFS at 19.07 kHz, seed 7 (model, noise from .noise) | 75.71 | 75.57 | 75.36 dB | 75 dB |
+| SNDR, the same, seeds 8 and 9 (model) | 74.45, 74.17 | 75.15, 75.06 | 75.03, 73.50 dB | 75 dB on the worst, missed at tt and fast |
+| SNDR, -6 dBFS at 1.98 kHz, seed 7 (model, noise from .noise) | 75.57 | 75.29 | 74.92 dB | 75 dB, missed at fast |
+| SNDR without noise sources, 19.07 kHz (model) | 87.28 | 86.71 | 85.43 dB | 85 dB |
+| In-band input noise, 150 Hz to 39 kHz, at 100 uA, DAC share weighted by 0.25 (transistors, .noise) | 8.05 | 7.89 | 8.19 nA rms | 4.5 nA, missed |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
-are silent in transient. The block runs fit the input-referred density with the DAC on its dump node
-and held on SUM, and the model gates the DAC's share with its pulse. The SNDR misses the
-specification's 75 dB by 1.1 to 1.8 dB at 19 kHz: the in-band input noise is about 7.1 nA rms in
-the model, where 75 dB allows 6.3 nA, and 60% of its power is the DAC's white noise, mostly the
-reference unit's noise copied into the five DAC units. Without its noise sources the model reaches
-85 to 89 dB, so the noise sets the figure. Each figure is one realization from a fixed seed, and the
-draws follow the loop's states: two runs whose model differed only in the sink's bow and the reset
-state gave 73.75 and 73.17 dB at tt, so read the SNDR to about +-0.5 dB.
+are silent in transient. The block runs fit the input path's noise referred to the photodiode, and
+the DAC's noise referred to SUM from 150 Hz to 100 MHz as a floor, flicker noise, a one-pole part
+(the reference unit's noise on VBP, which the five DAC units copy) and a rise near the clock's
+harmonics. The model steps each part through its own generator and gates their sum with the DAC
+pulse, so the noise near 20 and 40 MHz folds into the band as it does in the circuit. The last row is
+the conservative bound, which weights every part of the DAC's noise with the 0.25 on-time.
+
+With seed 7 the SNDR meets 75 dB at every corner by 0.36 to 0.71 dB. Each figure is one realization
+from a fixed seed, and the seeds 7, 8 and 9 spread by up to 1.9 dB at fast, so the worst of them
+misses 75 dB by 0.83 dB at tt and 1.50 dB at fast. Without its noise sources the model reaches 85 to
+87 dB, so the front end's noise sets the figure: the mirror's output unit, whose noise reaches the
+input eight times over, and the DAC units' copy of the reference unit's noise.
 
 ## Test mode and the test counter
 
@@ -142,8 +147,8 @@ offset and gain from the two counts as from the 10% and 90% points of the transf
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
 | Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | -0.28 and -0.45% FS | +-1% FS |
-| Test current against the external input, 20 uA | tt, slow, fast (transistors) | -0.031, -0.014, -0.047% FS | 0.1% FS |
-| Test current against the external input, 180 uA | tt, slow, fast (transistors) | -0.28, -0.22, -0.75% FS (missed) | 0.2% FS |
+| Test current against the external input, 20 uA | tt, slow, fast (transistors) | -0.031, -0.014, -0.046% FS | 0.1% FS |
+| Test current against the external input, 180 uA | tt, slow, fast (transistors) | -0.27, -0.22, -0.75% FS (missed) | 0.2% FS |
 | Counter bench failures | test mode through the loop model, limits around, at and one count off the count, streams of known count | 0 | 0 |
 | Unknown counter outputs after reset | Icarus | 0 | 0 |
 | Counter routed by the stock flow | violations | 0 | 0 |
@@ -158,34 +163,36 @@ kit's stock OpenROAD flow (29 flip-flops, 416 cells and a die of 23,838 um^2 in 
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
-| Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / +0.24% FS | +-1% FS | loop bench |
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / +0.49% FS | +-1% FS | loop bench |
 | Longest run of equal bits at 100 uA | tt / slow / fast | 3 / 4 / 4 | 5 | loop bench |
 | Test mode, 20 and 180 uA | 512 clocks after reset, tt | -0.28 / -0.45% FS | +-1% FS | loop bench |
-| Gain error | 30 samples at tt; slow and fast nominal | -0.46 to +0.34% FS; -0.37 and +0.67% FS | 1.5% FS | transfer bench |
-| Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.09% FS; -0.08 and +0.02% FS | 0.5% FS | transfer bench |
-| Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.28, -0.52 / +1.08, +0.26% FS | 1.5% FS | transfer_duty bench |
+| Gain error | 30 samples at tt; slow and fast nominal | -0.44 to +0.36% FS; -0.37 and +0.89% FS | 1.5% FS | transfer bench |
+| Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.09% FS; -0.08 and +0.01% FS | 0.5% FS | transfer bench |
+| Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.30, -0.50 / +1.30, +0.48% FS | 1.5% FS | transfer_duty bench |
 | Mirror ratio change, 0.35 to 0.75 V | tt / slow / fast | 0.020 / 0.020 / 0.047% | 0.2% | mirror bench |
 | Input pin at 200 uA | slow | 0.73 V | 0.9 V | mirror bench |
-| OTA1 phase margin | tt / slow / fast | 79.0 / 87.7 / 65.0 deg | 60 deg | ota1_loop bench |
-| OTA2 phase margin | tt / slow / fast | 66.8 / 64.8 / 69.8 deg | 60 deg | ota2_loop bench |
+| OTA1 phase margin, worst of the gap and pulse states at 0, 100 and 200 uA | tt / slow / fast | 83.1 / 71.0 / 70.9 deg | 60 deg | ota1_loop bench |
+| OTA2 phase margin, worst of OUT1 at VCM2 and 0.25 V either side | tt / slow / fast | 66.8 / 64.9 / 69.9 deg | 60 deg | ota2_loop bench |
 | Gate-line driver phase margin | 0 to 200 uA, 2 and 20 pF, -40 to 105 C: tt / slow / fast | 64.5 / 66.3 / 62.1 deg | 60 deg | gate_loop bench |
 | Mirror equalizer phase margin | tt / slow / fast | 80.7 / 82.6 / 78.7 deg | 60 deg | mirror_eq_loop bench |
-| Dump hold amplifier phase margin | tt / slow / fast | 70.5 / 78.3 / 80.7 deg | 60 deg | dump_hold_loop bench |
-| Supply current at 200 uA | tt | 397.7 uA | 400 uA | supply bench |
+| Dump hold amplifier phase margin, dump and pulse states at 0, 100 and 200 uA | tt / slow / fast | 70.5 / 78.3 / 80.7 deg | 60 deg | dump_hold_loop bench |
+| Supply current at 200 uA | tt | 395.5 uA | 400 uA | supply bench |
 | DAC pulse width error | tt / slow / fast | -6.8 / -13.3 / -16.5 ps | +-100 ps | rzdrv bench |
 | Power-up, mirror output within 0.1% FS | tt / slow / fast | 16.3 / 14.8 / 11.1 us | 20 us | power_up bench |
-| Test current against the external input, 20 uA | tt / slow / fast | -0.031 / -0.014 / -0.047% FS | 0.1% FS | transfer bench |
-| Test current against the external input, 180 uA | tt / slow / fast | -0.28 / -0.22 / -0.75% FS | 0.2% FS | transfer bench |
+| Test current against the external input, 20 uA | tt / slow / fast | -0.031 / -0.014 / -0.046% FS | 0.1% FS | transfer bench |
+| Test current against the external input, 180 uA | tt / slow / fast | -0.27 / -0.22 / -0.75% FS | 0.2% FS | transfer bench |
 | Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -84.2 / -89.8 / -86.4 dBc | -80 dBc | mirror_sine bench |
-| In-band input noise, 150 Hz to 39 kHz | tt / slow / fast | 8.05 / 7.89 / 8.18 nA rms | 4.5 nA | noise bench, an estimate from .noise |
-| SNDR, -6 dBFS at 19.07 kHz, OSR 256 | tt / slow / fast | 73.17 / 73.86 / 73.80 dB | 75 dB | model bench, noise an estimate from .noise |
-| SNDR, -6 dBFS at 1.98 kHz, OSR 256 | tt / slow / fast | 73.99 / 74.52 / 73.08 dB | 75 dB | model bench, noise an estimate from .noise |
-| SNDR without noise sources, 19.07 kHz | tt / slow / fast | 88.63 / 85.28 / 87.46 dB | 85 dB | model bench |
-| Model against transistors, 512 clocks after reset | 10, 50, 90% at tt / slow / fast | 0.00 / 0.00 / 0.24% FS at most | 0.5% FS | agreement bench |
+| In-band input noise, 150 Hz to 39 kHz, DAC share weighted by 0.25 | tt / slow / fast | 8.05 / 7.89 / 8.19 nA rms | 4.5 nA | noise bench, an estimate from .noise |
+| SNDR, -6 dBFS at 19.07 kHz, OSR 256, seed 7 | tt / slow / fast | 75.71 / 75.57 / 75.36 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR, the same, worst of the seeds 7, 8 and 9 | tt / slow / fast | 74.17 / 75.06 / 73.50 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR, -6 dBFS at 1.98 kHz, OSR 256, seed 7 | tt / slow / fast | 75.57 / 75.29 / 74.92 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR without noise sources, 19.07 kHz | tt / slow / fast | 87.28 / 86.71 / 85.43 dB | 85 dB | model bench |
+| Model against transistors, 512 clocks after reset | 10, 50, 90% at tt / slow / fast | 0.00 / 0.00 / 0.49% FS at most | 0.5% FS | agreement bench |
+| Model's changes of state against the circuit's, 512 clocks | 10, 50, 90% at tt / slow / fast | 12.5 / 18.5 / 6.8% at most, at 50% | 10% | agreement bench |
 | Counter bench failures, unknown outputs after reset | Icarus | 0, 0 | 0 | counter bench |
 | Counter route violations, setup and hold slack | stock flow, slow and fast Liberty, 5% derate | 0; 18.20 / 20.26 ns; 0.543 / 0.198 ns | 0; 0 ns | flow bench |
 
-Every figure in this table comes from the `.ci/run` on a clean clone of commit 03eeafd. The transistor
+Every figure in this table comes from the `.ci/run` on a clean clone of commit 356c96b. The transistor
 figures use the core's extracted layout and the other blocks' schematics; the model figures come from
 the loop model with block parameters measured at each corner in the same run.
 
@@ -193,7 +200,7 @@ the loop model with block parameters measured at each corner in the same run.
 
 ![Integrator outputs and the bit stream at 100 uA, tt, released from reset at 0.81 us](loop_tt.png)
 
-The plot is written by `python3 doc/plots.py loop` from the loop bench's run at tt of the `.ci/run` on a clean clone of commit 03eeafd (2026-12-26), with the core from its extracted layout. During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
+The plot is written by `python3 doc/plots.py loop` from the loop bench's run at tt of the `.ci/run` on a clean clone of commit 356c96b (2026-12-26), with the core from its extracted layout. During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
 on SUM are the charge of the DAC's steering switch at each edge.
 
 ## Drawn core

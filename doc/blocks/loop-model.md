@@ -148,6 +148,26 @@ them. Figures from `signoff sim signoff/yelmon.toml agreement --corner CORNER --
 | fast | 50% | 256 / 257 | 256.00 | 216 / 230 | 6.1 |
 | fast | 90% | 420 / 422 | 419.84 | 146 / 139 | 5.0 |
 
+These figures come from the circuit with the earlier OTA1 (63 uA output source, 2.34 kOhm zero
+resistor). With OTA1 as it is now, and the front-end block run reading OTA1's crossing in the gap
+state, the `.ci/run` on a clean clone of commit 356c96b gave:
+
+| Corner | Input | Ones | Transitions | Gap, % of the circuit's |
+|---|---|---|---|---|
+| tt | 10% | 91 / 91 | 182 / 174 | 4.6 |
+| tt | 50% | 255 / 255 | 270 / 240 | 12.5 |
+| tt | 90% | 419 / 419 | 167 / 174 | 4.0 |
+| slow | 10% | 91 / 91 | 182 / 182 | 0 |
+| slow | 50% | 256 / 256 | 320 / 270 | 18.5 |
+| slow | 90% | 421 / 421 | 178 / 178 | 0 |
+| fast | 10% | 91 / 92 | 150 / 143 | 4.9 |
+| fast | 50% | 256 / 258 | 221 / 207 | 6.8 |
+| fast | 90% | 421 / 423 | 159 / 149 | 6.7 |
+
+The new OTA1 lowered the circuit's count at 50% (251 to 240 at tt, 299 to 270 at slow), and the
+model_transitions row misses there at tt and slow. The note on the model's OTA1 crossing among the
+design failures gives the attempts.
+
 One count is 0.24% of full scale against the 0.5% row. At fast and 90% the model's count lies two
 below the circuit's (0.49% FS), because the model's last bits end on two zeros. Over the 512 clocks
 the running difference of the two counts stays between -2 and +1. The reset state matters at slow:
