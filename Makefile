@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG ?= signoff/yelmon.toml
 CORNER ?= tt
 BENCHES := transfer transfer_duty mirror mirror_sine loop ota1_loop ota2_loop supply rzdrv vcm1_drop noise \
-           gate_loop mirror_eq_loop dac_charge dump_hold_loop power_up model agreement
+           gate_loop mirror_eq_loop dac_charge dump_hold_loop power_up model agreement overload
 
 .PHONY: test unit generate layout rules signoff pending crossings $(BENCHES)
 

@@ -4,7 +4,7 @@ yelmon input mirror with a -6 dBFS sine: harmonics from the gate line's charging
 .include spice/yelmon_support.spice
 .include spice/yelmon_bias.spice
 .include spice/yelmon_testsrc.spice
-.param fin=19k
+.param fin=19k cpd=2p
 
 vdd vdd 0 {vdd}
 
@@ -17,7 +17,7 @@ cirefsource irefsource 0 1p
 * photodiode returned to its own source, 100 +- 50 uA
 vpd pdsupply 0 {vdd}
 ipd pdsupply iin sin(100u 50u {fin})
-cpd iin pdsupply 2p
+cpd iin pdsupply {cpd}
 vparam_fin pfin 0 {fin}
 
 * mode pins low through 50 Ohm, so the input reaches the mirror through the swap switch

@@ -2,6 +2,7 @@
 """Datasheet plots from signoff's run folders.
 
 python3 doc/plots.py loop LOOP_RUN_FOLDER OUTPUT.png
+python3 doc/plots.py overload OVERLOAD_RUN_FOLDER OUTPUT.png
 python3 doc/plots.py spectrum MODEL_RUN_FOLDER OUTPUT.png
 python3 doc/plots.py transfer OUTPUT.png MODEL_RUN_FOLDER... [--circuit AGREEMENT_RUN_FOLDER...]
 """
@@ -20,6 +21,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bitstream  # noqa: E402
+import overload  # noqa: E402
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -46,6 +48,49 @@ def loop_plot(folder, output):
     axes[1].plot(time_us, [bit[i] for i in rows], color="black", linewidth=0.8)
     axes[1].set_ylabel("BIT (V)")
     axes[1].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def overload_plot(folder, output, average=32):
+    print(f"reading {folder}")
+    meta = bitstream.read_meta(os.path.join(folder, "overload.meta"))
+    waves = bitstream.read_waves(os.path.join(folder, "overload.dat"))
+    step = overload.step_index(meta)
+    bits = bitstream.decisions(meta, waves, step + overload.WAIT + overload.WINDOW)
+    first = bitstream.first_decision(meta)
+    period = meta["period"]
+
+    # Show 40 clocks before the step to the end of the counted window
+    start = first + (step - 40) * period
+    stop = first + len(bits) * period
+    rows = [i for i, t in enumerate(waves["time"]) if start <= t <= stop]
+    time_us = [waves["time"][i] * 1e6 for i in rows]
+    window_us = [(first + (step + overload.WAIT) * period) * 1e6, stop * 1e6]
+
+    # Average the bits over the clocks before each decision
+    clocks = range(step - 40, len(bits))
+    decided_us = [(first + k * period) * 1e6 for k in clocks]
+    running = [sum(bits[k - average + 1:k + 1]) / average for k in clocks]
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True, height_ratios=[3, 2, 1])
+    for stem, label in (("out1", "OUT1"), ("out2", "OUT2")):
+        wave = bitstream.find(waves, stem)
+        axes[0].plot(time_us, [wave[i] for i in rows], label=label, linewidth=0.9)
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper right", ncol=2, fontsize=8)
+    axes[1].plot(decided_us, running, color="black", linewidth=0.9, label=f"mean of the last {average} bits")
+    axes[1].axhline(meta["ideal"], color="grey", linestyle=":", linewidth=0.8)
+    axes[1].set_ylabel("density")
+    axes[1].legend(loc="upper right", fontsize=8)
+    bit = bitstream.find(waves, "bit")
+    axes[2].plot(time_us, [bit[i] for i in rows], color="black", linewidth=0.4)
+    axes[2].set_ylabel("BIT (V)")
+    axes[2].set_xlabel("time (us)")
+    for axis in axes:
+        axis.axvline(meta["step"] * 1e6, color="grey", linestyle="--", linewidth=0.8)
+        axis.axvspan(*window_us, color="grey", alpha=0.12, linewidth=0)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")
@@ -125,6 +170,8 @@ def main():
     kind = sys.argv[1]
     if kind == "loop":
         loop_plot(sys.argv[2], sys.argv[3])
+    elif kind == "overload":
+        overload_plot(sys.argv[2], sys.argv[3])
     elif kind == "spectrum":
         spectrum_plot(sys.argv[2], sys.argv[3])
     elif kind == "transfer":
