@@ -627,5 +627,6 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - The open list's test_pin_shunt item, from a hand deck of an earlier circuit, disagrees with a
        whole-loop run in test mode with 200 uA driven into IIN at slow (-0.28% FS).
      - Minor
-     - Left to the next work on the front end, which adds a row for test mode with the photodiode on.
-     - None yet. Listed.
+     - None needed. The row test_mode_driven holds test mode with 200 uA at IIN.
+     - Loop bench, row test_mode_driven: -0.28 and +0.04% FS at slow, -0.28 and -0.21% FS at fast
+       (TSEL low and high, extracted core, outside CI). Met.

@@ -61,14 +61,33 @@ The counter is a synthesized block (yelmon_counter) clocked by CLK, with BIT as 
 | Temperature | -40 to 105 C |
 | Clock | 20 MHz, 50 +- 0.1% duty cycle |
 | Reference | 12.5 uA from a source with at least 1 GOhm of shunt resistance |
-| Photodiode capacitance | 2 pF for the harmonic figure below; the input loop is stable up to 20 pF |
+| Photodiode capacitance | at most 8 pF for the second harmonic below -80 dBc; the input loop is stable up to 20 pF |
 | Power-up | RST held for at least 20 us after VDD and IREF are up |
 
 After a 1 us ramp of VDD and IREF the mirror output is within 0.1% of full scale of its final value
 after 16.3 us at tt, because VBP slews on the 12.5 uA reference alone and the gate line then falls
-through its follower's sink. With a 20 pF photodiode the second harmonic of a -6 dBFS sine at 19 kHz
-rises to about -71 dBc at fast (-76 dBc at tt), because the photodiode's own capacitance draws a
-current that follows the input node.
+through its follower's sink.
+
+The photodiode's own capacitance draws a current that follows the input node, and that current adds
+to the second harmonic of the mirror output. Keep the photodiode at or below 8 pF if you need the
+harmonic of a -6 dBFS sine at 19 kHz below -80 dBc at every corner, which the 75 dB SNDR needs:
+
+| Photodiode capacitance | tt | slow | fast |
+|---|---|---|---|
+| 2 pF | -84.2 | -89.8 | -86.4 dBc |
+| 5 pF | -88.1 | -99.4 | -83.9 dBc |
+| 8 pF | -90.0 | -98.6 | -80.5 dBc |
+| 9 pF | -89.2 | -94.4 | -79.5 dBc |
+| 10 pF | -88.0 | -91.6 | -78.6 dBc |
+| 15 pF | -81.9 | -84.0 | -74.9 dBc |
+| 20 pF | -77.9 | -80.0 | -72.2 dBc |
+
+Fast sets the limit. Beyond 8 pF the harmonic at fast rises past -80 dBc (-79.5 dBc at 9 pF) and
+reaches -72.2 dBc at 20 pF, where tt misses too (-77.9 dBc). At tt and slow the
+photodiode's share first cancels part of the harmonic left at 2 pF, which has the opposite sign
+there. The figures come from the mirror_sine bench (`signoff sim signoff/yelmon.toml mirror_sine
+--corner CORNER --samples 0 --at cpd=...`) at commit 81874cb, outside CI, with the drawn core from
+its extracted layout and the test source, support and bias cells from their schematics.
 
 ## Transfer
 
@@ -136,6 +155,11 @@ With TEST high, the swap switch opens, an NMOS shunts the IIN pin to VSS, and th
 20 uA (TSEL low) or 180 uA (TSEL high) into the mirror, copied from the reference. The densities are
 0.18 and 0.82.
 
+You can leave the laser running during the test. With 200 uA still driven into IIN through the
+photodiode's 2 pF, the shunt holds the pin at 0.47 V at slow and 0.16 V at fast, and the 512-clock
+means after reset stay within 0.3% FS of the test densities (the row with 200 uA at IIN below, from
+the loop bench at `--at level=1 --at test=1 --at tsel=0` and `tsel=1`, commit 81874cb, outside CI).
+
 To test a part, set TEST and TSEL, release RST as above, and assert START for one clock. The counter
 ignores 64 clocks while the loop settles, sums BIT over the next 4096 clocks, and raises DONE 4160
 clocks (208 us) after START, with PASS high when LIM_LO <= COUNT <= LIM_HI. DONE, PASS and COUNT hold
@@ -147,6 +171,7 @@ offset and gain from the two counts as from the 10% and 90% points of the transf
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
 | Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | -0.28 and -0.45% FS | +-1% FS |
+| Bitstream mean error in test mode, 200 uA at IIN | TSEL low and high, 512 clocks after reset, slow and fast (transistors) | slow -0.28 and +0.04% FS, fast -0.28 and -0.21% FS | +-1% FS |
 | Test current against the external input, 20 uA | tt, slow, fast (transistors) | -0.031, -0.014, -0.046% FS | 0.1% FS |
 | Test current against the external input, 180 uA | tt, slow, fast (transistors) | -0.27, -0.22, -0.75% FS (missed) | 0.2% FS |
 | Counter bench failures | test mode through the loop model, limits around, at and one count off the count, streams of known count | 0 | 0 |
@@ -159,6 +184,34 @@ IREF in normal mode, which the external input does not share: a tester should al
 of full scale at tt and -0.75% at fast in the high reading. The counter is placed and routed by the
 kit's stock OpenROAD flow (29 flip-flops, 416 cells and a die of 23,838 um^2 in the run that the counter's note describes). See doc/blocks/counter.md for its timing.
 
+## Overload
+
+An input above full scale asks for a density above one. The bit stays at 1, and both integrators run
+to their rails within about 60 clocks. When the input returns into range, OUT1 must first slew back
+from its rail, so the bit stays at 1 for 26 to 29 more clocks before the loop finds its state again.
+A mean that starts after the test counter's 64-clock wait is within one count of the ideal at every
+corner. After an overload, discard at least 64 clocks before you average.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Bitstream mean error, 256 clocks from 64 clocks after the step | +0.49 | -0.49 | +0.49% FS | +-1% FS |
+| Longest run of ones after the step | 28 | 29 | 26 | |
+| OUT1, lowest and highest | 0.074, 1.229 | 0.026, 1.114 | 0.183, 1.345 V | |
+| OUT2, lowest and highest | 0.200, 0.874 | 0.085, 0.760 | 0.324, 0.838 V | |
+
+The loop is held at 250 uA (125% of full scale) for 300 clocks from the release of reset, and the
+input then steps to 100 uA through the same photodiode capacitance. One count in 256 clocks is
+0.49% FS. The figures come from the whole circuit on transistors, with the drawn core from its
+extracted layout and the other blocks from their schematics, in the overload bench's runs at each
+corner (`signoff sim signoff/yelmon.toml overload --corner CORNER --samples 0`) at commit 81874cb,
+outside CI.
+
+![OUT1, OUT2, the running density and the bits around the step from 250 to 100 uA, tt](overload_tt.png)
+
+The plot is written by `python3 doc/plots.py overload` from the overload bench's run at tt named
+above. The dashed line is the step, and the shaded span is the 256-clock window. The middle trace is
+the mean of the last 32 bits, against the ideal density of 0.5.
+
 ## Performance
 
 | Parameter | Condition | Figure | Limit | Run |
@@ -166,6 +219,8 @@ kit's stock OpenROAD flow (29 flip-flops, 416 cells and a die of 23,838 um^2 in 
 | Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / +0.49% FS | +-1% FS | loop bench |
 | Longest run of equal bits at 100 uA | tt / slow / fast | 3 / 4 / 4 | 5 | loop bench |
 | Test mode, 20 and 180 uA | 512 clocks after reset, tt | -0.28 / -0.45% FS | +-1% FS | loop bench |
+| Test mode with 200 uA at IIN, 20 and 180 uA | 512 clocks after reset, slow / fast | -0.28, +0.04 / -0.28, -0.21% FS | +-1% FS | loop bench, outside CI |
+| Recovery from 250 uA to 100 uA | 256 clocks from 64 clocks after the step, tt / slow / fast | +0.49 / -0.49 / +0.49% FS | +-1% FS | overload bench, outside CI |
 | Gain error | 30 samples at tt; slow and fast nominal | -0.44 to +0.36% FS; -0.37 and +0.89% FS | 1.5% FS | transfer bench |
 | Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.09% FS; -0.08 and +0.01% FS | 0.5% FS | transfer bench |
 | Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.30, -0.50 / +1.30, +0.48% FS | 1.5% FS | transfer_duty bench |
@@ -192,7 +247,8 @@ kit's stock OpenROAD flow (29 flip-flops, 416 cells and a die of 23,838 um^2 in 
 | Counter bench failures, unknown outputs after reset | Icarus | 0, 0 | 0 | counter bench |
 | Counter route violations, setup and hold slack | stock flow, slow and fast Liberty, 5% derate | 0; 18.20 / 20.26 ns; 0.543 / 0.198 ns | 0; 0 ns | flow bench |
 
-Every figure in this table comes from the `.ci/run` on a clean clone of commit 356c96b. The transistor
+Every figure in this table except the two rows marked outside CI comes from the `.ci/run` on a clean
+clone of commit 356c96b. Those two come from `signoff sim` runs at commit 81874cb. The transistor
 figures use the core's extracted layout and the other blocks' schematics; the model figures come from
 the loop model with block parameters measured at each corner in the same run.
 
