@@ -41,13 +41,13 @@ xw_vbpc vbpc 0 cparasitic c=60f
 esum sum 0 vcm1 0 1
 
 * blocks, with MO_G split at the probe
-xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
+xtestsrc vdd 0 iin iin_int test tsel vbp vbpc mi_x yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
 * first guess of the operating point on the core's high-impedance nodes; without it ngspice's gmin
 * stepping failed on some mismatch samples of the extracted core
 .nodeset v(iin_int)={0.44*vdd} v(igate)={0.2*vdd} v(vbp)={0.45*vdd}
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mogs steer sum 0 dacon daconb hold hold yelmon_support
-xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mogs steer sum 0 dacon daconb hold hold vbpb yelmon_support
+xbias vdd 0 vbpb vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 
 * Tian probe between the support cell's output and the core
 vprobe mo_g mogs dc 0 ac 1

@@ -27,13 +27,13 @@ vtsel tselsource 0 0
 rtsel tselsource tsel 50
 
 * test source and core with the DAC on the dump node
-xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
+xtestsrc vdd 0 iin iin_int test tsel vbp vbpc mi_x yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
 * first guess of the operating point on the core's high-impedance nodes; without it ngspice's gmin
 * stepping failed on some mismatch samples of the extracted core
 .nodeset v(iin_int)={0.44*vdd} v(igate)={0.2*vdd} v(vbp)={0.45*vdd}
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold yelmon_support
-xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum 0 dacon daconb hold hold vbpb yelmon_support
+xbias vdd 0 vbpb vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 rdacon dacon 0 50
 vdaconb daconbsource 0 {vdd}
 rdaconb daconbsource daconb 50

@@ -47,11 +47,11 @@ xw_rstb RSTB 0 cparasitic c=40f
 xw_bit BIT 0 cparasitic c=25f
 
 * input path, the mirror output read at the core's SUM pin
-xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
+xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC MI_X yelmon_testsrc
 xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM_CORE yelmon_core
 vmirror SUM SUM_CORE 0
-xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM 0 DACON DACONB HOLD HOLD yelmon_support
-xbias VDD 0 VBP VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
+xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM 0 DACON DACONB HOLD HOLD VBPB yelmon_support
+xbias VDD 0 VBPB VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 
 * integrators, held by the reset switches, and the quantizer with its DAC drive
 xota1 VDD 0 VCM1 SUM OUT1 IB1 yelmon_ota1

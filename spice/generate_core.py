@@ -38,10 +38,25 @@ def pstack(name, d, g, top, w, l, ng, mid):
     # two long PMOS in series, the pair acting as one device of twice the length
     return mos(name + 'a', mid, g, top, 'VDD', 'pmos', w, l, ng) + "\n" + mos(name + 'b', d, g, mid, 'VDD', 'pmos', w, l, ng)
 
-def pmos_unit(prefix, drain):
-    # 12.5 uA source from VBP: two 60/10 PMOS in series (1200 um^2) under an 85/2 cascode on VBPC
-    return (pstack(prefix, prefix + '_c', 'VBP', 'VDD', 60, 10, 10, prefix + '_m') + "\n" +
-            mos(prefix + 'c', drain, 'VBPC', prefix + '_c', 'VDD', 'pmos', 85, 2, 10))
+def resistor(name, a, b, w, l):
+    # kit rppd, its body on VSS
+    return f"x{name} {a} {b} VSS rppd w={w:g}u l={l:g}u"
+
+def degenerated(prefix, drain, gate, scale=1.0, cascode=True):
+    # unit source: rppd from VDD, one PMOS, and its cascode on VBPC; scale multiplies the widths
+    w, l, ng = UNIT_PMOS
+    lines = [resistor(prefix + 'r', 'VDD', prefix + '_s', RESISTOR_WIDTH.get(scale, UNIT_R[0] * scale), UNIT_R[1])]
+    if not cascode:
+        lines.append(mos(prefix, drain, gate, prefix + '_s', 'VDD', 'pmos', w * scale, l, round(ng * scale)))
+        return "\n".join(lines)
+    cw, cl, cng = UNIT_CASCODE
+    lines.append(mos(prefix, prefix + '_c', gate, prefix + '_s', 'VDD', 'pmos', w * scale, l, round(ng * scale)))
+    lines.append(mos(prefix + 'c', drain, 'VBPC', prefix + '_c', 'VDD', 'pmos', cw * scale, cl, round(cng * scale)))
+    return "\n".join(lines)
+
+def pmos_unit(prefix, drain, cascode=True):
+    # 12.5 uA source from VBP
+    return degenerated(prefix, drain, 'VBP', 1.0, cascode)
 
 def nmos_inputs(prefix, count, drain, line, bottom, cascode):
     # input units of a cascoded NMOS mirror, their bottoms on the gate line and their drains joined
@@ -55,13 +70,13 @@ def nmos_output(prefix, line, out, bottom, cascode):
             mos(prefix + 'c', out, prefix + '_g', prefix + '_x', 'VSS', 'nmos', *cascode))
 
 def equalizer(prefix, reference, sensed, gate):
-    # five-transistor amplifier that drives gate until sensed equals reference; 2.5 uA tail from VBP
+    # five-transistor amplifier that drives gate until sensed equals reference; 2.5 uA tail from VBPB
     return "\n".join([
-        pstack(prefix + 't', prefix + '_s', 'VBP', 'VDD', 12, 10, 2, prefix + 't_m'),
-        mos(prefix + 'p1', prefix + '_d', reference, prefix + '_s', 'VDD', 'pmos', 4, 10, 1),
-        mos(prefix + 'p2', gate, sensed, prefix + '_s', 'VDD', 'pmos', 4, 10, 1),
-        mos(prefix + 'n1', prefix + '_d', prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
-        mos(prefix + 'n2', gate, prefix + '_d', 'VSS', 'VSS', 'nmos', 4, 10, 1),
+        pstack(prefix + 't', prefix + '_s', 'VBPB', 'VDD', 12, 10, 2, prefix + 't_m'),
+        mos(prefix + 'p1', prefix + '_d', reference, prefix + '_s', 'VDD', 'pmos', *EQ_DEVICE),
+        mos(prefix + 'p2', gate, sensed, prefix + '_s', 'VDD', 'pmos', *EQ_DEVICE),
+        mos(prefix + 'n1', prefix + '_d', prefix + '_d', 'VSS', 'VSS', 'nmos', *EQ_DEVICE),
+        mos(prefix + 'n2', gate, prefix + '_d', 'VSS', 'VSS', 'nmos', *EQ_DEVICE),
     ])
 
 def dump_hold():
@@ -72,8 +87,8 @@ def dump_hold():
         "* dump state. At fast that is below SUM, so the node rose 51 mV at each pulse and the charge",
         "* for the rise went to the dump (1.7% of the pulse). Both switches now see the same drain",
         "* voltage, so the node stays put. The pair senses SUM itself because the cell has no VCM1.",
-        "* tail, a short 2.5 uA copy that adds little gate to VBP",
-        mos('dht', 'dump_tail', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_TAIL),
+        "* tail, a short 2.5 uA copy",
+        mos('dht', 'dump_tail', 'VBPB', 'VDD', 'VDD', 'pmos', *HOLD_TAIL),
         "* pair in its own well, for headroom at slow",
         "* The pair senses the held node through HOLD_SENSE, which every netlist joins to HOLD outside",
         "* the cell, so that the loop bench can open the loop there.",
@@ -85,7 +100,7 @@ def dump_hold():
         "* standing 2.5 uA into the dump node",
         "* Feed the node while the pulse is on, when the switch brings it nothing. Without it the sink",
         "* pulled the dump node to -0.26 V during each pulse.",
-        mos('dhb', 'HOLD', 'VBP', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
+        mos('dhb', 'HOLD', 'VBPB', 'VDD', 'VDD', 'pmos', *HOLD_BIAS),
         "* sink, short and wide for the 65 uA of the dump state at a low gate voltage",
         mos('dhs', 'HOLD', 'dump_gate', 'DUMP', 'VSS', 'nmos', *HOLD_SINK),
         "* Miller capacitor, 0.1 pF, with a 40 kOhm rppd in series",
@@ -98,6 +113,22 @@ def dump_hold():
     ])
 
 # ------------------------------------------------------------------ sizes
+# current-source unit: rppd width and length (17.5 kOhm, 0.22 V at 12.5 uA), PMOS, cascode
+UNIT_R = (2, 135)
+UNIT_PMOS = (128, 8, 20)
+UNIT_CASCODE = (85, 2, 10)
+
+# resistor widths of the scaled units: the rppd's head resistance makes a 3.2 um resistor conduct
+# 0.22% less than 1.6 times a 2 um one, and 3.205 um puts the test units within 0.07% of 1.6
+RESISTOR_WIDTH = {1.6: 3.205}
+
+# VBPB line: replica scale of the VBNC branch, its resistor, VBNC diode and its twin
+VBNC_SCALE = 0.2
+VBNC_R = (0.5, 168.75)
+VBNC_DIODE = (1, 4, 1)
+
+# Vds equalizer pair and load
+EQ_DEVICE = (4, 10, 1)
 # gate-line follower, its sink and diode, and the feedforward capacitor's side (one 30 pF plate)
 FOLLOWER = (30, 10, 3)
 SINK_DIODE = (160, 10, 16)
@@ -111,8 +142,7 @@ SHAPE_DEVICE = (5, 10, 1)
 SHAPE_RESISTOR_L = 18.38
 SHAPE_PMOS = (4, 4, 1)
 
-# cascode bias diode length, output cascode, and the swap gate's PMOS and NMOS
-NBD_L = 4
+# output cascode, and the swap gate's PMOS and NMOS
 OUTPUT_CASCODE = (40, 2, 4)
 SWAP_P = (100, 0.13, 10)
 SWAP_N = (2, 0.13, 1)
@@ -132,8 +162,10 @@ L = header("yelmon converter core")
 A = L.append
 A(".subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM")
 A("")
-A("* reference unit, 12.5 uA at 0.25 V overdrive; two 60/10 devices in series give 1200 um^2,")
-A("* and the 85/2 cascode is 170 um^2 so that the pedestal copy can stay a twin")
+A("* reference unit, 12.5 uA through 17.5 kOhm (0.22 V) and a 128/8 PMOS under an 85/2 cascode")
+A("* The resistor's drop, not the device's overdrive, sets the unit's white noise (4kT/R for gm*R near")
+A("* 3), and it divides the flicker noise by (1 + gm*R)^2. The reference's noise reaches the five DAC")
+A("* units coherently, so it set three quarters of the DAC's noise with the undegenerated pair.")
 A(pmos_unit('ref', 'IREF'))
 A("* join IREF and VBP, the unit's gate line")
 A("xtie IREF VBP VSS rppd w=2u l=1u")
@@ -143,16 +175,21 @@ for i in range(1, 6):
     A(pmos_unit(f'dac{i}', 'STEER'))
 A("")
 A("* pedestal, two twins of a DAC unit into the mirror input, 25 uA that the mirror divides to 3.125 uA")
+A("* The twins have no cascode, because the input node reaches 0.73 V at slow with 200 uA and leaves")
+A("* them about 0.35 V. The resistor keeps their output resistance high without it.")
 A("* The mirror never runs below 25 uA, so its input units stay above their zero-Vgs current at fast")
 A("* (about 2.5 uA each, the long NMOS threshold near 0.08 V at 105 C), where an empty mirror")
 A("* leaves its output unit carrying about 0.5 uA of its own.")
-A(pmos_unit('ped1', 'IIN_INT'))
-A(pmos_unit('ped2', 'IIN_INT'))
+A(pmos_unit('ped1', 'IIN_INT', cascode=False))
+A(pmos_unit('ped2', 'IIN_INT', cascode=False))
 A("")
 A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2")
 A("* The cascode drains take the input current and the bottoms' gates hang on IGATE, which the")
-A("* support cell drives.")
-A(nmos_inputs('mi', 8, 'IIN_INT', 'IGATE', (120, 10, 12), (100, 2, 10)).replace('mi1_x', 'MI_X'))
+A("* support cell drives. The bottoms' drains are joined as MI_X, where the test units feed in.")
+inputs = nmos_inputs('mi', 8, 'IIN_INT', 'IGATE', (120, 10, 12), (100, 2, 10))
+for i in range(1, 9):
+    inputs = inputs.replace(f'mi{i}_x', 'MI_X')
+A(inputs)
 A("")
 A("* mirror output unit, Iin/8 out of SUM, its 40/2 cascode on the equalizer")
 A(nmos_output('mo', 'IGATE', 'SUM', (120, 10, 12), OUTPUT_CASCODE).replace('mo_x', 'MO_X').replace('mo_g', 'MO_G'))
@@ -162,7 +199,7 @@ write_cell('yelmon_core', L)
 L = header("yelmon core support circuits")
 A = L.append
 A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP")
-A("+ DACON DACONB HOLD HOLD_SENSE")
+A("+ DACON DACONB HOLD HOLD_SENSE VBPB")
 A("")
 A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
 A("* The dump switch drains into HOLD, which the amplifier below holds at SUM.")
@@ -172,12 +209,19 @@ A("xcsteer STEER VSS cparasitic c=30f")
 A("")
 A(dump_hold())
 A("")
-A("* cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast")
+A("* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1/4 NMOS diode; 0.46 V at tt")
 A("* The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's")
 A("* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.")
-A(pstack('nb', 'VBNC', 'VBP', 'VDD', 12, 10, 2, 'nb_m'))
-A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', 1, NBD_L, 1))
+A(degenerated('nb', 'VBNC', 'VBP', VBNC_SCALE, cascode=False).replace(
+    f"w={UNIT_R[0] * VBNC_SCALE:g}u l={UNIT_R[1]:g}u", f"w={VBNC_R[0]:g}u l={VBNC_R[1]:g}u"))
+A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', *VBNC_DIODE))
 A("xcvbnc VBNC VSS cparasitic c=30f")
+A("")
+A("* bias line for the plain copies, a 2.5 uA twin of the VBNC diode into a PMOS diode")
+A("* The diode has the current density of the undegenerated reference that these copies were sized")
+A("* against, so VBPB sits where that reference held VBP and each copy keeps its current.")
+A(mos('nbt', 'VBPB', 'VBNC', 'VSS', 'VSS', 'nmos', *VBNC_DIODE))
+A(pstack('pb', 'VBPB', 'VBPB', 'VDD', 12.5, 10, 2, 'pb_m'))
 A("")
 A("* gate-line driver: a source follower from the input node charges IGATE (about 100 pF of gate)")
 A("* from VDD, and its Vgs lifts the cascode drains 0.29 V (fast) to 0.37 V (slow) above IGATE at 100 uA")
@@ -186,7 +230,7 @@ A("")
 A("* follower sink, 7.5 uA from a 1.25 uA copy into its own wide diode, six times narrower")
 A("* Wide and long so that it stays near saturation with IGATE at 0.07 V at fast. A 3/2 sink on")
 A("* VBNC sat in triode there, and its current followed IGATE into the follower's Vgs.")
-A(pstack('gb', 'gbias', 'VBP', 'VDD', 6, 10, 1, 'gb_m'))
+A(pstack('gb', 'gbias', 'VBPB', 'VDD', 6, 10, 1, 'gb_m'))
 A(mos('gd', 'gbias', 'gbias', 'VSS', 'VSS', 'nmos', *SINK_DIODE))
 A(mos('gs', 'IGATE', 'gbias', 'VSS', 'VSS', 'nmos', *SINK))
 A("")
@@ -197,7 +241,7 @@ A("* its current joins the sink in inverse proportion to the mirror current, the
 A("* as IGATE rises, and Cff's current cancels the bend of the input node's other capacitance.")
 A("* The 25 kOhm resistor keeps this positive feedback below the follower's gm near zero input,")
 A("* where it still costs the gate-line loop about 3 degrees.")
-A(pstack('gt', 'gtop', 'VBP', 'VDD', 3, 10, 1, 'gt_m'))
+A(pstack('gt', 'gtop', 'VBPB', 'VDD', 3, 10, 1, 'gt_m'))
 A(mos('gtd', 'gtop', 'gtop', 'gmid', 'VSS', 'nmos', *SHAPE_TOP))
 A(mos('gtr', 'gmid', 'gmid', 'VSS', 'VSS', 'nmos', *SHAPE_REPLICA))
 A(mos('gx', 'gx_d', 'gtop', 'gx_s', 'VSS', 'nmos', *SHAPE_DEVICE))
@@ -226,7 +270,7 @@ write_cell('yelmon_support', L)
 # ------------------------------------------------------------------ test source
 L = header("yelmon test-mode input source")
 A = L.append
-A(".subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC")
+A(".subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC MI_X")
 A("")
 A("* mode inverters")
 A(mos('it_n', 'TESTB', 'TEST', 'VSS', 'VSS', 'nmos', 1, 0.13))
@@ -263,16 +307,16 @@ A("* parked line into VBP at fast and lowered every copy of VBP by 0.27% against
 A(mos('tgp', 'VBT', 'TESTB', 'VBP', 'VDD', 'pmos', 2, 1))
 A(mos('tgu', 'VBT', 'TEST', 'VDD', 'VDD', 'pmos', 1, 0.13))
 A("")
-A("* 20 uA units, 96/10 in series pairs with 136/2 cascodes: the DAC unit's length, finger")
-A("* width and current density, so the test currents keep 1.6 and 14.4 times IREF")
-A(pstack('tl', 'tl_c', 'VBT', 'VDD', 96, 10, 16, 'tl_m'))
-A(mos('tlc', 'tl_o', 'VBPC', 'tl_c', 'VDD', 'pmos', 136, 2, 16))
+A("* 20 uA units, DAC units scaled by 1.6 in resistor and device width at the same finger width,")
+A("* so the test currents keep 1.6 and 14.4 times IREF")
+A(degenerated('tl', 'tl_o', 'VBT', 1.6))
 for i in range(1, 9):
-    A(pstack(f'th{i}', f'th{i}_c', 'VBT', 'VDD', 96, 10, 16, f'th{i}_m'))
-    A(mos(f'th{i}c', 'th_o', 'VBPC', f'th{i}_c', 'VDD', 'pmos', 136, 2, 16))
+    A(degenerated(f'th{i}', 'th_o', 'VBT', 1.6))
 A("")
-A("* select switches: 20 uA with TEST, 160 uA more with TEST and TSEL")
-A(mos('sl', 'IIN_INT', 'TESTB', 'tl_o', 'VDD', 'pmos', 20, 0.3, 2))
+A("* select switches into the mirror's bottom drains: 20 uA with TEST, 160 uA more with TEST and TSEL")
+A("* MI_X sits near 0.2 V, so the degenerated units keep their headroom, and the input cascodes")
+A("* carry only the pedestal in test mode.")
+A(mos('sl', 'MI_X', 'TESTB', 'tl_o', 'VDD', 'pmos', 20, 0.3, 2))
 A(mos('sh1', 'th_s', 'TESTB', 'th_o', 'VDD', 'pmos', 100, 0.3, 10))
-A(mos('sh2', 'IIN_INT', 'TSELB', 'th_s', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('sh2', 'MI_X', 'TSELB', 'th_s', 'VDD', 'pmos', 100, 0.3, 10))
 write_cell('yelmon_testsrc', L)

@@ -3,11 +3,11 @@
 .subckt yelmon VDD VSS IIN IREF CLK RST TEST TSEL BIT
 
 * input path
-xtestsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC yelmon_testsrc
+xtestsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC MI_X yelmon_testsrc
 xcore VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM yelmon_core
 xsupport VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM VSS DACON DACONB HOLD HOLD
-+ yelmon_support
-xbias VDD VSS VBP VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
++ VBPB yelmon_support
+xbias VDD VSS VBPB VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 
 * loop filter and integrators
 xota1 VDD VSS VCM1 SUM OUT1 IB1 yelmon_ota1

@@ -3,7 +3,7 @@
 .subckt yelmon_bias VDD VSS VBP VBPC IB1 IB2 VCM1 VCM2
 
 * OTA bias currents, about 12.3 uA for OTA1 and 6.2 uA for OTA2
-* W/L 3.15 against the reference stack's 3, at 1/24 of its area, so the short copy carries about
+* W/L 3.15 against the VBPB diode's 0.6 at 2.5 uA, at 1/24 of its area, so the short copy carries about
 * 12.3 uA. The OTAs need no better than 5%. OTA2 takes half, into one diode of its tail's unit, to
 * keep the supply within its limit.
 xmib1 ib1x VBP VDD VDD sg13_lv_pmos w=12.6u l=4u ng=2 as=2.394p ad=2.394p ps=14.68u pd=13.36u
@@ -12,12 +12,14 @@ xmib2 ib2x VBP VDD VDD sg13_lv_pmos w=6.3u l=4u ng=1 as=2.142p ad=2.142p ps=13.2
 xmib2c IB2 VBPC ib2x VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS cascode gate bias
-* quarter copy of the reference stack's W/L, about 3 uA
+* quarter copy of the VBPB diode's current density, about 3 uA
 xmcq cq VBP VDD VDD sg13_lv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmcnd cq cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcnm VBPC cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* weak diode: the reference stack keeps 0.08 to 0.12 V above its Vdsat at slow, tt and fast
-xmcd VBPC VBPC VDD VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* weak diode under a 49 kOhm rppd (0.15 V at 3 uA), so the cascode gate follows the degenerated
+* units down and the unit's device and cascode share the headroom at slow
+xmcr VDD mcr VSS rppd w=0.5u l=95u
+xmcd VBPC VBPC mcr VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * common-mode references
 * rppd string of 10 kOhm units, 6 uA: VCM1 = 0.3625 VDD, VCM2 = 0.45 VDD

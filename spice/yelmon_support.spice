@@ -1,7 +1,7 @@
 * yelmon core support circuits
 * Written by spice/generate_core.py; change the script, not this file.
 .subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP
-+ DACON DACONB HOLD HOLD_SENSE
++ DACON DACONB HOLD HOLD_SENSE VBPB
 
 * steering pair, short and wide so the steering node stays near 0.58 V at slow
 * The dump switch drains into HOLD, which the amplifier below holds at SUM.
@@ -16,8 +16,8 @@ xcsteer STEER VSS cparasitic c=30f
 * dump state. At fast that is below SUM, so the node rose 51 mV at each pulse and the charge
 * for the rise went to the dump (1.7% of the pulse). Both switches now see the same drain
 * voltage, so the node stays put. The pair senses SUM itself because the cell has no VCM1.
-* tail, a short 2.5 uA copy that adds little gate to VBP
-xdht dump_tail VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
+* tail, a short 2.5 uA copy
+xdht dump_tail VBPB VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * pair in its own well, for headroom at slow
 * The pair senses the held node through HOLD_SENSE, which every netlist joins to HOLD outside
@@ -34,7 +34,7 @@ xdhn2 dump_gate dump_load VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 * standing 2.5 uA into the dump node
 * Feed the node while the pulse is on, when the switch brings it nothing. Without it the sink
 * pulled the dump node to -0.26 V during each pulse.
-xdhb HOLD VBP VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
+xdhb HOLD VBPB VDD VDD sg13_lv_pmos w=2.5u l=4u ng=1
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * sink, short and wide for the 65 uA of the dump state at a low gate voltage
 xdhs HOLD dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
@@ -47,16 +47,25 @@ xdhs HOLD dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
 xdhc dump_gate dump_zero cap_cmim w=8.16u l=8.16u
 xdhr dump_zero HOLD VSS rppd w=0.5u l=76.92u
 
-* cascode gate bias, a 2.5 uA PMOS copy into a 1/4 NMOS diode; 0.46 V at tt, 0.51 V at slow, 0.42 V at fast
+* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1/4 NMOS diode; 0.46 V at tt
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
 * 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.
-xnba nb_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xnbb VBNC VBP nb_m VDD sg13_lv_pmos w=12u l=10u ng=2
-+ as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xnbr VDD nb_s VSS rppd w=0.5u l=168.75u
+xnb VBNC VBP nb_s VDD sg13_lv_pmos w=25.6u l=8u ng=4
++ as=6.784p ad=4.864p ps=40.52u pd=27.12u
 xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcvbnc VBNC VSS cparasitic c=30f
+
+* bias line for the plain copies, a 2.5 uA twin of the VBNC diode into a PMOS diode
+* The diode has the current density of the undegenerated reference that these copies were sized
+* against, so VBPB sits where that reference held VBP and each copy keeps its current.
+xnbt VBPB VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpba pb_m VBPB VDD VDD sg13_lv_pmos w=12.5u l=10u ng=2
++ as=4.25p ad=2.375p ps=26.36u pd=13.26u
+xpbb VBPB VBPB pb_m VDD sg13_lv_pmos w=12.5u l=10u ng=2
++ as=4.25p ad=2.375p ps=26.36u pd=13.26u
 
 * gate-line driver: a source follower from the input node charges IGATE (about 100 pF of gate)
 * from VDD, and its Vgs lifts the cascode drains 0.29 V (fast) to 0.37 V (slow) above IGATE at 100 uA
@@ -66,9 +75,9 @@ xgf VDD IIN_INT IGATE VSS sg13_lv_nmos w=30u l=10u ng=3
 * follower sink, 7.5 uA from a 1.25 uA copy into its own wide diode, six times narrower
 * Wide and long so that it stays near saturation with IGATE at 0.07 V at fast. A 3/2 sink on
 * VBNC sat in triode there, and its current followed IGATE into the follower's Vgs.
-xgba gb_m VBP VDD VDD sg13_lv_pmos w=6u l=10u ng=1
+xgba gb_m VBPB VDD VDD sg13_lv_pmos w=6u l=10u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xgbb gbias VBP gb_m VDD sg13_lv_pmos w=6u l=10u ng=1
+xgbb gbias VBPB gb_m VDD sg13_lv_pmos w=6u l=10u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xgd gbias gbias VSS VSS sg13_lv_nmos w=160u l=10u ng=16
 + as=33.4p ad=30.4p ps=186.7u pd=166.1u
@@ -82,9 +91,9 @@ xgs IGATE gbias VSS VSS sg13_lv_nmos w=960u l=10u ng=96
 * as IGATE rises, and Cff's current cancels the bend of the input node's other capacitance.
 * The 25 kOhm resistor keeps this positive feedback below the follower's gm near zero input,
 * where it still costs the gate-line loop about 3 degrees.
-xgta gt_m VBP VDD VDD sg13_lv_pmos w=3u l=10u ng=1
+xgta gt_m VBPB VDD VDD sg13_lv_pmos w=3u l=10u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xgtb gtop VBP gt_m VDD sg13_lv_pmos w=3u l=10u ng=1
+xgtb gtop VBPB gt_m VDD sg13_lv_pmos w=3u l=10u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xgtd gtop gtop gmid VSS sg13_lv_nmos w=10u l=10u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -109,9 +118,9 @@ xcff IIN_INT IGATE cap_cmim w=141.4u l=141.4u
 * mirror Vds equalizer: drives the output cascode gate so that the output bottom device sits at
 * the drain voltage of the first input unit, where the plain cascode's output resistance
 * (gm*ro near 40) would give about 0.3% over the output range
-xeqta eqt_m VBP VDD VDD sg13_lv_pmos w=12u l=10u ng=2
+xeqta eqt_m VBPB VDD VDD sg13_lv_pmos w=12u l=10u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xeqtb eq_s VBP eqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
+xeqtb eq_s VBPB eqt_m VDD sg13_lv_pmos w=12u l=10u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xeqp1 eq_d MI_X eq_s VDD sg13_lv_pmos w=4u l=10u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u

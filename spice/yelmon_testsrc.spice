@@ -1,6 +1,6 @@
 * yelmon test-mode input source
 * Written by spice/generate_core.py; change the script, not this file.
-.subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC
+.subckt yelmon_testsrc VDD VSS IIN IIN_INT TEST TSEL VBP VBPC MI_X
 
 * mode inverters
 xit_n TESTB TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -49,69 +49,62 @@ xtgp VBT TESTB VBP VDD sg13_lv_pmos w=2u l=1u ng=1
 xtgu VBT TEST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 20 uA units, 96/10 in series pairs with 136/2 cascodes: the DAC unit's length, finger
-* width and current density, so the test currents keep 1.6 and 14.4 times IREF
-xtla tl_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xtlb tl_c VBT tl_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+* 20 uA units, DAC units scaled by 1.6 in resistor and device width at the same finger width,
+* so the test currents keep 1.6 and 14.4 times IREF
+xtlr VDD tl_s VSS rppd w=3.205u l=135u
+xtl tl_c VBT tl_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xtlc tl_o VBPC tl_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth1a th1_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth1b th1_c VBT th1_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth1r VDD th1_s VSS rppd w=3.205u l=135u
+xth1 th1_c VBT th1_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth1c th_o VBPC th1_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth2a th2_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth2b th2_c VBT th2_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth2r VDD th2_s VSS rppd w=3.205u l=135u
+xth2 th2_c VBT th2_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth2c th_o VBPC th2_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth3a th3_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth3b th3_c VBT th3_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth3r VDD th3_s VSS rppd w=3.205u l=135u
+xth3 th3_c VBT th3_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth3c th_o VBPC th3_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth4a th4_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth4b th4_c VBT th4_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth4r VDD th4_s VSS rppd w=3.205u l=135u
+xth4 th4_c VBT th4_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth4c th_o VBPC th4_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth5a th5_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth5b th5_c VBT th5_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth5r VDD th5_s VSS rppd w=3.205u l=135u
+xth5 th5_c VBT th5_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth5c th_o VBPC th5_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth6a th6_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth6b th6_c VBT th6_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth6r VDD th6_s VSS rppd w=3.205u l=135u
+xth6 th6_c VBT th6_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth6c th_o VBPC th6_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth7a th7_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth7b th7_c VBT th7_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth7r VDD th7_s VSS rppd w=3.205u l=135u
+xth7 th7_c VBT th7_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth7c th_o VBPC th7_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
-xth8a th8_m VBT VDD VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
-xth8b th8_c VBT th8_m VDD sg13_lv_pmos w=96u l=10u ng=16
-+ as=20.04p ad=18.24p ps=114.7u pd=102.1u
+xth8r VDD th8_s VSS rppd w=3.205u l=135u
+xth8 th8_c VBT th8_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
++ as=40.83p ad=38.91p ps=230.4u pd=217u
 xth8c th_o VBPC th8_c VDD sg13_lv_pmos w=136u l=2u ng=16
 + as=28.39p ad=25.84p ps=159.7u pd=142.1u
 
-* select switches: 20 uA with TEST, 160 uA more with TEST and TSEL
-xsl IIN_INT TESTB tl_o VDD sg13_lv_pmos w=20u l=0.3u ng=2
+* select switches into the mirror's bottom drains: 20 uA with TEST, 160 uA more with TEST and TSEL
+* MI_X sits near 0.2 V, so the degenerated units keep their headroom, and the input cascodes
+* carry only the pedestal in test mode.
+xsl MI_X TESTB tl_o VDD sg13_lv_pmos w=20u l=0.3u ng=2
 + as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xsh1 th_s TESTB th_o VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xsh2 IIN_INT TSELB th_s VDD sg13_lv_pmos w=100u l=0.3u ng=10
+xsh2 MI_X TSELB th_s VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
 
 .ends yelmon_testsrc

@@ -33,14 +33,14 @@ vclk clk_drv 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 rclk clk_drv clk 50
 
 * blocks; the bench drives Q, so the latch's decision goes to its own nets
-xtestsrc vdd 0 iin iin_int test tsel vbp vbpc yelmon_testsrc
+xtestsrc vdd 0 iin iin_int test tsel vbp vbpc mi_x yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
 * first guess of the operating point on the core's high-impedance nodes
 .nodeset v(iin_int)={0.44*vdd} v(igate)={0.2*vdd} v(vbp)={0.45*vdd}
 * current probe into SUM from the steering pair
 vdac sum sum_dac 0
-xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum_dac 0 dacon daconb hold hold yelmon_support
-xbias vdd 0 vbp vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
+xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mo_g steer sum_dac 0 dacon daconb hold hold vbpb yelmon_support
+xbias vdd 0 vbpb vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 xota1 vdd 0 vcm1 sum out1 ib1 yelmon_ota1
 xfilter sum out1 s2 out2 rst rstb vdd 0 yelmon_loopfilter
 xota2 vdd 0 vcm2 s2 out2 ib2 yelmon_ota2
