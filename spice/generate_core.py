@@ -116,7 +116,7 @@ def dump_hold():
 # current-source unit: rppd width and length (17.5 kOhm, 0.22 V at 12.5 uA), PMOS, cascode
 UNIT_R = (2, 135)
 UNIT_PMOS = (128, 8, 20)
-UNIT_CASCODE = (85, 2, 10)
+UNIT_CASCODE = (10, 2, 5)
 
 # resistor widths of the scaled units: the rppd's head resistance makes a 3.2 um resistor conduct
 # 0.22% less than 1.6 times a 2 um one, and 3.205 um puts the test units within 0.07% of 1.6
@@ -203,8 +203,8 @@ A("+ DACON DACONB HOLD HOLD_SENSE VBPB")
 A("")
 A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
 A("* The dump switch drains into HOLD, which the amplifier below holds at SUM.")
-A(mos('sws', 'SUM', 'DACONB', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
-A(mos('swd', 'HOLD', 'DACON', 'STEER', 'VDD', 'pmos', 100, 0.3, 10))
+A(mos('sws', 'SUM', 'DACONB', 'STEER', 'STEER', 'pmos', 100, 0.3, 10))
+A(mos('swd', 'HOLD', 'DACON', 'STEER', 'STEER', 'pmos', 100, 0.3, 10))
 A("xcsteer STEER VSS cparasitic c=30f")
 A("")
 A(dump_hold())

@@ -5,9 +5,9 @@
 
 * steering pair, short and wide so the steering node stays near 0.58 V at slow
 * The dump switch drains into HOLD, which the amplifier below holds at SUM.
-xsws SUM DACONB STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
+xsws SUM DACONB STEER STEER sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xswd HOLD DACON STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
+xswd HOLD DACON STEER STEER sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
 xcsteer STEER VSS cparasitic c=30f
 
