@@ -116,7 +116,7 @@ def dump_hold():
 # current-source unit: rppd width and length (17.5 kOhm, 0.22 V at 12.5 uA), PMOS, cascode
 UNIT_R = (2, 135)
 UNIT_PMOS = (128, 8, 20)
-UNIT_CASCODE = (10, 2, 5)
+UNIT_CASCODE = (20, 2, 5)
 
 # resistor widths of the scaled units: the rppd's head resistance makes a 3.2 um resistor conduct
 # 0.22% less than 1.6 times a 2 um one, and 3.205 um puts the test units within 0.07% of 1.6
@@ -162,7 +162,7 @@ L = header("yelmon converter core")
 A = L.append
 A(".subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM")
 A("")
-A("* reference unit, 12.5 uA through 17.5 kOhm (0.22 V) and a 128/8 PMOS under an 85/2 cascode")
+A("* reference unit, 12.5 uA through 17.5 kOhm (0.22 V) and a 128/8 PMOS under a 20/2 cascode")
 A("* The resistor's drop, not the device's overdrive, sets the unit's white noise (4kT/R for gm*R near")
 A("* 3), and it divides the flicker noise by (1 + gm*R)^2. The reference's noise reaches the five DAC")
 A("* units coherently, so it set three quarters of the DAC's noise with the undegenerated pair.")
@@ -201,8 +201,10 @@ A = L.append
 A(".subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP")
 A("+ DACON DACONB HOLD HOLD_SENSE VBPB")
 A("")
-A("* steering pair, short and wide so the steering node stays near 0.58 V at slow")
-A("* The dump switch drains into HOLD, which the amplifier below holds at SUM.")
+A("* steering pair, short and wide, in its own well on STEER")
+A("* The well on STEER removes the body effect, so the steering node sits 75 mV lower (0.50 V at slow)")
+A("* and the degenerated units keep that much more headroom. The dump switch drains into HOLD, which")
+A("* the amplifier below holds at SUM.")
 A(mos('sws', 'SUM', 'DACONB', 'STEER', 'STEER', 'pmos', 100, 0.3, 10))
 A(mos('swd', 'HOLD', 'DACON', 'STEER', 'STEER', 'pmos', 100, 0.3, 10))
 A("xcsteer STEER VSS cparasitic c=30f")

@@ -14,12 +14,15 @@ xmib2c IB2 VBPC ib2x VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68
 * PMOS cascode gate bias
 * quarter copy of the VBPB diode's current density, about 3 uA
 xmcq cq VBP VDD VDD sg13_lv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmcnd cq cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcnm VBPC cq VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* weak diode under a 49 kOhm rppd (0.15 V at 3 uA), so the cascode gate follows the degenerated
-* units down and the unit's device and cascode share the headroom at slow
-xmcr VDD mcr VSS rppd w=0.5u l=95u
-xmcd VBPC VBPC mcr VDD sg13_lv_pmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* The 8/4 sink stays saturated with VBPC near 0.1 V at slow.
+xmcnd cq cq VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcnm VBPC cq VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* replica of a unit's cascode at a quarter of its current, under 130 kOhm of rppd
+* The resistor drops the units' 0.22 V and about 0.13 V more, which the unit's PMOS keeps across it,
+* so VBPC tracks the units' resistor over the corners (the PMOS keeps 0.12 V at slow, 0.18 V at
+* tt and 0.22 V at fast).
+xmcr VDD mcr VSS rppd w=0.5u l=250u
+xmcd VBPC VBPC mcr VDD sg13_lv_pmos w=4.8u l=2u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
 * common-mode references
 * rppd string of 10 kOhm units, 6 uA: VCM1 = 0.3625 VDD, VCM2 = 0.45 VDD

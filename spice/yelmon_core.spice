@@ -2,15 +2,15 @@
 * Written by spice/generate_core.py; change the script, not this file.
 .subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM
 
-* reference unit, 12.5 uA through 17.5 kOhm (0.22 V) and a 128/8 PMOS under an 85/2 cascode
+* reference unit, 12.5 uA through 17.5 kOhm (0.22 V) and a 128/8 PMOS under a 20/2 cascode
 * The resistor's drop, not the device's overdrive, sets the unit's white noise (4kT/R for gm*R near
 * 3), and it divides the flicker noise by (1 + gm*R)^2. The reference's noise reaches the five DAC
 * units coherently, so it set three quarters of the DAC's noise with the undegenerated pair.
 xrefr VDD ref_s VSS rppd w=2u l=135u
 xref ref_c VBP ref_s VDD sg13_lv_pmos w=128u l=8u ng=20
 + as=26.24p ad=24.32p ps=149u pd=135.6u
-xrefc IREF VBPC ref_c VDD sg13_lv_pmos w=10u l=2u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xrefc IREF VBPC ref_c VDD sg13_lv_pmos w=20u l=2u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * join IREF and VBP, the unit's gate line
 xtie IREF VBP VSS rppd w=2u l=1u
 
@@ -18,28 +18,28 @@ xtie IREF VBP VSS rppd w=2u l=1u
 xdac1r VDD dac1_s VSS rppd w=2u l=135u
 xdac1 dac1_c VBP dac1_s VDD sg13_lv_pmos w=128u l=8u ng=20
 + as=26.24p ad=24.32p ps=149u pd=135.6u
-xdac1c STEER VBPC dac1_c VDD sg13_lv_pmos w=10u l=2u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xdac1c STEER VBPC dac1_c VDD sg13_lv_pmos w=20u l=2u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xdac2r VDD dac2_s VSS rppd w=2u l=135u
 xdac2 dac2_c VBP dac2_s VDD sg13_lv_pmos w=128u l=8u ng=20
 + as=26.24p ad=24.32p ps=149u pd=135.6u
-xdac2c STEER VBPC dac2_c VDD sg13_lv_pmos w=10u l=2u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xdac2c STEER VBPC dac2_c VDD sg13_lv_pmos w=20u l=2u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xdac3r VDD dac3_s VSS rppd w=2u l=135u
 xdac3 dac3_c VBP dac3_s VDD sg13_lv_pmos w=128u l=8u ng=20
 + as=26.24p ad=24.32p ps=149u pd=135.6u
-xdac3c STEER VBPC dac3_c VDD sg13_lv_pmos w=10u l=2u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xdac3c STEER VBPC dac3_c VDD sg13_lv_pmos w=20u l=2u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xdac4r VDD dac4_s VSS rppd w=2u l=135u
 xdac4 dac4_c VBP dac4_s VDD sg13_lv_pmos w=128u l=8u ng=20
 + as=26.24p ad=24.32p ps=149u pd=135.6u
-xdac4c STEER VBPC dac4_c VDD sg13_lv_pmos w=10u l=2u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xdac4c STEER VBPC dac4_c VDD sg13_lv_pmos w=20u l=2u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xdac5r VDD dac5_s VSS rppd w=2u l=135u
 xdac5 dac5_c VBP dac5_s VDD sg13_lv_pmos w=128u l=8u ng=20
 + as=26.24p ad=24.32p ps=149u pd=135.6u
-xdac5c STEER VBPC dac5_c VDD sg13_lv_pmos w=10u l=2u ng=5
-+ as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xdac5c STEER VBPC dac5_c VDD sg13_lv_pmos w=20u l=2u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 * pedestal, two twins of a DAC unit into the mirror input, 25 uA that the mirror divides to 3.125 uA
 * The twins have no cascode, because the input node reaches 0.73 V at slow with 200 uA and leaves
