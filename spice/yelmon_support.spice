@@ -3,13 +3,11 @@
 .subckt yelmon_support VDD VSS VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM DUMP
 + DACON DACONB HOLD HOLD_SENSE VBPB
 
-* steering pair, short and wide, in its own well on STEER
-* The well on STEER removes the body effect, so the steering node sits 75 mV lower (0.50 V at slow)
-* and the degenerated units keep that much more headroom. The dump switch drains into HOLD, which
-* the amplifier below holds at SUM.
-xsws SUM DACONB STEER STEER sg13_lv_pmos w=100u l=0.3u ng=10
+* steering pair, short and wide so the steering node stays near 0.58 V at slow
+* The dump switch drains into HOLD, which the amplifier below holds at SUM.
+xsws SUM DACONB STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
-xswd HOLD DACON STEER STEER sg13_lv_pmos w=100u l=0.3u ng=10
+xswd HOLD DACON STEER VDD sg13_lv_pmos w=100u l=0.3u ng=10
 + as=22p ad=19p ps=124.4u pd=103.8u
 xcsteer STEER VSS cparasitic c=30f
 

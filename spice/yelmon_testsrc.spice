@@ -7,10 +7,6 @@ xit_n TESTB TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xit_p TESTB TEST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xis_n TSELB TSEL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xis_p TSELB TSEL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * second inverter, the PMOS switch's gate
 xid_n TESTD TESTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -98,13 +94,14 @@ xth8c th_o VBPC th8_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * select switches into the mirror's bottom drains: 20 uA with TEST, 160 uA more with TEST and TSEL
-* MI_X sits near 0.2 V, so the degenerated units keep their headroom, and the input cascodes
-* carry only the pedestal in test mode.
-xsl MI_X TESTB tl_o VDD sg13_lv_pmos w=20u l=0.3u ng=2
-+ as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xsh1 th_s TESTB th_o VDD sg13_lv_pmos w=100u l=0.3u ng=10
-+ as=22p ad=19p ps=124.4u pd=103.8u
-xsh2 MI_X TSELB th_s VDD sg13_lv_pmos w=100u l=0.3u ng=10
-+ as=22p ad=19p ps=124.4u pd=103.8u
+* MI_X sits near 0.2 V, so NMOS switches pass the current with their gates at VDD and the units
+* keep their headroom. A PMOS switch would need its source near 0.7 V at slow. The input
+* cascodes carry only the pedestal in test mode.
+xsl tl_o TEST MI_X VSS sg13_lv_nmos w=4u l=0.5u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsh1 th_o TEST th_s VSS sg13_lv_nmos w=20u l=0.5u ng=4
++ as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xsh2 th_s TSEL MI_X VSS sg13_lv_nmos w=20u l=0.5u ng=4
++ as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 .ends yelmon_testsrc
