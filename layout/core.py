@@ -32,10 +32,10 @@ def label(net, layer, x, y):
     top.shapes(index[layer + "_label"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
 
-def pcell(name, x, y, **params):
+def pcell(name, x, y, rotation=db.DTrans.R0, **params):
     # one kit PCell at a time, placed by its origin
     cell = layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
 
 def via1(x, y):
@@ -121,13 +121,14 @@ SPINE = 0.8             # rail spine at the left edge, in metal 1
 LEFT_DUMMY = 1.8        # left dummy finger
 GAP = 1.0               # dummy to unit, over the 0.6 um wide-metal rule
 CHANNEL1 = 152.0        # trunks of the bottom devices
-CASCODES = 166.0        # cascode column
-CHANNEL2 = 192.0        # trunks of the cascodes
-RIGHT_END = 200.0
+CASCODES = 172.0        # cascode column
+CHANNEL2 = 198.0        # trunks of the cascodes
 PORTS = "VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM".split()
 
-channel1 = Trunks(["IGATE", "MI_X", "MO_X", "VBP", "ref_m", "dac1_m", "dac2_m", "dac3_m", "dac4_m", "dac5_m",
-                   "ped1_m", "ped2_m"], CHANNEL1)
+UNITS = ["dac1", "ped1", "dac2", "dac3", "ref", "dac4", "ped2", "dac5"]
+CASCODED = [unit for unit in UNITS if not unit.startswith("ped")]
+channel1 = Trunks(["IGATE", "MI_X", "MO_X", "VBP"] + [unit + "_s" for unit in UNITS]
+                  + [unit + "_c" for unit in CASCODED], CHANNEL1)
 channel2 = Trunks(["VBNC", "MO_G", "SUM", "IIN_INT", "STEER", "IREF", "VBPC"], CHANNEL2)
 
 
@@ -181,35 +182,40 @@ for unit, main, cascode, rail in mirror:
     node = main.strap(main.inner, 0.75)
     cascode.strap(cascode.outer, 0.75)
     bar(node, main.inner[0], cascode.outer[-1])
-    if unit in ("mi1", "mo"):
-        channel1.tap("MI_X" if unit == "mi1" else "MO_X", node, main.inner[-1])
+    channel1.tap("MO_X" if unit == "mo" else "MI_X", node, main.inner[-1])
     channel1.gate("IGATE", main)
     drain = cascode.strap(cascode.inner, 0.25)
     channel2.tap("IIN_INT" if unit.startswith("mi") else "SUM", drain, cascode.inner[0])
     channel2.gate("VBNC" if unit.startswith("mi") else "MO_G", cascode)
 
-# PMOS units: each unit's two series halves sit point-symmetric about the array's centre
-UNITS = ["dac1", "ped1", "dac2", "dac3", "ref", "dac4", "ped2", "dac5"]
-OUTPUT = {"ref": "IREF", "ped1": "IIN_INT", "ped2": "IIN_INT"}
+# PMOS units: each unit's two parallel halves sit point-symmetric about the array's centre
+OUTPUT = {"ref": "IREF"}
 halves = [(unit, "a" if i % 2 == 0 else "b") for i, unit in enumerate(UNITS)]
 halves += [(unit, "b" if half == "a" else "a") for unit, half in reversed(halves)]
 PMOS_TIE, PMOS_PITCH = 1.0, 11.2
 PMOS_Y = 11 * NMOS_PITCH + NMOS_TIE + 6.0
-sources = stack("pmos", "ntap1", PMOS_TIE, PMOS_PITCH, PMOS_Y, (60, 10, 10), halves,
-                lambda half: (85, 2, 10) if half is None or half[1] == "b" else None)
+sources = stack("pmos", "ntap1", PMOS_TIE, PMOS_PITCH, PMOS_Y, (64, 8, 10), halves,
+                lambda half: (20, 2, 5) if half is None or half[1] == "b" else None)
 for (unit, half), main, cascode, rail in sources:
     channel1.gate("VBP", main)
-    if half == "a":
-        main.to_rail(main.outer, rail - 0.1)
-        channel1.tap(unit + "_m", main.strap(main.inner, 0.75), main.inner[-1])
+    channel1.tap(unit + "_s", main.strap(main.outer, 0.75), main.outer[-1])
+    drain = main.strap(main.inner, 0.25)
+
+    # pedestal halves drain straight into the mirror input, past a dummy cascode in the b rows
+    if unit not in CASCODED:
+        channel2.tap("IIN_INT", drain, main.inner[-1])
+        if cascode:
+            dummy_plate(cascode.x, cascode.right, rail - PMOS_TIE, PMOS_PITCH, PMOS_TIE)
         continue
-    channel1.tap(unit + "_m", main.strap(main.outer, 0.25), main.outer[-1])
-    node = main.strap(main.inner, 0.75)
-    cascode.strap(cascode.outer, (node - cascode.y) / cascode.height)
-    bar(node, main.inner[0], cascode.outer[-1])
-    drain = cascode.strap(cascode.inner, 0.75)
-    channel2.tap(OUTPUT.get(unit, "STEER"), drain, cascode.inner[0])
-    channel2.gate("VBPC", cascode)
+
+    # join both halves' drains on a trunk, and the b half's to its cascode
+    channel1.tap(unit + "_c", drain, main.inner[-1])
+    if cascode:
+        cascode.strap(cascode.outer, (drain - cascode.y) / cascode.height)
+        bar(drain, main.inner[0], cascode.outer[-1])
+        output = cascode.strap(cascode.inner, 0.75)
+        channel2.tap(OUTPUT.get(unit, "STEER"), output, cascode.inner[0])
+        channel2.gate("VBPC", cascode)
 
 # One n-well over the PMOS array and its ties
 top_y = PMOS_Y + (len(halves) + 2) * PMOS_PITCH + PMOS_TIE
@@ -224,6 +230,24 @@ for level, net in ((res_y - 0.28, "IREF"), (res_y + 1.28, "VBP")):
     bar(level, res_x + 0.5, res_x + 1.5)
     channel = channel2 if net == "IREF" else channel1
     channel.tap(net, level, res_x + 1.0)
+
+# Source resistors, lying across the array above the well, in the units' order from the bottom
+# The bodies run along x, so each right end taps its source trunk at its own height.
+RES_X, RES_PITCH, RES_LENGTH = 4.0, 3.5, 135.0
+res_base = top_y + 10.0
+for row, unit in enumerate(UNITS):
+    edge = res_base + row * RES_PITCH + 2.0
+    pcell("rppd", RES_X, edge, db.DTrans.R270, w="2u", l=f"{RES_LENGTH:g}u")
+    end_x = RES_X + RES_LENGTH + 0.28
+    for level in (edge - 0.5, edge - 1.0, edge - 1.5):
+        via1(end_x, level)
+    box("m2", end_x - 0.145, edge - 1.645, end_x + 0.145, edge - 0.355)
+    channel1.tap(unit + "_s", edge - 1.0, end_x)
+
+# Join the left ends to VDD with a plate off the spine
+res_top = res_base + (len(UNITS) - 1) * RES_PITCH + 2.0
+box("m1", 0.0, top_y - 1.0, SPINE, res_top)
+box("m1", 0.0, res_base, RES_X - 0.13, res_top)
 
 # Trunks, rails and port labels
 channel1.draw(PORTS)

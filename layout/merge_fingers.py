@@ -32,8 +32,16 @@ def join_floating(lines, devices):
             for net, other in ((fields[1], fields[2]), (fields[2], fields[1])):
                 coupling.setdefault(net, {})
                 coupling[net][other] = coupling[net].get(other, 0.0) + number(fields[3])
-    floating = {net: max(neighbours, key=lambda other: (other not in SUPPLIES, neighbours[other]))
-                for net, neighbours in coupling.items() if net not in wired}
+    # Pick the target among wired nets only. Side by side resistor bodies couple to each other more than
+    # to their own ends, and a body joined to another body would still float.
+    floating = {}
+    for net, neighbours in coupling.items():
+        if net in wired:
+            continue
+        candidates = [other for other in neighbours if other in wired]
+        if not candidates:
+            raise SystemExit(f"merge_fingers: floating net {net} couples to no wired net")
+        floating[net] = max(candidates, key=lambda other: (other not in SUPPLIES, neighbours[other]))
     out = []
     for line in lines:
         fields = line.split()
@@ -84,9 +92,9 @@ def main():
             group[side] += number(params.get(side, "0"))
 
     # join each net that touches no device to its strongest neighbour
-    # Magic gives the poly resistor's body a net of its own, coupled only through capacitance. With no
-    # DC path ngspice's transient operating point failed, so the body is joined to the resistor's end
-    # that it couples to most, which is where its charge really sits.
+    # Magic gives each poly resistor's body a net of its own, coupled only through capacitance. With no
+    # DC path ngspice's transient operating point failed, so each body is joined to the wired net it
+    # couples to most, preferring a resistor end to a supply.
     kept = join_floating(kept, devices)
 
     # write one multi-finger device for each group, where Magic's devices stood

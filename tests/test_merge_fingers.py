@@ -81,3 +81,24 @@ def test_missing_subcircuit_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     result, _ = merge(tmp_path, tmp_path / "absent.spice")
     assert result.returncode != 0
+
+
+def test_neighbouring_bodies_join_their_own_ends(tmp_path):
+    result, target = merge(tmp_path, os.path.join(HERE, "cases", "bodies.spice"))
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "joined floating net body1 to S1" in result.stdout
+    assert "joined floating net body2 to S2" in result.stdout
+    assert "Cw3 S1 S2 1.1e-15" in text
+    assert "Cw2 VSS S1 3.3e-14" in text
+    assert "Rfloat" not in text
+    assert not any(net in line.split() for line in text.splitlines() for net in ("body1", "body2"))
+
+
+def test_body_with_no_wired_neighbour_fails(tmp_path):
+    lonely = tmp_path / "lonely.spice"
+    lonely.write_text(".subckt lonely A B\nX0 A B 0 rppd l=1u w=2u b=0\nCw0 body other 1e-16\n"
+                      "Rfloat0 body 0 1e15\nRfloat1 other 0 1e15\n.ends lonely\n")
+    result, _ = merge(tmp_path, lonely)
+    assert result.returncode != 0
+    assert "couples to no wired net" in result.stderr
