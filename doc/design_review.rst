@@ -629,3 +629,81 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - Minor
      - Left to the next work on the front end, which adds a row for test mode with the photodiode on.
      - None yet. Listed.
+
+Review of the degenerated current sources and the test units at MI_X
+--------------------------------------------------------------------
+
+The proposed bias scheme puts an rppd resistor (w=2 l=135 um) under one 128/8 PMOS in the reference,
+DAC and pedestal units, drops the pedestal twins' cascodes, makes a second gate line VBPB in the
+support cell for every other PMOS copy, lowers VBPC by a resistor under its diode, grows the Vds
+equalizer to 16/10, and moves the test units (1.6 times a unit, on VBT) to MI_X, where the eight
+input bottoms' drains are joined. It was reviewed apart from its design. The proposed cells are
+written by tests/cases/review/degenerated_cells.py from the present generator, and the decks in
+tests/cases/review/ run the present or the proposed cells at a corner through run_deck.py (for
+example `python3 tests/cases/review/run_deck.py tests/cases/review/mirror_eq_loop_split.sp fast proposed`).
+Every figure below is from the schematic, from those decks. The split copies of the noise, gate-line
+and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and 80.6 degrees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 13.1
+     - The equalizer grown to 16/10 takes the output cascode loop to 53.9 degrees at fast and 55.7
+       at tt (20 uA in), against the row's 60. The present circuit gives 78.7 and 80.6, and the
+       proposed circuit with the 4/10 equalizer 79.0 at fast, so the loss is the equalizer's own:
+       its crossing rises from 0.95 to 1.54 MHz while its mirror node slows.
+     - Fatal
+     - Keep the 4/10 equalizer, which gives 2.2 nA^2 of the noise. A larger pair needs its tail
+       current and the 1 pF on MO_G sized again.
+     - mirror_eq_loop_split.sp at fast and tt, proposed and present. Open.
+   * - 13.2
+     - The VBPB copies run 3.0% above today's at tt (IB1 12.81 to 13.19 uA) and 5.1% at fast (12.80
+       to 13.46 uA). VBP's tunnelling now costs the reference 6 nA at tt instead of about 160 nA,
+       so the reference carries 12.494 uA, and the VBPB chain adds 0.4%. The operating point at
+       half scale draws 10.0 uA more at tt than the present circuit (OTA1 5.6, support 2.8,
+       OTA2 1.0, bias and core 0.6), which takes the supply row's 395.5 uA to about 405.5 uA
+       against the specification's 400 uA.
+     - Serious
+     - Scale the OTA bias copies and the support copies to the new reference current (about 3%
+       narrower) and rerun the supply bench, which was not run on the proposed cells.
+     - noise_split.sp at tt, one supply per block in the operating point; dc_points.sp at tt,
+       slow and fast for the bias currents. The latch drew 23 uA in the proposed operating point
+       and 0 in the present one, a metastable solution, and is left out of the sum. Open.
+   * - 13.3
+     - The 1.6 test units carry 0.58, 0.53 and 0.67% less than 1.6 reference units at tt, slow and
+       fast, because a 204.8/8 PMOS (12.8 um fingers) on a 3.2 um rppd is no exact multiple of the
+       128/8 unit on its 2 um rppd. A static reading from the mirror output and the DAC current in
+       test mode moves the 180 uA reading from -0.29, -0.41 and -0.31 %FS to -0.91, -1.02 and
+       -1.07 %FS, and the 20 uA reading from -0.07, -0.08 and -0.04 %FS to -0.14, -0.14 and
+       -0.15 %FS, against the rows' 0.2 and 0.1 %FS. The rows themselves come from the loop and
+       were not run.
+     - Serious
+     - Build the unit from five 2.5 uA segments (25.6/8 PMOS on an 88 kOhm rppd, the VBNC twin's
+       segment) and each test unit from eight, so that every ratio is a count of identical parts.
+     - test_reading.sp and dc_points.sp with TEST high, TSEL low and high, at tt, slow, fast and
+       ff at 1.08 V and 105 C (-0.15 and -1.15 %FS there), with ideal=3.6 and 16.4 units. Open.
+   * - 13.4
+     - The VBNC diode grown from 1/4 to 4/16 has the lower threshold of the longer channel, so VBNC
+       falls by 38, 54 and 23 mV at tt, slow and fast (0.451 V at slow against 0.505 V). At slow
+       with 200 uA the input bottoms' drain MI_X falls from 0.185 to 0.137 V, nearer the knee that
+       the diode's length was chosen to keep away from.
+     - Minor
+     - Size the diode for today's VBNC (for example a longer 4 um wide device, or W/L chosen at
+       slow), then rerun mirror_sine at slow. The harmonic was not run on the proposed cells.
+     - dc_points.sp at tt, slow and fast, proposed and present. Open.
+
+These cases were worked without finding a fault. The noise at tt is 5.79 nA (4.13 nA with the DAC on
+the dump node and 9.11 nA on SUM), below the 6.3 nA predicted. The uncascoded pedestal twins lose
+0.35% at slow with 200 uA in (IIN_INT 0.703 V), and their current moves by 0.29% of 25 uA between 20
+and 180 uA, about -0.05 %FS of gain. The pin stays at 0.727 V at slow. With STEER forced, the DAC
+current at slow is 0.05% below its flat value at 0.58 V and 0.1% below at about 0.63 V, with VBPC at
+0.082 V (0.144 V at ff, 1.08 V, 105 C). In test mode the gate-line loop at fast and 105 C with a 2 pF
+photodiode keeps 61.1 degrees against 66.3 today, and 200 uA into the pin changes no current. Not run:
+the loop-based rows, power-up, mismatch samples, the gate-line loop at -40 C or with 20 pF, and the
+supply bench.

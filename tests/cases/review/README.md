@@ -1,0 +1,13 @@
+# Review decks for the degenerated current sources
+
+degenerated_cells.py writes the proposed core, support, test-source and bias cells into build/review/proposed from the present generator. run_deck.py runs one deck at a corner on the present or the proposed cells, in its own folder under build/review/runs, and prints the deck's figures.
+
+| Deck | Figures |
+|---|---|
+| dc_points.sp | node voltages, unit ratios and bias currents at 0 to 200 uA |
+| steer_sweep.sp | DAC current against a forced steering node |
+| test_reading.sp | static test-mode reading from the mirror output and the DAC |
+| noise_split.sp | the noise bench with the supply current printed |
+| mirror_eq_loop_split.sp, gate_loop_split.sp | the loop benches on either circuit |
+
+Placeholders in braces (TEST, TSEL, IPD, IDEAL) are given on the command line as `name=value`.
