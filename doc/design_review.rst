@@ -660,8 +660,9 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
        its crossing rises from 0.95 to 1.54 MHz while its mirror node slows.
      - Fatal
      - Keep the 4/10 equalizer, which gives 2.2 nA^2 of the noise. A larger pair needs its tail
-       current and the 1 pF on MO_G sized again.
-     - mirror_eq_loop_split.sp at fast and tt, proposed and present. Open.
+       current and the 1 pF on MO_G sized again. Done: the equalizer stays 4/10.
+     - mirror_eq_loop_split.sp at fast and tt, proposed and present; the mirror_equalizer_phase_margin
+       row of the CI run. Closed.
    * - 13.2
      - The VBPB copies run 3.0% above today's at tt (IB1 12.81 to 13.19 uA) and 5.1% at fast (12.80
        to 13.46 uA). VBP's tunnelling now costs the reference 6 nA at tt instead of about 160 nA,
@@ -671,7 +672,9 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
        against the specification's 400 uA.
      - Serious
      - Scale the OTA bias copies and the support copies to the new reference current (about 3%
-       narrower) and rerun the supply bench, which was not run on the proposed cells.
+       narrower) and rerun the supply bench, which was not run on the proposed cells. Done the
+       other way round: the VBPB diode is 12.5/10 instead of 12/10, which brings IB1 back to
+       12.81 uA at tt, and the supply row is judged on the built circuit.
      - noise_split.sp at tt, one supply per block in the operating point; dc_points.sp at tt,
        slow and fast for the bias currents. The latch drew 23 uA in the proposed operating point
        and 0 in the present one, a metastable solution, and is left out of the sum. Open.
@@ -686,6 +689,10 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
      - Serious
      - Build the unit from five 2.5 uA segments (25.6/8 PMOS on an 88 kOhm rppd, the VBNC twin's
        segment) and each test unit from eight, so that every ratio is a count of identical parts.
+       Done otherwise: a hand deck showed the devices in exact ratio and the 3.2 um rppd 0.22%
+       short of 1.6 times the 2 um one (its head resistance), so the test units' resistors are
+       3.205 um wide (within 0.07%), and the select switches became NMOS (a PMOS switch needed its
+       source near 0.7 V at slow and left the units without headroom, -1.07 %FS at slow).
      - test_reading.sp and dc_points.sp with TEST high, TSEL low and high, at tt, slow, fast and
        ff at 1.08 V and 105 C (-0.15 and -1.15 %FS there), with ideal=3.6 and 16.4 units. Open.
    * - 13.4
@@ -696,7 +703,9 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
      - Minor
      - Size the diode for today's VBNC (for example a longer 4 um wide device, or W/L chosen at
        slow), then rerun mirror_sine at slow. The harmonic was not run on the proposed cells.
-     - dc_points.sp at tt, slow and fast, proposed and present. Open.
+       Done: the VBNC diode and its twin stay 1/4 um. With the 4/16 diode a hand run of
+       mirror_sine gave -79.7 dBc at tt, and with 1/4 -87.1 dBc.
+     - dc_points.sp at tt, slow and fast, proposed and present; the mirror_harmonic row. Closed.
 
 These cases were worked without finding a fault. The noise at tt is 5.79 nA (4.13 nA with the DAC on
 the dump node and 9.11 nA on SUM), below the 6.3 nA predicted. The uncascoded pedestal twins lose

@@ -11,3 +11,8 @@ degenerated_cells.py writes the proposed core, support, test-source and bias cel
 | mirror_eq_loop_split.sp, gate_loop_split.sp | the loop benches on either circuit |
 
 Placeholders in braces (TEST, TSEL, IPD, IDEAL) are given on the command line as `name=value`.
+
+The decks ran against the circuit before the change (commit ec9bc43), where "present" meant that
+circuit and "proposed" the cells written from it. The generator has since taken the change, so
+degenerated_cells.py no longer applies to it, and the decks are kept as the record of the review's
+runs.
