@@ -677,7 +677,8 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
        12.81 uA at tt, and the supply row is judged on the built circuit.
      - noise_split.sp at tt, one supply per block in the operating point; dc_points.sp at tt,
        slow and fast for the bias currents. The latch drew 23 uA in the proposed operating point
-       and 0 in the present one, a metastable solution, and is left out of the sum. Open.
+       and 0 in the present one, a metastable solution, and is left out of the sum. The supply
+       row of the CI run. Closed.
    * - 13.3
      - The 1.6 test units carry 0.58, 0.53 and 0.67% less than 1.6 reference units at tt, slow and
        fast, because a 204.8/8 PMOS (12.8 um fingers) on a 3.2 um rppd is no exact multiple of the
@@ -694,7 +695,8 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
        3.205 um wide (within 0.07%), and the select switches became NMOS (a PMOS switch needed its
        source near 0.7 V at slow and left the units without headroom, -1.07 %FS at slow).
      - test_reading.sp and dc_points.sp with TEST high, TSEL low and high, at tt, slow, fast and
-       ff at 1.08 V and 105 C (-0.15 and -1.15 %FS there), with ideal=3.6 and 16.4 units. Open.
+       ff at 1.08 V and 105 C (-0.15 and -1.15 %FS there), with ideal=3.6 and 16.4 units; the
+       test_current rows of the CI run. Closed.
    * - 13.4
      - The VBNC diode grown from 1/4 to 4/16 has the lower threshold of the longer channel, so VBNC
        falls by 38, 54 and 23 mV at tt, slow and fast (0.451 V at slow against 0.505 V). At slow
