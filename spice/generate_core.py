@@ -42,10 +42,16 @@ def resistor(name, a, b, w, l):
     # kit rppd, its body on VSS
     return f"x{name} {a} {b} VSS rppd w={w:g}u l={l:g}u"
 
-def degenerated(prefix, drain, gate, scale=1.0, cascode=True):
+def degenerated(prefix, drain, gate, scale=1.0, cascode=True, single=None):
     # unit source: rppd from VDD, one PMOS, and its cascode on VBPC; scale multiplies the widths
+    # The resistor is two halves in series, which the drawn core places either side of its centre.
     w, l, ng = UNIT_PMOS
-    lines = [resistor(prefix + 'r', 'VDD', prefix + '_s', RESISTOR_WIDTH.get(scale, UNIT_R[0] * scale), UNIT_R[1])]
+    if single:
+        lines = [resistor(prefix + 'r', 'VDD', prefix + '_s', *single)]
+    else:
+        width = RESISTOR_WIDTH.get(scale, UNIT_R[0] * scale)
+        lines = [resistor(prefix + 'ra', 'VDD', prefix + '_r', width, UNIT_R[1] / 2),
+                 resistor(prefix + 'rb', prefix + '_r', prefix + '_s', width, UNIT_R[1] / 2)]
     if not cascode:
         lines.append(mos(prefix, drain, gate, prefix + '_s', 'VDD', 'pmos', w * scale, l, round(ng * scale)))
         return "\n".join(lines)
@@ -185,6 +191,10 @@ A("* leaves its output unit carrying about 0.5 uA of its own.")
 A(pmos_unit('ped1', 'IIN_INT', cascode=False))
 A(pmos_unit('ped2', 'IIN_INT', cascode=False))
 A("")
+A("* dummy resistor halves at the ends of the resistor row, both ends on VDD")
+A(resistor('rdum1', 'VDD', 'VDD', UNIT_R[0], UNIT_R[1] / 2))
+A(resistor('rdum2', 'VDD', 'VDD', UNIT_R[0], UNIT_R[1] / 2))
+A("")
 A("* mirror input, eight units of 25 uA at full scale; bottoms 120/10 (Vdsat 0.15 V at tt), cascodes 100/2")
 A("* The cascode drains take the input current and the bottoms' gates hang on IGATE, which the")
 A("* support cell drives. The bottoms' drains are joined as MI_X, where the test units feed in.")
@@ -214,8 +224,7 @@ A("")
 A("* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1/4 NMOS diode; 0.46 V at tt")
 A("* The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's")
 A("* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.")
-A(degenerated('nb', 'VBNC', 'VBP', VBNC_SCALE, cascode=False).replace(
-    f"w={UNIT_R[0] * VBNC_SCALE:g}u l={UNIT_R[1]:g}u", f"w={VBNC_R[0]:g}u l={VBNC_R[1]:g}u"))
+A(degenerated('nb', 'VBNC', 'VBP', VBNC_SCALE, cascode=False, single=VBNC_R))
 A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', *VBNC_DIODE))
 A("xcvbnc VBNC VSS cparasitic c=30f")
 A("")

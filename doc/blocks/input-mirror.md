@@ -7,7 +7,8 @@ a twin of an input unit under a 40/2 cascode, sinks one eighth of the input from
 equalizer drives that cascode so that the output unit's drain (MO_X) sits at the first input unit's
 drain (MI_X).
 
-Two twins of a DAC unit feed 25 uA into IIN_INT, and the mirror divides it to the 3.125 uA pedestal:
+Two twins of a DAC unit (without its cascode) feed 25 uA into IIN_INT, and the mirror divides it to
+the 3.125 uA pedestal:
 
     I_SUM = (I_in + 2 I_ref) / 8
 
@@ -22,10 +23,10 @@ units and their cascodes. yelmon_support holds the rest.
 
 | Net | From | To | Function |
 |---|---|---|---|
-| IIN_INT | swap switch, test source, pedestal units | mirror cascode drains, follower gate, Cff | input node |
+| IIN_INT | swap switch, pedestal units | mirror cascode drains, follower gate, Cff | input node |
 | IGATE | follower (support) | mirror bottom gates (core) | gate line |
 | VBNC | support | mirror input cascodes | cascode bias, 0.46 V at tt |
-| MI_X, MO_X | core | equalizer inputs | sensed drain voltages |
+| MI_X, MO_X | core | equalizer inputs | sensed drain voltages; MI_X joins the eight input bottoms' drains and takes the test units' current in test mode |
 | MO_G | equalizer (support) | output cascode gate | equalizer output, 1 pF hold capacitor |
 | STEER | DAC units (core) | steering pair (support) | DAC current |
 
