@@ -697,6 +697,21 @@ and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and
      - Size the diode for today's VBNC (for example a longer 4 um wide device, or W/L chosen at
        slow), then rerun mirror_sine at slow. The harmonic was not run on the proposed cells.
      - dc_points.sp at tt, slow and fast, proposed and present. Open.
+   * - 13.5
+     - The eight source resistors of the built core lie in one row without dummies, in the order dac1
+       ped1 dac2 dac3 ref dac4 ped2 dac5 at a 3.5 um pitch. The DAC's centroid is at row 3.4 and the
+       reference's at row 4, so the pair is 0.6 pitch (2.1 um) apart, and dac1 and dac5 are the
+       row's open ends. The specification asks for the drawn core to be placed common-centroid with
+       dummies. The kit has no gradient or edge model for rppd, so the size of the error cannot be
+       shown by simulation. With gm*R near 3 a unit's current moves by about 0.75 of its resistor's
+       change, so a sheet-resistance gradient of G %/um moves the DAC against the reference by about
+       1.6 G %, and an edge shift of dR/R on dac1 and dac5 moves it by 0.3 dR/R.
+     - Serious
+     - Split each resistor into two 2/67.5 halves in series, placed mirror-symmetric about the row's
+       centre like the PMOS halves, and add a dummy rppd at each end of the row. Every unit's
+       centroid is then the row's centre and no unit sits at an open end.
+     - The extracted core (9 rppd, none a dummy) and the resistor loop in the core layout script.
+       Open.
 
 These cases were worked without finding a fault. The noise at tt is 5.79 nA (4.13 nA with the DAC on
 the dump node and 9.11 nA on SUM), below the 6.3 nA predicted. The uncascoded pedestal twins lose
@@ -707,3 +722,50 @@ current at slow is 0.05% below its flat value at 0.58 V and 0.1% below at about 
 photodiode keeps 61.1 degrees against 66.3 today, and 200 uA into the pin changes no current. Not run:
 the loop-based rows, power-up, mismatch samples, the gate-line loop at -40 C or with 20 pF, and the
 supply bench.
+
+On the built circuit these cases were worked without finding a fault. The figures are from its
+schematic through run_deck.py with the variant ``built`` (decks dac_headroom.sp,
+steer_sweep.sp, test_reading.sp and gate_loop_split.sp), or from signoff sim with the extracted core
+and the other cells as schematics where a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Result
+   * - VBPC and the DAC unit in the pulse state, 200 uA in
+     - VBPC is 0.094 V at slow, 0.208 V at ff, 1.08 V, 105 C, 0.392 V at fast and 0.366 V at ff,
+       1.32 V, -40 C. At slow the unit's PMOS keeps 0.113 V against its vdss of 0.138 V and the
+       cascode 0.150 V against 0.159 V, at ff, 1.08 V, 105 C 0.174 V against 0.190 V and 0.258 V
+       against 0.216 V. The unit carries 12.476 and 12.481 uA there.
+   * - DAC current against STEER
+     - At slow the current is 0.14% below its flat value at 0.58 V, 0.38% at 0.62 V and 1.1% at
+       0.66 V (3.2%/V at the operating point). The dac_charge bench gives steer_step_mv of -0.59 at
+       slow and -2.45 at ff, 1.08 V, 105 C, which moves the current by less than 0.01%. Its
+       charge_error_pct is 0.71 and 0.66 (0.23 and 0.14 in the crossings record), which no row
+       judges and which was not traced to a part.
+   * - Test mode, static
+     - With TSEL high the test units keep 0.118 V (slow) to 0.230 V (fast) across their PMOS, and
+       the select switches drop 19 and 18 mV at slow and 35 and 33 mV at ff, 1.08 V, 105 C.
+       The static reading errs by -0.16 %FS at slow and -0.32 to -0.34 %FS at the fast corners with
+       TSEL high, and by -0.03 to +0.05 %FS with TSEL low. With TSEL low, and the high units
+       starved, every unit current falls by 0.4 to 2.4% against normal mode (DAC 12.19 against
+       12.48 uA at fast). The reading holds because the test units and the pedestal fall with the
+       DAC. The path was not traced. The transfer bench gives
+       test_current_high of -0.206 %FS at slow and -0.203 %FS at fast, which the open list already
+       carries, and gain_error_corners of -0.93 and +0.18 %FS.
+   * - Select switch leakage in normal mode
+     - At fast and at ff, 1.08 V, 105 C the two switches leak 0.20 and 0.19 nA into MI_X, about
+       1e-4 %FS of gain.
+   * - Gate-line loop in test mode, 2 pF
+     - The phase margin is at least 61.0 degrees (ff, 1.08 V, 105 C, TSEL high), 61.5 at fast,
+       61.9 at ff, 1.32 V, -40 C and 64.5 at slow, against 60.
+   * - Power-up
+     - The power_up bench meets its row at 16.4 us (slow) and 11.6 us (fast). VBPC is within 1 mV
+       of its final value after 17.2 us at slow and every followed node by 17.7 us at fast.
+
+Not run: mismatch samples, the loop-based rows (test_mode, run_length, sum_high) on the built
+circuit, the gate-line loop in test mode with 20 pF, the supply bench, and any resistor gradient,
+which the kit does not model. VBPB is not followed by the power_up bench and was seen only through
+VBPC, which it feeds.

@@ -45,14 +45,15 @@ def main():
     # pick the cells of the variant
     cells = [os.path.join(ROOT, 'spice', c + '.spice') for c in OTHERS]
     source = os.path.join(ROOT, 'build', 'review', 'proposed') if variant == 'proposed' else os.path.join(ROOT, 'spice')
+    joined = variant in ('proposed', 'built')
     cells += [os.path.join(source, c + '.spice') for c in CHANGED]
     with open(deck) as handle:
         text = handle.read()
     title, body = text.split('\n', 1)
     swap = {
-        '{SUPPORT_EXTRA}': ' VBPB' if variant == 'proposed' else '',
-        '{BIAS_VBP}': 'VBPB' if variant == 'proposed' else 'VBP',
-        '{TEST_EXTRA}': ' MI_X' if variant == 'proposed' else '',
+        '{SUPPORT_EXTRA}': ' VBPB' if joined else '',
+        '{BIAS_VBP}': 'VBPB' if joined else 'VBP',
+        '{TEST_EXTRA}': ' MI_X' if joined else '',
     }
     for key, value in swap.items():
         body = body.replace(key, value)

@@ -1,11 +1,12 @@
 # Review decks for the degenerated current sources
 
-degenerated_cells.py writes the proposed core, support, test-source and bias cells into build/review/proposed from the present generator. run_deck.py runs one deck at a corner on the present or the proposed cells, in its own folder under build/review/runs, and prints the deck's figures.
+degenerated_cells.py writes the proposed core, support, test-source and bias cells into build/review/proposed from the present generator. run_deck.py runs one deck at a corner on the present, the proposed or the built cells (variant `built`: the cells in spice/ with the proposed ports), in its own folder under build/review/runs, and prints the deck's figures.
 
 | Deck | Figures |
 |---|---|
 | dc_points.sp | node voltages, unit ratios and bias currents at 0 to 200 uA |
 | steer_sweep.sp | DAC current against a forced steering node |
+| dac_headroom.sp | VBPC, the DAC unit's and the test units' drops against vdss, and the select switches' currents |
 | test_reading.sp | static test-mode reading from the mirror output and the DAC |
 | noise_split.sp | the noise bench with the supply current printed |
 | mirror_eq_loop_split.sp, gate_loop_split.sp | the loop benches on either circuit |
