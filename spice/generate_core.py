@@ -119,8 +119,8 @@ def dump_hold():
     ])
 
 # ------------------------------------------------------------------ sizes
-# current-source unit: rppd width and length (17.5 kOhm, 0.22 V at 12.5 uA), PMOS, cascode
-UNIT_R = (2, 135)
+# current-source unit: rppd width and length (14.5 kOhm, 0.18 V at 12.5 uA), PMOS, cascode
+UNIT_R = (2, 112)
 UNIT_PMOS = (128, 8, 20)
 UNIT_CASCODE = (20, 2, 5)
 
@@ -170,9 +170,9 @@ L = header("yelmon converter core")
 A = L.append
 A(".subckt yelmon_core VDD VSS IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM")
 A("")
-A("* reference unit, 12.5 uA through 17.5 kOhm (0.22 V) and a 128/8 PMOS under a 20/2 cascode")
-A("* The resistor's drop, not the device's overdrive, sets the unit's white noise (4kT/R for gm*R near")
-A("* 3), and it divides the flicker noise by (1 + gm*R)^2. The reference's noise reaches the five DAC")
+A("* reference unit, 12.5 uA through 14.5 kOhm (0.18 V) and a 128/8 PMOS under a 20/2 cascode")
+A("* The resistor's drop, not the device's overdrive, sets the unit's white noise (4kT/R for large")
+A("* gm*R), and it divides the flicker noise by (1 + gm*R)^2. The reference's noise reaches the five DAC")
 A("* units coherently, so it set three quarters of the DAC's noise with the undegenerated pair.")
 A(pmos_unit('ref', 'IREF'))
 A("* join IREF and VBP, the unit's gate line")

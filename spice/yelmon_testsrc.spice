@@ -47,56 +47,56 @@ xtgu VBT TEST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * 20 uA units, DAC units scaled by 1.6 in resistor and device width at the same finger width,
 * so the test currents keep 1.6 and 14.4 times IREF
-xtlra VDD tl_r VSS rppd w=3.205u l=67.5u
-xtlrb tl_r tl_s VSS rppd w=3.205u l=67.5u
+xtlra VDD tl_r VSS rppd w=3.205u l=56u
+xtlrb tl_r tl_s VSS rppd w=3.205u l=56u
 xtl tl_c VBT tl_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xtlc tl_o VBPC tl_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth1ra VDD th1_r VSS rppd w=3.205u l=67.5u
-xth1rb th1_r th1_s VSS rppd w=3.205u l=67.5u
+xth1ra VDD th1_r VSS rppd w=3.205u l=56u
+xth1rb th1_r th1_s VSS rppd w=3.205u l=56u
 xth1 th1_c VBT th1_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth1c th_o VBPC th1_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth2ra VDD th2_r VSS rppd w=3.205u l=67.5u
-xth2rb th2_r th2_s VSS rppd w=3.205u l=67.5u
+xth2ra VDD th2_r VSS rppd w=3.205u l=56u
+xth2rb th2_r th2_s VSS rppd w=3.205u l=56u
 xth2 th2_c VBT th2_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth2c th_o VBPC th2_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth3ra VDD th3_r VSS rppd w=3.205u l=67.5u
-xth3rb th3_r th3_s VSS rppd w=3.205u l=67.5u
+xth3ra VDD th3_r VSS rppd w=3.205u l=56u
+xth3rb th3_r th3_s VSS rppd w=3.205u l=56u
 xth3 th3_c VBT th3_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth3c th_o VBPC th3_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth4ra VDD th4_r VSS rppd w=3.205u l=67.5u
-xth4rb th4_r th4_s VSS rppd w=3.205u l=67.5u
+xth4ra VDD th4_r VSS rppd w=3.205u l=56u
+xth4rb th4_r th4_s VSS rppd w=3.205u l=56u
 xth4 th4_c VBT th4_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth4c th_o VBPC th4_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth5ra VDD th5_r VSS rppd w=3.205u l=67.5u
-xth5rb th5_r th5_s VSS rppd w=3.205u l=67.5u
+xth5ra VDD th5_r VSS rppd w=3.205u l=56u
+xth5rb th5_r th5_s VSS rppd w=3.205u l=56u
 xth5 th5_c VBT th5_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth5c th_o VBPC th5_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth6ra VDD th6_r VSS rppd w=3.205u l=67.5u
-xth6rb th6_r th6_s VSS rppd w=3.205u l=67.5u
+xth6ra VDD th6_r VSS rppd w=3.205u l=56u
+xth6rb th6_r th6_s VSS rppd w=3.205u l=56u
 xth6 th6_c VBT th6_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth6c th_o VBPC th6_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth7ra VDD th7_r VSS rppd w=3.205u l=67.5u
-xth7rb th7_r th7_s VSS rppd w=3.205u l=67.5u
+xth7ra VDD th7_r VSS rppd w=3.205u l=56u
+xth7rb th7_r th7_s VSS rppd w=3.205u l=56u
 xth7 th7_c VBT th7_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth7c th_o VBPC th7_c VDD sg13_lv_pmos w=32u l=2u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xth8ra VDD th8_r VSS rppd w=3.205u l=67.5u
-xth8rb th8_r th8_s VSS rppd w=3.205u l=67.5u
+xth8ra VDD th8_r VSS rppd w=3.205u l=56u
+xth8rb th8_r th8_s VSS rppd w=3.205u l=56u
 xth8 th8_c VBT th8_s VDD sg13_lv_pmos w=204.8u l=8u ng=32
 + as=40.83p ad=38.91p ps=230.4u pd=217u
 xth8c th_o VBPC th8_c VDD sg13_lv_pmos w=32u l=2u ng=8
