@@ -1,7 +1,7 @@
 # Current-source units
 
 The reference, the five DAC units and the two pedestal units are one drawn unit each: an rppd
-resistor of 17.5 kOhm (2/135 um) from VDD, one 128/8 PMOS on VBP, and, for the reference and the DAC
+resistor of 14.5 kOhm (two 2/56 um halves in series) from VDD, one 128/8 PMOS on VBP, and, for the reference and the DAC
 units, a 20/2 cascode on VBPC. The reference is diode-connected through its cascode and the tie
 resistor, and it takes IREF (12.5 uA) from the bench. The test units in yelmon_testsrc are the same
 unit scaled by 1.6 in width, on their own gate line VBT, which joins VBP in test mode.
@@ -22,23 +22,23 @@ divides by eight. With the DAC on SUM, the input-referred white density of the D
 
 The table sets the equation against the noise bench with the DAC on SUM, at 39 kHz, less the bench's
 density with the DAC on the dump node. The device's g_m and the resistor's drop come from an
-operating point of the schematic at half scale, with gamma = 0.67. The bench is the noise bench of
-signoff/yelmon.toml on the extracted core, run outside CI on the same commit.
+operating point at half scale, with gamma = 0.67. Both are from the schematic of the core, run
+outside CI on the commit that set the resistor to 14.5 kOhm.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| V_R, operating point | 0.218 V | 0.238 V | 0.199 V |
-| g_m R | 2.65 | 3.09 | 2.12 |
-| S_unit, equation | 0.79 pA/sqrt(Hz) | 0.69 pA/sqrt(Hz) | 0.89 pA/sqrt(Hz) |
-| S_DAC at the input, equation | 33.2 pA/sqrt(Hz) | 28.8 pA/sqrt(Hz) | 37.4 pA/sqrt(Hz) |
-| S_DAC at the input, noise bench | 37.2 pA/sqrt(Hz) | 38.4 pA/sqrt(Hz) | 42.1 pA/sqrt(Hz) |
+| V_R, operating point | 0.182 V | 0.198 V | 0.166 V |
+| g_m R | 2.21 | 2.63 | 1.77 |
+| S_unit, equation | 0.84 pA/sqrt(Hz) | 0.73 pA/sqrt(Hz) | 0.94 pA/sqrt(Hz) |
+| S_DAC at the input, equation | 35.2 pA/sqrt(Hz) | 30.7 pA/sqrt(Hz) | 39.5 pA/sqrt(Hz) |
+| S_DAC at the input, noise bench | 40.0 pA/sqrt(Hz) | 42.8 pA/sqrt(Hz) | 45.1 pA/sqrt(Hz) |
 
-The bench lies 12 to 33% above the equation. The equation leaves out the cascodes and the flicker
+The bench lies 13 to 39% above the equation. The equation leaves out the cascodes and the flicker
 noise that still reaches 39 kHz, which is largest at slow. Before the resistors, the undegenerated
 pair of 60/10 devices gave 57 pA/sqrt(Hz) at tt on the same bench.
 
 Above a few MHz the unit's source is held by the device's own gate-source capacitance (about 4.8 pF
-against 17.5 kOhm, a corner near 2 MHz), so the resistor no longer degenerates the device, and the
+against 14.5 kOhm, a corner near 2 MHz), so the resistor no longer degenerates the device, and the
 DAC's current noise rises to about 4kT gamma g_m per unit. The pulse folds that part of the density
 into the band, and the loop model carries it as its rise part. The note on the DAC's folded noise
 gives what it costs.
@@ -47,15 +47,19 @@ gives what it costs.
 
 The DAC units sit between VDD and the steering node STEER, 0.58 V at slow in the pulse. The resistor
 takes V_R, and the device and the cascode share the rest. VBPC comes from a replica in the bias cell:
-a 4.8/2 PMOS diode, a quarter-current copy of the cascode, under 130 kOhm of rppd at 3 uA. The
-resistor drops the units' V_R and about 0.13 V more, which the device keeps across it.
+a 2.4/2 PMOS diode at 3 uA, twice the cascode's current density, under 112 kOhm of rppd. The
+resistor drops the units' V_R and about 0.15 V more, and the denser replica adds a drop that grows
+with temperature, as the device's saturation voltage does. The first replica, at the cascode's own
+density under 130 kOhm with V_R at 0.22 V, left the reference's PMOS at 0.108 V against its 0.20 V
+saturation voltage at ss, 1.08 V and 105 C, and the uncascoded pedestal units then ran 3% above it
+(note on the units' saturation at hot corners).
 
-| Operating point, half scale, DAC on SUM | tt | slow | fast |
+| Operating point, 200 uA in, DAC on SUM | tt | slow | fast |
 |---|---|---|---|
-| VBPC | 0.219 V | 0.094 V | 0.392 V |
-| device source to drain | 0.182 V | 0.113 V | 0.223 V |
-| cascode source to drain | 0.268 V | 0.150 V | 0.388 V |
-| pedestal device at 200 uA in | 0.394 V | 0.141 V | 0.620 V |
+| VBPC | 0.262 V | 0.135 V | 0.426 V |
+| device source to drain | 0.182 V | 0.120 V | 0.228 V |
+| cascode source to drain | 0.305 V | 0.184 V | 0.416 V |
+| pedestal device | 0.440 V | 0.189 V | 0.662 V |
 
 The pedestal units have no cascode, because the input node reaches 0.72 V at slow with 200 uA in.
 Their resistor keeps their output resistance near (1 + g_m R) times the device's.
