@@ -630,3 +630,155 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - None needed. The row test_mode_driven holds test mode with 200 uA at IIN.
      - Loop bench, row test_mode_driven: -0.28 and +0.04% FS at slow, -0.28 and -0.21% FS at fast
        (TSEL low and high, extracted core, outside CI). Met.
+
+Review of the degenerated current sources and the test units at MI_X
+--------------------------------------------------------------------
+
+The proposed bias scheme puts an rppd resistor (w=2 l=135 um) under one 128/8 PMOS in the reference,
+DAC and pedestal units, drops the pedestal twins' cascodes, makes a second gate line VBPB in the
+support cell for every other PMOS copy, lowers VBPC by a resistor under its diode, grows the Vds
+equalizer to 16/10, and moves the test units (1.6 times a unit, on VBT) to MI_X, where the eight
+input bottoms' drains are joined. It was reviewed apart from its design. The proposed cells are
+written by tests/cases/review/degenerated_cells.py from the present generator, and the decks in
+tests/cases/review/ run the present or the proposed cells at a corner through run_deck.py (for
+example `python3 tests/cases/review/run_deck.py tests/cases/review/mirror_eq_loop_split.sp fast proposed`).
+Every figure below is from the schematic, from those decks. The split copies of the noise, gate-line
+and equalizer benches reproduce the present circuit's figures (8.05 nA, 78.7 and 80.6 degrees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 13.1
+     - The equalizer grown to 16/10 takes the output cascode loop to 53.9 degrees at fast and 55.7
+       at tt (20 uA in), against the row's 60. The present circuit gives 78.7 and 80.6, and the
+       proposed circuit with the 4/10 equalizer 79.0 at fast, so the loss is the equalizer's own:
+       its crossing rises from 0.95 to 1.54 MHz while its mirror node slows.
+     - Fatal
+     - Keep the 4/10 equalizer, which gives 2.2 nA^2 of the noise. A larger pair needs its tail
+       current and the 1 pF on MO_G sized again. Done: the equalizer stays 4/10.
+     - mirror_eq_loop_split.sp at fast and tt, proposed and present; the mirror_equalizer_phase_margin
+       row of the CI run. Closed.
+   * - 13.2
+     - The VBPB copies run 3.0% above today's at tt (IB1 12.81 to 13.19 uA) and 5.1% at fast (12.80
+       to 13.46 uA). VBP's tunnelling now costs the reference 6 nA at tt instead of about 160 nA,
+       so the reference carries 12.494 uA, and the VBPB chain adds 0.4%. The operating point at
+       half scale draws 10.0 uA more at tt than the present circuit (OTA1 5.6, support 2.8,
+       OTA2 1.0, bias and core 0.6), which takes the supply row's 395.5 uA to about 405.5 uA
+       against the specification's 400 uA.
+     - Serious
+     - Scale the OTA bias copies and the support copies to the new reference current (about 3%
+       narrower) and rerun the supply bench, which was not run on the proposed cells. Done the
+       other way round: the VBPB diode is 12.5/10 instead of 12/10, which brings IB1 back to
+       12.81 uA at tt, and the supply row is judged on the built circuit.
+     - noise_split.sp at tt, one supply per block in the operating point; dc_points.sp at tt,
+       slow and fast for the bias currents. The latch drew 23 uA in the proposed operating point
+       and 0 in the present one, a metastable solution, and is left out of the sum. The supply
+       row of the CI run. Closed.
+   * - 13.3
+     - The 1.6 test units carry 0.58, 0.53 and 0.67% less than 1.6 reference units at tt, slow and
+       fast, because a 204.8/8 PMOS (12.8 um fingers) on a 3.2 um rppd is no exact multiple of the
+       128/8 unit on its 2 um rppd. A static reading from the mirror output and the DAC current in
+       test mode moves the 180 uA reading from -0.29, -0.41 and -0.31 %FS to -0.91, -1.02 and
+       -1.07 %FS, and the 20 uA reading from -0.07, -0.08 and -0.04 %FS to -0.14, -0.14 and
+       -0.15 %FS, against the rows' 0.2 and 0.1 %FS. The rows themselves come from the loop and
+       were not run.
+     - Serious
+     - Build the unit from five 2.5 uA segments (25.6/8 PMOS on an 88 kOhm rppd, the VBNC twin's
+       segment) and each test unit from eight, so that every ratio is a count of identical parts.
+       Done otherwise: a hand deck showed the devices in exact ratio and the 3.2 um rppd 0.22%
+       short of 1.6 times the 2 um one (its head resistance), so the test units' resistors are
+       3.205 um wide (within 0.07%), and the select switches became NMOS (a PMOS switch needed its
+       source near 0.7 V at slow and left the units without headroom, -1.07 %FS at slow).
+     - test_reading.sp and dc_points.sp with TEST high, TSEL low and high, at tt, slow, fast and
+       ff at 1.08 V and 105 C (-0.15 and -1.15 %FS there), with ideal=3.6 and 16.4 units; the
+       test_current rows of the CI run. Closed.
+   * - 13.4
+     - The VBNC diode grown from 1/4 to 4/16 has the lower threshold of the longer channel, so VBNC
+       falls by 38, 54 and 23 mV at tt, slow and fast (0.451 V at slow against 0.505 V). At slow
+       with 200 uA the input bottoms' drain MI_X falls from 0.185 to 0.137 V, nearer the knee that
+       the diode's length was chosen to keep away from.
+     - Minor
+     - Size the diode for today's VBNC (for example a longer 4 um wide device, or W/L chosen at
+       slow), then rerun mirror_sine at slow. The harmonic was not run on the proposed cells.
+       Done: the VBNC diode and its twin stay 1/4 um. With the 4/16 diode a hand run of
+       mirror_sine gave -79.7 dBc at tt, and with 1/4 -87.1 dBc.
+     - dc_points.sp at tt, slow and fast, proposed and present; the mirror_harmonic row. Closed.
+   * - 13.5
+     - The eight source resistors of the built core lie in one row without dummies, in the order dac1
+       ped1 dac2 dac3 ref dac4 ped2 dac5 at a 3.5 um pitch. The DAC's centroid is at row 3.4 and the
+       reference's at row 4, so the pair is 0.6 pitch (2.1 um) apart, and dac1 and dac5 are the
+       row's open ends. The specification asks for the drawn core to be placed common-centroid with
+       dummies. The kit has no gradient or edge model for rppd, so the size of the error cannot be
+       shown by simulation. With gm*R near 3 a unit's current moves by about 0.75 of its resistor's
+       change, so a sheet-resistance gradient of G %/um moves the DAC against the reference by about
+       1.6 G %, and an edge shift of dR/R on dac1 and dac5 moves it by 0.3 dR/R.
+     - Serious
+     - Split each resistor into two 2/67.5 halves in series, placed mirror-symmetric about the row's
+       centre like the PMOS halves, and add a dummy rppd at each end of the row. Every unit's
+       centroid is then the row's centre and no unit sits at an open end. Done as proposed, with
+       the dummies in the schematic.
+     - The extracted core (9 rppd, none a dummy) and the resistor loop in the core layout script;
+       LVS of the redrawn core in the CI run. Closed.
+
+These cases were worked without finding a fault. The noise at tt is 5.79 nA (4.13 nA with the DAC on
+the dump node and 9.11 nA on SUM), below the 6.3 nA predicted. The uncascoded pedestal twins lose
+0.35% at slow with 200 uA in (IIN_INT 0.703 V), and their current moves by 0.29% of 25 uA between 20
+and 180 uA, about -0.05 %FS of gain. The pin stays at 0.727 V at slow. With STEER forced, the DAC
+current at slow is 0.05% below its flat value at 0.58 V and 0.1% below at about 0.63 V, with VBPC at
+0.082 V (0.144 V at ff, 1.08 V, 105 C). In test mode the gate-line loop at fast and 105 C with a 2 pF
+photodiode keeps 61.1 degrees against 66.3 today, and 200 uA into the pin changes no current. Not run:
+the loop-based rows, power-up, mismatch samples, the gate-line loop at -40 C or with 20 pF, and the
+supply bench.
+
+On the built circuit these cases were worked without finding a fault. The figures are from its
+schematic through run_deck.py with the variant ``built`` (decks dac_headroom.sp,
+steer_sweep.sp, test_reading.sp and gate_loop_split.sp), or from signoff sim with the extracted core
+and the other cells as schematics where a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Result
+   * - VBPC and the DAC unit in the pulse state, 200 uA in
+     - VBPC is 0.094 V at slow, 0.208 V at ff, 1.08 V, 105 C, 0.392 V at fast and 0.366 V at ff,
+       1.32 V, -40 C. At slow the unit's PMOS keeps 0.113 V against its vdss of 0.138 V and the
+       cascode 0.150 V against 0.159 V, at ff, 1.08 V, 105 C 0.174 V against 0.190 V and 0.258 V
+       against 0.216 V. The unit carries 12.476 and 12.481 uA there.
+   * - DAC current against STEER
+     - At slow the current is 0.14% below its flat value at 0.58 V, 0.38% at 0.62 V and 1.1% at
+       0.66 V (3.2%/V at the operating point). The dac_charge bench gives steer_step_mv of -0.59 at
+       slow and -2.45 at ff, 1.08 V, 105 C, which moves the current by less than 0.01%. Its
+       charge_error_pct is 0.71 and 0.66 (0.23 and 0.14 in the crossings record), which no row
+       judges and which was not traced to a part.
+   * - Test mode, static
+     - With TSEL high the test units keep 0.118 V (slow) to 0.230 V (fast) across their PMOS, and
+       the select switches drop 19 and 18 mV at slow and 35 and 33 mV at ff, 1.08 V, 105 C.
+       The static reading errs by -0.16 %FS at slow and -0.32 to -0.34 %FS at the fast corners with
+       TSEL high, and by -0.03 to +0.05 %FS with TSEL low. With TSEL low, and the high units
+       starved, every unit current falls by 0.4 to 2.4% against normal mode (DAC 12.19 against
+       12.48 uA at fast). The reading holds because the test units and the pedestal fall with the
+       DAC. The path was not traced. The transfer bench gives
+       test_current_high of -0.206 %FS at slow and -0.203 %FS at fast, which the open list already
+       carries, and gain_error_corners of -0.93 and +0.18 %FS.
+   * - Select switch leakage in normal mode
+     - At fast and at ff, 1.08 V, 105 C the two switches leak 0.20 and 0.19 nA into MI_X, about
+       1e-4 %FS of gain.
+   * - Gate-line loop in test mode, 2 pF
+     - The phase margin is at least 61.0 degrees (ff, 1.08 V, 105 C, TSEL high), 61.5 at fast,
+       61.9 at ff, 1.32 V, -40 C and 64.5 at slow, against 60.
+   * - Power-up
+     - The power_up bench meets its row at 16.4 us (slow) and 11.6 us (fast). VBPC is within 1 mV
+       of its final value after 17.2 us at slow and every followed node by 17.7 us at fast.
+
+Not run: mismatch samples, the loop-based rows (test_mode, run_length, sum_high) on the built
+circuit, the gate-line loop in test mode with 20 pF, the supply bench, and any resistor gradient,
+which the kit does not model. VBPB is not followed by the power_up bench and was seen only through
+VBPC, which it feeds.
