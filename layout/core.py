@@ -231,23 +231,56 @@ for level, net in ((res_y - 0.28, "IREF"), (res_y + 1.28, "VBP")):
     channel = channel2 if net == "IREF" else channel1
     channel.tap(net, level, res_x + 1.0)
 
-# Source resistors, lying across the array above the well, in the units' order from the bottom
-# The bodies run along x, so each right end taps its source trunk at its own height.
-RES_X, RES_PITCH, RES_LENGTH = 4.0, 3.5, 135.0
+# Source resistor row above the well: a dummy, the a halves, the b halves mirrored, a dummy
+# The bodies stand along y. The b half of the unit in column k sits in column 17 - k, so every unit
+# has the row's centre as its centroid.
+RES_X, RES_PITCH, RES_LENGTH, RES_LEVEL = 4.0, 3.5, 67.5, 0.8
 res_base = top_y + 10.0
-for row, unit in enumerate(UNITS):
-    edge = res_base + row * RES_PITCH + 2.0
-    pcell("rppd", RES_X, edge, db.DTrans.R270, w="2u", l=f"{RES_LENGTH:g}u")
-    end_x = RES_X + RES_LENGTH + 0.28
-    for level in (edge - 0.5, edge - 1.0, edge - 1.5):
-        via1(end_x, level)
-    box("m2", end_x - 0.145, edge - 1.645, end_x + 0.145, edge - 0.355)
-    channel1.tap(unit + "_s", edge - 1.0, end_x)
+res_units = len(UNITS)
+columns = ["dummy"] + [(unit, "a") for unit in UNITS] + [(unit, "b") for unit in reversed(UNITS)] + ["dummy"]
+bottom_contact, top_contact = res_base - 0.28, res_base + RES_LENGTH + 0.28
+dummy_level = res_base - 1.0 - res_units * RES_LEVEL
+vdd_level = top_contact + 0.55
+centres = []
+for column, half in enumerate(columns):
+    x = RES_X + column * RES_PITCH
+    pcell("rppd", x, res_base, w="2u", l=f"{RES_LENGTH:g}u")
+    centre = x + 1.0
+    centres.append(centre)
+    if half == "dummy":
+        box("m1", centre - 0.25, dummy_level, centre + 0.25, bottom_contact)
+        via1(centre, dummy_level)
+        continue
+    unit, side = half
+    rank = UNITS.index(unit)
 
-# Join the left ends to VDD with a plate off the spine
-res_top = res_base + (len(UNITS) - 1) * RES_PITCH + 2.0
+    # run the mid node down to its own bar level, the outer units lowest
+    level = res_base - 1.0 - (res_units - 1 - rank) * RES_LEVEL
+    box("m1", centre - 0.25, level, centre + 0.25, bottom_contact)
+    via1(centre, level)
+    if side == "b":
+        bar(level, centres[len(columns) - 1 - column], centre)
+
+        # take the top end up to its own level and across to the source trunk
+        level = vdd_level + 0.6 + rank * RES_LEVEL
+        box("m1", centre - 0.25, top_contact, centre + 0.25, level)
+        channel1.tap(unit + "_s", level, centre)
+        via1(centre, level)
+
+# Tie the a halves' tops and the left dummy to the spine with a plate
+res_top = vdd_level + 0.3
+a_right = RES_X + res_units * RES_PITCH + 2.0
 box("m1", 0.0, top_y - 1.0, SPINE, res_top)
-box("m1", 0.0, res_base, RES_X - 0.13, res_top)
+box("m1", 0.0, top_contact - 0.15, a_right, res_top)
+
+# Tie the right dummy's top to the plate and both dummies' bottoms to the spine in metal 2
+right = centres[-1]
+box("m1", right - 0.25, top_contact, right + 0.25, vdd_level)
+via1(right, vdd_level)
+via1(a_right - 1.0, vdd_level)
+bar(vdd_level, a_right - 1.0, right)
+via1(SPINE / 2, dummy_level)
+bar(dummy_level, SPINE / 2, right)
 
 # Trunks, rails and port labels
 channel1.draw(PORTS)

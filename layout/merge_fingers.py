@@ -19,19 +19,40 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def owner(neighbours, resistors):
+    # A body couples to both ends of its own resistor, so it belongs to the resistor whose weaker end
+    # couples most. A dummy has both ends on one net, so each end is credited with half of it, to avoid
+    # a dummy on VDD claiming the bodies of the resistors whose top ends are on VDD.
+    def score(ends):
+        if len(ends) == 1:
+            half = neighbours.get(ends[0], 0.0) / 2
+            return half, 2 * half
+        values = [neighbours.get(end, 0.0) for end in ends]
+        return min(values), sum(values)
+
+    best = max(resistors, key=score, default=None)
+    if best is None or score(best)[0] <= 0.0:
+        return None
+    return best
+
+
 def join_floating(lines, devices):
     wired = {net for key in devices for net in key[1:5]}
-    coupling = {}
+    coupling, resistors = {}, []
     for line in lines:
         fields = line.split()
         if not fields:
             continue
         if fields[0][0] in "Xx":
-            wired.update(field for field in fields[1:] if "=" not in field)
+            nets = [field for field in fields[1:] if "=" not in field]
+            wired.update(nets)
+            if nets and nets[-1] == "rppd" and len(nets) >= 4:
+                resistors.append(tuple(dict.fromkeys(nets[:2])))
         elif fields[0][0] in "Cc":
             for net, other in ((fields[1], fields[2]), (fields[2], fields[1])):
                 coupling.setdefault(net, {})
                 coupling[net][other] = coupling[net].get(other, 0.0) + number(fields[3])
+
     # Pick the target among wired nets only. Side by side resistor bodies couple to each other more than
     # to their own ends, and a body joined to another body would still float.
     floating = {}
@@ -41,7 +62,12 @@ def join_floating(lines, devices):
         candidates = [other for other in neighbours if other in wired]
         if not candidates:
             raise SystemExit(f"merge_fingers: floating net {net} couples to no wired net")
-        floating[net] = max(candidates, key=lambda other: (other not in SUPPLIES, neighbours[other]))
+
+        # join a body to its own resistor's end, a signal end before a supply
+        ends = owner(neighbours, resistors)
+        if ends:
+            candidates = [other for other in candidates if other in ends]
+        floating[net] = max(candidates, key=lambda other: (other not in SUPPLIES, neighbours.get(other, 0.0)))
     out = []
     for line in lines:
         fields = line.split()
@@ -93,8 +119,8 @@ def main():
 
     # join each net that touches no device to its strongest neighbour
     # Magic gives each poly resistor's body a net of its own, coupled only through capacitance. With no
-    # DC path ngspice's transient operating point failed, so each body is joined to the wired net it
-    # couples to most, preferring a resistor end to a supply.
+    # DC path ngspice's transient operating point failed, so each body is joined to an end of its own
+    # resistor, a signal end before a supply.
     kept = join_floating(kept, devices)
 
     # write one multi-finger device for each group, where Magic's devices stood

@@ -102,3 +102,14 @@ def test_body_with_no_wired_neighbour_fails(tmp_path):
     result, _ = merge(tmp_path, lonely)
     assert result.returncode != 0
     assert "couples to no wired net" in result.stderr
+
+
+def test_dummy_and_series_halves_join_their_own_ends(tmp_path):
+    result, target = merge(tmp_path, os.path.join(HERE, "cases", "dummies.spice"))
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "joined floating net dummy to VDD" in result.stdout
+    assert "joined floating net upper to R" in result.stdout
+    assert "joined floating net lower to R" in result.stdout
+    assert "X0 VDD VDD VSS rppd" in text
+    assert "Cw2 VSS VDD 1.7e-14" in text

@@ -209,7 +209,9 @@ on SUM are the charge of the DAC's steering switch at each edge.
 
 The core's matched arrays are drawn: the input mirror's eight input units and its output unit at their
 centroid, and the reference, five DAC and two pedestal PMOS units, each split into two halves placed
-point-symmetric about the array's centre, with the PMOS units' source resistors beside each other
-above them. Dummies close every transistor array's edge. The cell is 206 um by 384 um (79,250 um^2),
-passes the kit's DRC and matches its schematic in LVS (doc/blocks/core-layout.md). The support
+point-symmetric about the array's centre. Above them, the PMOS units' source resistors stand in one
+common-centroid row, each resistor split into two series halves placed mirror-symmetric about the
+row's centre. Dummies close every transistor array's edge and both ends of the resistor row. The
+cell is 206 um by 433 um (89,354 um^2), passes the kit's DRC and matches its schematic in LVS (Core
+layout, Checks). The support
 circuits, the bias, the OTAs, the loop filter, the latch and the clock driver are not drawn.

@@ -1,8 +1,8 @@
 # Current-source units
 
 The reference, the five DAC units and the two pedestal units are one drawn unit each: an rppd
-resistor of 17.5 kOhm (2/135 um) from VDD, one 128/8 PMOS on VBP, and, for the reference and the DAC
-units, a 20/2 cascode on VBPC. The reference is diode-connected through its cascode and the tie
+resistor of 17.5 kOhm from VDD (two 2/67.5 um halves in series), one 128/8 PMOS on VBP, and, for
+the reference and the DAC units, a 20/2 cascode on VBPC. The reference is diode-connected through its cascode and the tie
 resistor, and it takes IREF (12.5 uA) from the bench. The test units in yelmon_testsrc are the same
 unit scaled by 1.6 in width, on their own gate line VBT, which joins VBP in test mode.
 
