@@ -2,7 +2,7 @@ yelmon overload: recovery from 125% of full scale to half scale
 
 .include spice/yelmon.spice
 .include benches/common/whole.inc
-.param over=1.25 after=0.5 hold=300
+.param over=1.25 after=0.5 hold=100
 
 * step the photodiode from overload to half scale, in parallel with the common source
 * The source takes the difference from the common level, so that the run does not depend on it.
@@ -19,7 +19,7 @@ set wr_vecnames
 save v(vdd) v(bit) v(xdut.out1) v(xdut.out2) v(pafter) v(pstep) v(prelease) v(pperiod)
 
 * run the hold, the counter's 64-clock wait and a 256-clock window
-tran 1n 31.85u 0 1n
+tran 1n 21.85u 0 1n
 
 * record the run's timing and the density after the step
 let t_release = v(prelease)[0]
