@@ -20,19 +20,22 @@ the user's guide.
 ```
           TEST, TSEL                                        RST          CLK
               |                                              |            |
-IIN --[testsrc: swap switch, pin shunt | 20/180 uA]          |     [rzdrv: clock buffer, strobe,
+IIN --[testsrc: swap switch, pin shunt]                      |     [rzdrv: clock buffer, strobe,
               |  IIN_INT                                     |      RZ gating, steering drive, BIT]--> BIT
       [core: 2 pedestal units, 25 uA] ---+                   |        ^ Q         | DACON, DACONB
       [core: 8:1 NMOS cascode mirror] ----------------+      |        |           v
+        ^ MI_X  [testsrc: 20/180 uA units]            |      |
       [support: gate-line follower, equalizer] -------+      |
       [core: 5 PMOS DAC units] --[support: steering pair]-- SUM --||C1--+ OUT1 --R2--+ S2 --Rz2--||C2--+ OUT2
                                  [support: dump hold at SUM]  |  [OTA1]  |           [OTA2]             |
                                                    VCM1 ----(+)          |   VCM2 ----(+)               v
-IREF --[core: reference unit]--VBP--[bias: IB1, IB2, VBPC, VCM1, VCM2]       [latch: StrongARM + SR]
+IREF --[core: reference unit]--VBP--[support: VBNC, VBPB]--[bias: IB1, IB2, VBPC, VCM1, VCM2]
+                                                                              [latch: StrongARM + SR]
 ```
 
 The photocurrent and 25 uA from two PMOS twins of a DAC unit enter the mirror's input node, and the
-mirror sinks one eighth of their sum from SUM. The DAC sources 62.5 uA into SUM during the high half of
+mirror sinks one eighth of their sum from SUM. In test mode the pin is shunted, and 20 or 180 uA from
+the test units enter the mirror's bottom devices at MI_X instead. The DAC sources 62.5 uA into SUM during the high half of
 every clock whose bit is 1 and steers it into a node held at SUM's voltage otherwise, so its sources
 never switch off and its steering node never moves. The comparator decides on the falling clock edge,
 so the pulse is bounded by the two edges of one high phase. Charge balance gives
@@ -138,6 +141,19 @@ is one single-thread ngspice process of about 7 minutes, and each corner's model
   pedestal keeps the mirror at 25 uA or more. A mirror ratio error now shows as gain error and not as
   offset. This departure from the specification's text is recorded in the design review and awaits
   acceptance.
+- The PMOS current-source units (the reference, the DAC units, the pedestal units and the test units)
+  are source-degenerated: two 2/56 um rppd halves (14.5 kOhm, 0.18 V at 12.5 uA) under one 128/8 PMOS.
+  The resistor sets the unit's white noise near 4kT/R and divides its flicker noise by (1 + gm R)^2,
+  and the reference's noise, which the five DAC units copy coherently, fell with it. The pedestal units
+  have no cascode, because the input node reaches 0.72 V at slow with 200 uA. The cascodes (20/2) take
+  their gate from a replica in the bias cell that follows the units' resistor drop and the PMOS's
+  saturation voltage over temperature (doc/blocks/current-sources.md).
+- Every other PMOS bias copy (OTA biases, VBPC chain, follower sink, current shaping, equalizer tail,
+  dump hold) hangs on VBPB, a line made in the support cell at the undegenerated reference's current
+  density, so those copies keep the currents they were sized for. It costs 2.5 uA of supply.
+- The test units feed MI_X, the joined drains of the mirror's eight input bottoms, through NMOS
+  switches, and not the input node. They then have the headroom for the same resistor drop as the DAC
+  units, and in test mode the input cascodes carry only the pedestal.
 - The mirror's gate line (about 100 pF) is driven by an NMOS source follower from the input node, with
   a 30 pF feedforward capacitor for its loop, so the photocurrent no longer charges it. A small branch
   shapes the follower's current against the mirror current, so that the feedforward capacitor's

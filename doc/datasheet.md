@@ -61,7 +61,7 @@ The counter is a synthesized block (yelmon_counter) clocked by CLK, with BIT as 
 | Temperature | -40 to 105 C |
 | Clock | 20 MHz, 50 +- 0.1% duty cycle |
 | Reference | 12.5 uA from a source with at least 1 GOhm of shunt resistance |
-| Photodiode capacitance | at most 8 pF for the second harmonic below -80 dBc; the input loop is stable up to 20 pF |
+| Photodiode capacitance | at most 7 pF for the second harmonic below -80 dBc; the input loop is stable up to 20 pF |
 | Power-up | RST held for at least 20 us after VDD and IREF are up |
 
 After a 1 us ramp of VDD and IREF the mirror output is within 0.1% of full scale of its final value
@@ -69,24 +69,25 @@ after 16.3 us at tt, because VBP slews on the 12.5 uA reference alone and the ga
 through its follower's sink.
 
 The photodiode's own capacitance draws a current that follows the input node, and that current adds
-to the second harmonic of the mirror output. Keep the photodiode at or below 8 pF if you need the
+to the second harmonic of the mirror output. Keep the photodiode at or below 7 pF if you need the
 harmonic of a -6 dBFS sine at 19 kHz below -80 dBc at every corner, which the 75 dB SNDR needs:
 
 | Photodiode capacitance | tt | slow | fast |
 |---|---|---|---|
-| 2 pF | -84.2 | -89.8 | -86.4 dBc |
-| 5 pF | -88.1 | -99.4 | -83.9 dBc |
-| 8 pF | -90.0 | -98.6 | -80.5 dBc |
-| 9 pF | -89.2 | -94.4 | -79.5 dBc |
-| 10 pF | -88.0 | -91.6 | -78.6 dBc |
-| 15 pF | -81.9 | -84.0 | -74.9 dBc |
-| 20 pF | -77.9 | -80.0 | -72.2 dBc |
+| 2 pF | -84.7 | -86.7 | -87.8 dBc |
+| 5 pF | -85.9 | -95.2 | -82.3 dBc |
+| 6 pF | -86.5 | -97.1 | -81.4 dBc |
+| 7 pF | -86.9 | -96.9 | -80.5 dBc |
+| 8 pF | -86.7 | -94.9 | -79.6 dBc |
+| 10 pF | -85.4 | -90.5 | -77.9 dBc |
+| 15 pF | -80.7 | -83.7 | -74.5 dBc |
+| 20 pF | -77.1 | -79.8 | -71.9 dBc |
 
-Fast sets the limit. Beyond 8 pF the harmonic at fast rises past -80 dBc (-79.5 dBc at 9 pF) and
-reaches -72.2 dBc at 20 pF, where tt misses too (-77.9 dBc). At tt and slow the
+Fast sets the limit. Beyond 7 pF the harmonic at fast rises past -80 dBc (-79.6 dBc at 8 pF) and
+reaches -71.9 dBc at 20 pF, where tt and slow miss too (-77.1 and -79.8 dBc). At tt and slow the
 photodiode's share first cancels part of the harmonic left at 2 pF, which has the opposite sign
 there. The figures come from the mirror_sine bench (`signoff sim signoff/yelmon.toml mirror_sine
---corner CORNER --samples 0 --at cpd=...`) at commit 81874cb, outside CI, with the drawn core from
+--corner CORNER --samples 0 --at cpd=...`) at commit 0988e6e, outside CI, with the drawn core from
 its extracted layout and the test source, support and bias cells from their schematics.
 
 ## Transfer
