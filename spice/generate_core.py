@@ -130,7 +130,7 @@ RESISTOR_WIDTH = {1.6: 3.205}
 
 # VBPB line: replica scale of the VBNC branch, its resistor, VBNC diode and its twin
 VBNC_SCALE = 0.2
-VBNC_R = (0.5, 168.75)
+VBNC_R = (0.5, 140)
 VBNC_DIODE = (1, 4, 1)
 
 # Vds equalizer pair and load

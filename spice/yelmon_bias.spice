@@ -18,9 +18,9 @@ xmcq cq VBP VDD VDD sg13_lv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmcnd cq cq VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmcnm VBPC cq VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * replica of a unit's cascode at twice its current density, under 112 kOhm of rppd
-* The resistor drops the units' 0.18 V and about 0.15 V more, and the replica's denser channel adds
-* a drop that grows with temperature, as the unit's PMOS needs. The PMOS keeps 0.18 V at tt, 0.12 V
-* at slow and 0.15 V at ss, 1.08 V and 105 C.
+* The resistor drops the units' 0.18 V and about 0.17 V more, and the replica's denser channel adds
+* a drop that grows with temperature, as the unit's PMOS needs. At 200 uA in, with the DAC on SUM,
+* the PMOS keeps 0.23 V at tt, 0.15 V at slow and 0.27 V at fast.
 xmcr VDD mcr VSS rppd w=0.5u l=215u
 xmcd VBPC VBPC mcr VDD sg13_lv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.88u pd=5.88u
 

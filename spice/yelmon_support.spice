@@ -50,7 +50,7 @@ xdhr dump_zero HOLD VSS rppd w=0.5u l=76.92u
 * cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1/4 NMOS diode; 0.46 V at tt
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
 * 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.
-xnbr VDD nb_s VSS rppd w=0.5u l=168.75u
+xnbr VDD nb_s VSS rppd w=0.5u l=140u
 xnb VBNC VBP nb_s VDD sg13_lv_pmos w=25.6u l=8u ng=4
 + as=6.784p ad=4.864p ps=40.52u pd=27.12u
 xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1

@@ -56,10 +56,13 @@ saturation voltage at ss, 1.08 V and 105 C, and the uncascoded pedestal units th
 
 | Operating point, 200 uA in, DAC on SUM | tt | slow | fast |
 |---|---|---|---|
-| VBPC | 0.262 V | 0.135 V | 0.426 V |
-| device source to drain | 0.182 V | 0.120 V | 0.228 V |
-| cascode source to drain | 0.305 V | 0.184 V | 0.416 V |
-| pedestal device | 0.440 V | 0.189 V | 0.662 V |
+| VBPC | 0.211 V | 0.095 V | 0.374 V |
+| device source to drain | 0.225 V | 0.153 V | 0.271 V |
+| cascode source to drain | 0.262 V | 0.151 V | 0.373 V |
+| pedestal device | 0.431 V | 0.182 V | 0.654 V |
+
+The operating points are from the schematic. At ss, 1.08 V and 105 C with 0 uA in, the pedestal
+that SUM carries is 0.5% above its ideal 3.125 uA.
 
 The pedestal units have no cascode, because the input node reaches 0.72 V at slow with 200 uA in.
 Their resistor keeps their output resistance near (1 + g_m R) times the device's.

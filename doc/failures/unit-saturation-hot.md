@@ -13,5 +13,11 @@ both the device and the cascode at that corner.
 
 Fix: the units' resistor is 14.5 kOhm (0.18 V at tt), and VBPC comes from a 2.4/2 replica at twice
 the cascode's current density under 112 kOhm, whose extra gate drop grows with temperature. At ss,
-1.08 V and 105 C the reference's PMOS keeps 0.151 V, SUM errs by 1.3% at 0 uA in, and the bench
-reports its margin. The in-band noise on the schematic rose from 5.92 to 6.16 nA at tt.
+1.08 V and 105 C SUM then errs by 0.5% at 0 uA in, and the bench reports its margin (66.7 degrees at
+the worst of the slow corner's six cases). The in-band noise on the schematic rose from 5.92 to
+6.15 nA at tt.
+
+A slip came with it: the 2.5 uA replica that feeds the VBNC diode kept its 88 kOhm resistor, sized
+for the 0.22 V drop, so it carried 2.27 uA, VBPB fell with it, and every plain copy ran 10% low (the
+supply bench read 366 uA and OTA1's margin fell to 67.8 degrees at tt). Its resistor now scales with
+the units' (70 kOhm, 0.5/140 um), and the supply bench reads 398.4 uA.
