@@ -782,3 +782,11 @@ Not run: mismatch samples, the loop-based rows (test_mode, run_length, sum_high)
 circuit, the gate-line loop in test mode with 20 pF, the supply bench, and any resistor gradient,
 which the kit does not model. VBPB is not followed by the power_up bench and was seen only through
 VBPC, which it feeds.
+
+After these cases two sizes changed, both inside the reviewed scheme. The gate_loop bench found the
+reference's PMOS out of saturation at ss, 1.08 V and 105 C, where the uncascoded pedestal units then
+ran 3% above the reference and the bench's operating-point check failed. The units' resistor went
+from 17.5 to 14.5 kOhm (two 2/56 um halves), and VBPC's replica to a 2.4/2 diode, at twice the
+cascode's current density, under 112 kOhm. The cases above that depend on them (VBPC, the unit's
+saturation, the pedestal) are covered by the CI run's rows: gate_driver_phase_margin at every corner
+and temperature, the transfer and loop rows, and the note on the units' saturation at hot corners.
