@@ -376,13 +376,16 @@ def run_deck(name, work_dir, header, netlist):
     print("running %s" % name, flush=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
+        # Keep ngspice's notes apart: its stdout is block-buffered into the pipe, so a note on stderr
+        # (gmin stepping, for one) could land inside a printed figure's line.
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                 timeout=DECK_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise CharacteriseError("%s ran past %d s" % (name, DECK_TIMEOUT))
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout)
+        handle.write("\n* ngspice's messages\n" + result.stderr)
     if result.returncode != 0:
         raise CharacteriseError("ngspice ended with %d on %s" % (result.returncode, name))
     try:

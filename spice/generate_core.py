@@ -131,7 +131,7 @@ RESISTOR_WIDTH = {1.6: 3.205}
 # VBPB line: replica scale of the VBNC branch, its resistor, VBNC diode and its twin
 VBNC_SCALE = 0.2
 VBNC_R = (0.5, 140)
-VBNC_DIODE = (1, 4, 1)
+VBNC_DIODE = (1.15, 4, 1)
 
 # Vds equalizer pair and load
 EQ_DEVICE = (4, 10, 1)
@@ -221,9 +221,11 @@ A("xcsteer STEER VSS cparasitic c=30f")
 A("")
 A(dump_hold())
 A("")
-A("* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1/4 NMOS diode; 0.46 V at tt")
+A("* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1.15/4 NMOS diode; 0.45 V at tt")
 A("* The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's")
-A("* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.")
+A("* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic. Its width")
+A("* sets the sink's bow, which the loop model shows as second harmonic: 1/4 gave a curvature of 0.158,")
+A("* 0.212 and 0.114 per A at tt, slow and fast, 1.15/4 gives 0.056, 0.141 and -0.041.")
 A(degenerated('nb', 'VBNC', 'VBP', VBNC_SCALE, cascode=False, single=VBNC_R))
 A(mos('nbd', 'VBNC', 'VBNC', 'VSS', 'VSS', 'nmos', *VBNC_DIODE))
 A("xcvbnc VBNC VSS cparasitic c=30f")

@@ -47,21 +47,23 @@ xdhs HOLD dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
 xdhc dump_gate dump_zero cap_cmim w=8.16u l=8.16u
 xdhr dump_zero HOLD VSS rppd w=0.5u l=76.92u
 
-* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1/4 NMOS diode; 0.46 V at tt
+* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1.15/4 NMOS diode; 0.45 V at tt
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
-* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic.
+* 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic. Its width
+* sets the sink's bow, which the loop model shows as second harmonic: 1/4 gave a curvature of 0.158,
+* 0.212 and 0.114 per A at tt, slow and fast, 1.15/4 gives 0.056, 0.141 and -0.041.
 xnbr VDD nb_s VSS rppd w=0.5u l=140u
 xnb VBNC VBP nb_s VDD sg13_lv_pmos w=25.6u l=8u ng=4
 + as=6.784p ad=4.864p ps=40.52u pd=27.12u
-xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbd VBNC VBNC VSS VSS sg13_lv_nmos w=1.15u l=4u ng=1
++ as=0.391p ad=0.391p ps=2.98u pd=2.98u
 xcvbnc VBNC VSS cparasitic c=30f
 
 * bias line for the plain copies, a 2.5 uA twin of the VBNC diode into a PMOS diode
 * The diode has the current density of the undegenerated reference that these copies were sized
 * against, so VBPB sits where that reference held VBP and each copy keeps its current.
-xnbt VBPB VBNC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbt VBPB VBNC VSS VSS sg13_lv_nmos w=1.15u l=4u ng=1
++ as=0.391p ad=0.391p ps=2.98u pd=2.98u
 xpba pb_m VBPB VDD VDD sg13_lv_pmos w=12.5u l=10u ng=2
 + as=4.25p ad=2.375p ps=26.36u pd=13.26u
 xpbb VBPB VBPB pb_m VDD sg13_lv_pmos w=12.5u l=10u ng=2
