@@ -47,7 +47,7 @@ xdhs HOLD dump_gate DUMP VSS sg13_lv_nmos w=50u l=0.5u ng=10
 xdhc dump_gate dump_zero cap_cmim w=8.16u l=8.16u
 xdhr dump_zero HOLD VSS rppd w=0.5u l=76.92u
 
-* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1.15/4 NMOS diode; 0.45 V at tt
+* cascode gate bias, a 2.5 uA degenerated copy of a unit into a 1.15/4 NMOS diode, about 0.46 V at tt
 * The long diode keeps the mirror bottoms 0.2 V or more from their knee, where the equalizer's
 * 6 mV systematic offset varied with current and gave -79 dBc of static second harmonic. Its width
 * sets the sink's bow, which the loop model shows as second harmonic: 1/4 gave a curvature of 0.158,
