@@ -45,7 +45,7 @@ xtestsrc vdd 0 iin iin_int test tsel vbp vbpc mi_x yelmon_testsrc
 xcore vdd 0 iref vbp vbpc vbnc iin_int igate mi_x mo_x mo_g steer sum yelmon_core
 * first guess of the operating point on the core's high-impedance nodes; without it ngspice's gmin
 * stepping failed on some mismatch samples of the extracted core
-.nodeset v(iin_int)={0.44*vdd} v(igate)={0.2*vdd} v(vbp)={vdd-0.72} v(vbpb)={vdd-0.68} v(vbpc)={vdd-0.98}
+.nodeset v(iin_int)={0.44*vdd} v(igate)={0.2*vdd} v(vbp)={1.79*vdd-1.63} v(iref)={1.79*vdd-1.63} v(vbpb)={vdd-0.68} v(vbpc)={vdd-0.98}
 xsupport vdd 0 vbp vbnc iin_int igate mi_x mo_x mogs steer sum 0 dacon daconb hold hold vbpb yelmon_support
 xbias vdd 0 vbpb vbpc ib1 ib2 vcm1 vcm2 yelmon_bias
 

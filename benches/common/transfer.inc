@@ -67,7 +67,7 @@ xtestsrc VDD 0 IIN IIN_INT TEST TSEL VBP VBPC MI_X yelmon_testsrc
 xcore VDD 0 IREF VBP VBPC VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM yelmon_core
 * first guess of the operating point on the core's high-impedance nodes; without it ngspice's gmin
 * stepping failed on some mismatch samples of the extracted core
-.nodeset v(IIN_INT)={0.44*vdd} v(IGATE)={0.2*vdd} v(VBP)={vdd-0.72} v(VBPB)={vdd-0.68} v(VBPC)={vdd-0.98}
+.nodeset v(IIN_INT)={0.44*vdd} v(IGATE)={0.2*vdd} v(VBP)={1.79*vdd-1.63} v(IREF)={1.79*vdd-1.63} v(VBPB)={vdd-0.68} v(VBPC)={vdd-0.98}
 xsupport VDD 0 VBP VBNC IIN_INT IGATE MI_X MO_X MO_G STEER SUM 0 DACON DACONB HOLD HOLD VBPB yelmon_support
 xbias VDD 0 VBPB VBPC IB1 IB2 VCM1 VCM2 yelmon_bias
 

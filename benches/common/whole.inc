@@ -33,7 +33,7 @@ rtsel tselsource tsel 50
 xdut vdd 0 iin iref clk rst test tsel bit yelmon
 * first guess of the operating point on the core's high-impedance nodes; without it ngspice's gmin
 * stepping failed on some mismatch samples of the extracted core
-.nodeset v(xdut.iin_int)={0.44*vdd} v(xdut.igate)={0.2*vdd} v(xdut.vbp)={vdd-0.72} v(xdut.vbpb)={vdd-0.68} v(xdut.vbpc)={vdd-0.98}
+.nodeset v(xdut.iin_int)={0.44*vdd} v(xdut.igate)={0.2*vdd} v(xdut.vbp)={1.79*vdd-1.63} v(iref)={1.79*vdd-1.63} v(xdut.vbpb)={vdd-0.68} v(xdut.vbpc)={vdd-0.98}
 
 * next stage: the counter's input and its wire
 cbit bit 0 15f
