@@ -153,8 +153,8 @@ input eight times over, and the DAC units' copy of the reference unit's noise.
 ## Test mode and the test counter
 
 With TEST high, the swap switch opens, an NMOS shunts the IIN pin to VSS, and the test source feeds
-20 uA (TSEL low) or 180 uA (TSEL high) into the mirror, copied from the reference. The densities are
-0.18 and 0.82.
+20 uA (TSEL low) or 180 uA (TSEL high), copied from the reference, into the drains of the mirror's
+input devices (MI_X) through NMOS switches. The densities are 0.18 and 0.82.
 
 You can leave the laser running during the test. With 200 uA still driven into IIN through the
 photodiode's 2 pF, the shunt holds the pin at 0.47 V at slow and 0.16 V at fast, and the 512-clock
