@@ -46,90 +46,92 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 356c96b with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1a86692 with an empty
 HOME, on 2026-12-26, which calls `make test`: the unit tests, `signoff run signoff/core.toml` and
 then `signoff run signoff/yelmon.toml`. The whole-circuit figures come from transistors with the kit's
 models: the drawn core from its extracted layout (Magic's netlist, its parallel fingers joined and its
 shorted dummies dropped by layout/merge_fingers.py, every capacitance kept), and every other block
 from its schematic with junction areas and estimated wire loads. The SNDR rows come from the loop
 model, whose parameters the same run measured on those blocks at each corner; its noise is an estimate
-from .noise. signoff/core.toml ends `SIGNOFF PASS` and signoff/yelmon.toml `SIGNOFF OPEN`, which is
-not signed off: every item that does not pass is on the open list, signoff/pending. Mismatch rows are
-mean minus and plus 3 sigma over 30 samples at tt.
+from .noise. signoff/core.toml ends `SIGNOFF PASS`. In that run signoff/yelmon.toml did not end
+`SIGNOFF OPEN` but `SIGNOFF FAIL`, because the open list still carried model_transitions, which the
+run met at every corner; the next commit took it off the list and changed nothing else that a check
+reads. `SIGNOFF OPEN` is not signed off: every item that does not pass is on the open list,
+signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_tt: bitstream mean error at 100 uA, 512 clocks | +-1 %FS | -0.24 | | | met |
-| function: the same at every corner | +-1 %FS | -0.24 | 0.00 | +0.49 | met |
-| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.44 to +0.36 | | | met, stretch met |
-| offset, 30 samples | +-0.5 %FS | -0.15 to +0.09 | | | met |
-| mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.020 | 0.020 | 0.047 | met |
-| mirror_ratio_change on the core alone (signoff/core.toml, Magic's netlist) | 0.2 % | 0.020 | 0.020 | 0.047 | met |
-| pin_voltage at 200 uA | 0.9 V | | 0.727 | | met |
-| ota1_phase_margin: worst of the gap and pulse states at 0, 100 and 200 uA | 60 deg | 83.1 | 71.0 | 70.9 | met |
-| ota2_phase_margin: worst of OUT1 at VCM2 and 0.25 V either side | 60 deg | 66.8 | 64.9 | 69.9 | met |
-| supply_current at 200 uA | 400 uA | 395.5 | | | met |
-| sndr: -6 dBFS at 19.07 kHz, OSR 256, seed 7 (model) | 75 dB | 75.71 | 75.57 | 75.36 | met |
-| model_agreement: 512 clocks at 10, 50 and 90% | 0.5 %FS | 0.00 | 0.00 | 0.49 | met |
+| function: the same at every corner | +-1 %FS | -0.24 | 0.00 | 0.00 | met |
+| gain_error, 30 samples | +-1.5 %FS (stretch +-0.75) | -0.85 to +0.21 | | | met, stretch missed |
+| offset, 30 samples | +-0.5 %FS | -0.15 to +0.15 | | | met |
+| mirror_ratio_change, output 0.35 to 0.75 V | 0.2 % | 0.021 | 0.020 | 0.033 | met |
+| mirror_ratio_change on the core alone (signoff/core.toml, Magic's netlist) | 0.2 % | met | met | met | met |
+| pin_voltage at 200 uA | 0.9 V | | 0.724 | | met |
+| ota1_phase_margin: worst of the gap and pulse states at 0, 100 and 200 uA | 60 deg | 83.3 | 73.6 | 72.2 | met |
+| ota2_phase_margin: worst of OUT1 at VCM2 and 0.25 V either side | 60 deg | 66.8 | 65.2 | 69.5 | met |
+| supply_current at 200 uA | 400 uA | 399.7 | | | met |
+| sndr: -6 dBFS at 19.07 kHz, OSR 256, seed 7 (model) | 75 dB | 76.48 | 75.74 | 74.80 | missed at fast |
+| model_agreement: 512 clocks at 10, 50 and 90% | 0.5 %FS | 0.24 | 0.24 | 0.24 | met |
 | counter_bench: failures | 0 | 0 | | | met |
 | counter_reset: unknown outputs after reset | 0 | 0 | | | met |
 | counter_route: violations in the stock flow | 0 | 0 | | | met |
 | counter setup slack at slow and fast Liberty, 5% derate | 0 ns | | 18.20 | 20.26 | met |
 | counter hold slack at slow and fast Liberty, 5% derate | 0 ns | | 0.543 | 0.198 | met |
 | Core DRC, LVS and extraction (signoff/core.toml) | 0 errors, match | | | | met |
-| gain_error_corners (own row): nominal gain error | +-1.5 %FS | -0.10 | -0.37 | +0.89 | met |
-| offset_corners (own row): nominal offset | +-0.5 %FS | -0.05 | -0.08 | +0.01 | met |
-| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.30, -0.50 | | +1.30, +0.48 | met |
-| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.399 | | -0.406 | met |
+| gain_error_corners (own row): nominal gain error | +-1.5 %FS | -0.32 | -0.54 | +0.18 | met |
+| offset_corners (own row): nominal offset | +-0.5 %FS | -0.00 | -0.01 | +0.06 | met |
+| gain_error_duty (own row): CLK high 24.9 and 25.1 ns | +-1.5 %FS | +0.08, -0.71 | | +0.58, -0.22 | met |
+| gain_duty_sensitivity (own row): gain per 100 ps of high time | -0.3 to -0.5 %FS | -0.398 | | -0.402 | met |
 | test_mode (own row): TEST = 1, TSEL = 0 and 1, 512 clocks | +-1 %FS | -0.28 and -0.45 | | | met |
+| test_mode_driven (own row): the same with 200 uA still driven into IIN | +-1 %FS | | -0.28 and +0.04 | -0.28 and +0.04 | met |
 | sum_low (own row): lowest SUM in the loop run | 0.35 V | 0.407 | 0.369 | 0.442 | met |
-| sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.423 | | met |
+| sum_high (own row): highest SUM in the loop run | 0.50 V | | 0.424 | | met |
 | run_length (own row): longest run of equal bits at half scale | 5 bits | 3 | 4 | 4 | met |
-| pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -6.8 | -13.3 | -16.5 | met |
-| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.031 | -0.014 | -0.046 | met |
-| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.275 | -0.220 | -0.750 | missed |
-| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.043 to -0.014 | | | met |
-| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.378 to -0.156 | | | missed |
-| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -84.2 | -89.8 | -86.4 | met |
-| gate_driver_phase_margin (own row): 0 to 200 uA, 2 and 20 pF, -40, 27 and 105 C | 60 deg | 64.5 | 66.3 | 62.1 | met |
-| mirror_equalizer_phase_margin (own row) | 60 deg | 80.7 | 82.6 | 78.7 | met |
-| dump_hold_phase_margin (own row): dump and pulse states at 0, 100 and 200 uA | 60 deg | 70.5 | 78.3 | 80.7 | met |
-| power_up_settling (own row): mirror output within 0.1% FS after a 1 us ramp | 20 us | 16.3 | 14.8 | 11.1 | met |
-| front_end_noise (own row): in-band input noise, estimate from .noise, DAC share weighted by 0.25 | 4.5 nA | 8.05 | 7.89 | 8.19 | missed |
-| sndr_2khz (own row): -6 dBFS at 1.98 kHz, seed 7 (model) | 75 dB | 75.57 | 75.29 | 74.92 | missed |
-| sndr_worst (own row): worst of the seeds 7, 8 and 9 at 19.07 kHz (model) | 75 dB | 74.17 | 75.06 | 73.50 | missed |
-| sndr_noiseless (own row): the model at 19.07 kHz without noise sources | 85 dB | 87.28 | 86.71 | 85.43 | met |
-| model_transitions (own row): the model's changes of state against the circuit's, 10, 50 and 90% | 10 % | 12.5 | 18.5 | 6.8 | missed |
+| pulse_width (own row): DAC pulse minus clock high time | +-100 ps | -7.0 | -13.6 | -16.6 | met |
+| overload_recovery (own row): 256 clocks from 64 clocks after a step from 250 to 100 uA | +-1 %FS | 0.00 | -0.49 | +0.49 | met |
+| test_current_low (own row): test mode at 20 uA against the external input | +-0.1 %FS | -0.015 | -0.011 | -0.023 | met |
+| test_current_high (own row): the same at 180 uA | +-0.2 %FS | -0.149 | -0.153 | -0.183 | met |
+| test_current_low_mismatch (own row), 30 samples | +-0.1 %FS | -0.046 to +0.020 | | | met |
+| test_current_high_mismatch (own row), 30 samples | +-0.2 %FS | -0.347 to +0.068 | | | missed |
+| mirror_harmonic (own row): HD2 of the mirror output, -6 dBFS at 19 kHz | -80 dBc | -83.7 | -90.1 | -83.9 | met |
+| gate_driver_phase_margin (own row): 0 to 200 uA, 2 and 20 pF, -40, 27 and 105 C | 60 deg | 64.5 | 66.6 | 61.7 | met |
+| mirror_equalizer_phase_margin (own row) | 60 deg | 80.9 | 82.7 | 79.0 | met |
+| dump_hold_phase_margin (own row): dump and pulse states at 0, 100 and 200 uA | 60 deg | 70.3 | 61.5 | 80.7 | met |
+| power_up_settling (own row): mirror output within 0.1% FS after a 1 us ramp | 20 us | 16.4 | 14.5 | 11.2 | met |
+| front_end_noise (own row): in-band input noise, estimate from .noise, DAC share weighted by 0.25 | 4.5 nA | 6.16 | 5.86 | 6.48 | missed |
+| sndr_2khz (own row): -6 dBFS at 1.98 kHz, seed 7 (model) | 75 dB | 75.64 | 75.70 | 74.76 | missed at fast |
+| sndr_worst (own row): worst of the seeds 7, 8 and 9 at 19.07 kHz (model) | 75 dB | 74.93 | 75.46 | 74.80 | missed at tt and fast |
+| sndr_noiseless (own row): the model at 19.07 kHz without noise sources | 85 dB | 87.62 | 88.26 | 87.57 | met |
+| model_transitions (own row): the model's changes of state against the circuit's, 10, 50 and 90% | 10 % | 2.25 | 1.39 | 8.89 | met |
+
+The front end was rebuilt in this run: degenerated current-source units, the test units at MI_X, a
+VBPB line for the plain bias copies, and the core drawn again with a common-centroid resistor row
+(doc/blocks/current-sources.md, doc/blocks/core-layout.md). Against the CI run of the earlier front
+end (commit 356c96b), the in-band noise fell from 8.05, 7.89 and 8.19 nA to 6.16, 5.86 and 6.48 nA,
+the worst of the three SNDR seeds rose from 74.17, 75.06 and 73.50 dB to 74.93, 75.46 and 74.80 dB,
+and the test current at 180 uA now meets its row at every corner (it was -0.275, -0.220 and
+-0.750 %FS), because the units tunnel less into VBP. The seed-7 SNDR at fast fell from 75.36 to
+74.80 dB, so the locked sndr row, met before at every corner, now misses there by 0.20 dB: each seed's
+figure is one realization, runs of the same circuit whose operating points converged along other
+paths moved it by up to 0.5 dB, and the fast corner's three seeds now lie at 74.80, 75.52 and
+75.77 dB. The loop model's shares of the error power at fast are the DAC's in-band noise (39%, mostly
+the reference's noise copied into the five units), the input path (34%, mostly the mirror's output
+unit) and the DAC's noise above 10 MHz that the pulse folds into the band (17%); the notes on the
+front-end noise, the DAC's folded noise and the mirror's degeneration record what was tried and what
+each costs. The supply row is met by 0.3 uA, the VBPB line's 2.5 uA having taken most of its margin.
+The dump hold amplifier's margin at slow fell from 78.3 to 61.5 degrees with the new bias lines.
 
 In the first ratio row the whole circuit's benches see the merged netlist; signoff/core.toml holds the
-same row on Magic's netlist of the core alone, with the support cell, test source and bias from their
-schematics, and its figures agree within 0.001%. Magic extracts 3.78 pF of wiring on the core. The
-layout is described in doc/blocks/core-layout.md, with the own rule checks of `make rules` (LU.b worst
-5.86 um, no wide-metal spacing violation). The model_transitions figures are the worst of the three
-levels at each corner, which is 50% at every corner; at 10 and 90% the model is within 6.8% of the
-circuit.
-
-The two test-current rows miss because VBP's gate tunnelling lowers the DAC below IREF in normal mode,
-which the external input does not share; each has three recorded attempts (signoff/pending). The
-loop model steps every part of the DAC's noise (floor, flicker, a one-pole part and a rise near the
-clock's harmonics, fitted at SUM from 150 Hz to 100 MHz) through its own generator and gates the sum
-with the pulse, as the circuit does. With seed 7 the sndr row is met at every corner, by 0.36 to
-0.71 dB. The seeds 7, 8 and 9 spread by up to 1.9 dB, and the worst misses 75 dB at tt and fast, as
-does the tone near 2 kHz at fast: the front end's in-band noise sets these figures, and the front-end
-noise note's three attempts are their record. The front_end_noise row is the conservative bound,
-with every part of the DAC's noise weighted by the 0.25 on-time. The model's changes of state follow
-the circuit's within 7% at 10 and 90% of full scale, but at 50% the model changes state 12.5% (tt) and
-18.5% (slow) more often: its OTA1 is one small-signal lag, and the count there is chaotic. The crossed
-corners, run once outside CI on the schematic before the core was drawn, are in doc/crossings.md. The
-design reviews of this circuit, the loop model, the counter and the loop's states are in
-doc/design_review.rst.
+same row on Magic's netlist of the core alone. The layout is described in doc/blocks/core-layout.md,
+with the own rule checks of `make rules` (LU.b worst 5.86 um, no wide-metal spacing violation). The
+crossed corners, run once outside CI on the schematic before the core was drawn, are in
+doc/crossings.md; they predate this front end. The design reviews of this circuit, the loop model,
+the counter, the loop's states and the degenerated current sources are in doc/design_review.rst.
 
 All three planted faults of signoff/yelmon.toml were caught (OTA1's compensation on its phase margin,
 the zero resistor on the model's SNDR without noise, the counter's lower limit on its bench), and the
-layout fault of signoff/core.toml. The spec check of signoff/yelmon.toml took 2086 s of wall time on
-8 cores, its faults 676 s, and the whole of `.ci/run` 47 minutes. Each 530-clock loop run
-is one single-thread ngspice process of about 7 minutes, and each corner's model bench about 5 minutes
-(block runs, then five Icarus runs of 2^17 clocks, three at a time).
+layout fault of signoff/core.toml. CI_TIME_SENTENCE
 
 ## Where the circuit departs from the plan and the specification
 

@@ -65,7 +65,7 @@ The counter is a synthesized block (yelmon_counter) clocked by CLK, with BIT as 
 | Power-up | RST held for at least 20 us after VDD and IREF are up |
 
 After a 1 us ramp of VDD and IREF the mirror output is within 0.1% of full scale of its final value
-after 16.3 us at tt, because VBP slews on the 12.5 uA reference alone and the gate line then falls
+after 16.4 us at tt, because VBP slews on the 12.5 uA reference alone and the gate line then falls
 through its follower's sink.
 
 The photodiode's own capacitance draws a current that follows the input node, and that current adds
@@ -94,11 +94,11 @@ its extracted layout and the test source, support and bias cells from their sche
 
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
-| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | -0.44 to +0.36% FS | 1.5% FS |
-| Gain error | nominal at tt, slow, fast | -0.10, -0.37, +0.89% FS | 1.5% FS |
-| Offset | 30 mismatch samples at tt, mean +- 3 sigma | -0.15 to +0.09% FS | 0.5% FS |
-| Offset | nominal at tt, slow, fast | -0.05, -0.08, +0.01% FS | 0.5% FS |
-| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | -0.24, 0.00, +0.49% FS | +-1% FS |
+| Gain error | 30 mismatch samples at tt, mean +- 3 sigma | -0.85 to +0.21% FS | 1.5% FS |
+| Gain error | nominal at tt, slow, fast | -0.32, -0.54, +0.18% FS | 1.5% FS |
+| Offset | 30 mismatch samples at tt, mean +- 3 sigma | -0.15 to +0.15% FS | 0.5% FS |
+| Offset | nominal at tt, slow, fast | -0.00, -0.01, +0.06% FS | 0.5% FS |
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt, slow, fast | -0.24, 0.00, 0.00% FS | +-1% FS |
 
 These come from the transfer and loop benches: transistors, with the core's matched arrays from their
 extracted layout and the other blocks from their schematics.
@@ -108,33 +108,33 @@ extracted layout and the other blocks from their schematics.
 The curves are the loop model with each corner's block parameters, 8192 clocks at each of 21 input
 currents after 1024 clocks of settling. The squares are the whole circuit's 512-clock means after
 reset from the agreement runs, at 10, 50 and 90% of full scale at each corner, which include the
-reset state's -0.3% FS. The plot is written by `python3 doc/plots.py transfer` from the model and agreement runs of the `.ci/run` on a clean clone of commit 356c96b (2026-12-26): the curves and circles come from the model, the squares from transistors with the core's extracted layout.
+reset state's -0.3% FS. The plot is written by `python3 doc/plots.py transfer` from the model and agreement runs of the `.ci/run` on a clean clone of commit 1a86692 (2026-12-26): the curves and circles come from the model, the squares from transistors with the core's extracted layout.
 
 The model agrees with the transistors over the same 512 clocks from the same reset state:
 
 | Input | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 10% (20 uA) | 0.00 (91, 91) | 0.00 (91, 91) | 0.24 (91, 92) | 0.5% FS |
-| 50% (100 uA) | 0.00 (255, 255) | 0.00 (256, 256) | 0.49 (256, 258) | 0.5% FS |
-| 90% (180 uA) | 0.00 (419, 419) | 0.00 (421, 421) | 0.49 (421, 423) | 0.5% FS |
+| 10% (20 uA) | 0.00 | 0.00 | 0.00 | 0.5% FS |
+| 50% (100 uA) | 0.00 | 0.00 | 0.00 | 0.5% FS |
+| 90% (180 uA) | 0.24 | 0.24 | 0.24 | 0.5% FS |
 
-The gap is in % of full scale, and one count in 512 clocks is 0.24%.
+The gap is in % of full scale, and one count in 512 clocks is 0.24%. The model's changes of state lie within 2.3% of the circuit's at tt, 1.4% at slow and 8.9% at fast (at 50%).
 
 ## Noise and SNDR
 
 ![Spectrum of the loop model, -6 dBFS near 19 kHz, tt](spectrum.png)
 
 The spectrum is the loop model's bit stream at tt with noise, 2^17 clocks, Hann window, for a
--6 dBFS sine at 19.07 kHz about mid-scale. The plot is written by `python3 doc/plots.py spectrum` from the model bench's run at tt of the `.ci/run` on a clean clone of commit 356c96b (2026-12-26). The dotted line is the band edge, 39 kHz
+-6 dBFS sine at 19.07 kHz about mid-scale. The plot is written by `python3 doc/plots.py spectrum` from the model bench's run at tt of the `.ci/run` on a clean clone of commit 1a86692 (2026-12-26). The dotted line is the band edge, 39 kHz
 (OSR 256).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| SNDR, -6 dBFS at 19.07 kHz, seed 7 (model, noise from .noise) | 75.71 | 75.57 | 75.36 dB | 75 dB |
-| SNDR, the same, seeds 8 and 9 (model) | 74.45, 74.17 | 75.15, 75.06 | 75.03, 73.50 dB | 75 dB on the worst, missed at tt and fast |
-| SNDR, -6 dBFS at 1.98 kHz, seed 7 (model, noise from .noise) | 75.57 | 75.29 | 74.92 dB | 75 dB, missed at fast |
-| SNDR without noise sources, 19.07 kHz (model) | 87.28 | 86.71 | 85.43 dB | 85 dB |
-| In-band input noise, 150 Hz to 39 kHz, at 100 uA, DAC share weighted by 0.25 (transistors, .noise) | 8.05 | 7.89 | 8.19 nA rms | 4.5 nA, missed |
+| SNDR, -6 dBFS at 19.07 kHz, seed 7 (model, noise from .noise) | 76.48 | 75.74 | 74.80 dB | 75 dB, missed at fast |
+| SNDR, the same, seeds 8 and 9 (model) | 74.93, 75.08 | 75.95, 75.46 | 75.52, 75.77 dB | 75 dB on the worst, missed at tt and fast |
+| SNDR, -6 dBFS at 1.98 kHz, seed 7 (model, noise from .noise) | 75.64 | 75.70 | 74.76 dB | 75 dB, missed at fast |
+| SNDR without noise sources, 19.07 kHz (model) | 87.62 | 88.26 | 87.57 dB | 85 dB |
+| In-band input noise, 150 Hz to 39 kHz, at 100 uA, DAC share weighted by 0.25 (transistors, .noise) | 6.16 | 5.86 | 6.48 nA rms | 4.5 nA, missed |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
 are silent in transient. The block runs fit the input path's noise referred to the photodiode, and
@@ -144,11 +144,13 @@ harmonics. The model steps each part through its own generator and gates their s
 pulse, so the noise near 20 and 40 MHz folds into the band as it does in the circuit. The last row is
 the conservative bound, which weights every part of the DAC's noise with the 0.25 on-time.
 
-With seed 7 the SNDR meets 75 dB at every corner by 0.36 to 0.71 dB. Each figure is one realization
-from a fixed seed, and the seeds 7, 8 and 9 spread by up to 1.9 dB at fast, so the worst of them
-misses 75 dB by 0.83 dB at tt and 1.50 dB at fast. Without its noise sources the model reaches 85 to
-87 dB, so the front end's noise sets the figure: the mirror's output unit, whose noise reaches the
-input eight times over, and the DAC units' copy of the reference unit's noise.
+Each figure is one realization from a fixed seed. The nine figures at 19 kHz lie between 74.80 and
+76.48 dB, and the worst misses 75 dB by 0.07 dB at tt and 0.20 dB at fast. Without its noise sources
+the model reaches 87.6 to 88.3 dB, so the front end's noise sets the figure: at fast, the DAC's
+in-band noise (mostly the reference unit's noise, which the five DAC units copy), the mirror's output
+unit, whose noise reaches the input eight times over, and the DAC's current noise above 10 MHz, which
+the pulse folds into the band. The current-source units are degenerated by 0.18 V of resistor drop
+for this, and the in-band noise fell from about 8 nA to about 6 nA with them.
 
 ## Test mode and the test counter
 
@@ -159,7 +161,7 @@ input devices (MI_X) through NMOS switches. The densities are 0.18 and 0.82.
 You can leave the laser running during the test. With 200 uA still driven into IIN through the
 photodiode's 2 pF, the shunt holds the pin at 0.47 V at slow and 0.16 V at fast, and the 512-clock
 means after reset stay within 0.3% FS of the test densities (the row with 200 uA at IIN below, from
-the loop bench at `--at level=1 --at test=1 --at tsel=0` and `tsel=1`, commit 81874cb, outside CI).
+the loop bench's test_mode_driven runs of the `.ci/run` on a clean clone of commit 1a86692 (2026-12-26)).
 
 To test a part, set TEST and TSEL, release RST as above, and assert START for one clock. The counter
 ignores 64 clocks while the loop settles, sums BIT over the next 4096 clocks, and raises DONE 4160
@@ -172,17 +174,17 @@ offset and gain from the two counts as from the 10% and 90% points of the transf
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
 | Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | -0.28 and -0.45% FS | +-1% FS |
-| Bitstream mean error in test mode, 200 uA at IIN | TSEL low and high, 512 clocks after reset, slow and fast (transistors) | slow -0.28 and +0.04% FS, fast -0.28 and -0.21% FS | +-1% FS |
-| Test current against the external input, 20 uA | tt, slow, fast (transistors) | -0.031, -0.014, -0.046% FS | 0.1% FS |
-| Test current against the external input, 180 uA | tt, slow, fast (transistors) | -0.27, -0.22, -0.75% FS (missed) | 0.2% FS |
+| Bitstream mean error in test mode, 200 uA at IIN | TSEL low and high, 512 clocks after reset, slow and fast (transistors) | slow -0.28 and +0.04% FS, fast -0.28 and +0.04% FS | +-1% FS |
+| Test current against the external input, 20 uA | tt, slow, fast (transistors) | -0.015, -0.011, -0.023% FS | 0.1% FS |
+| Test current against the external input, 180 uA | tt, slow, fast (transistors) | -0.149, -0.153, -0.183% FS | 0.2% FS |
 | Counter bench failures | test mode through the loop model, limits around, at and one count off the count, streams of known count | 0 | 0 |
 | Unknown counter outputs after reset | Icarus | 0 | 0 |
 | Counter routed by the stock flow | violations | 0 | 0 |
 | Counter setup and hold slack | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5% derate | setup 18.20 and 20.26 ns, hold 0.543 and 0.198 ns | 0 ns |
 
-The test reading at 180 uA misses its own budget, because VBP's gate tunnelling lowers the DAC below
-IREF in normal mode, which the external input does not share: a tester should allow for about -0.3%
-of full scale at tt and -0.75% at fast in the high reading. The counter is placed and routed by the
+The nominal test reading at 180 uA meets its own budget at every corner. Under mismatch its spread
+at tt reaches -0.35% of full scale (mean - 3 sigma), so a tester should allow for about -0.35% in the
+high reading. The counter is placed and routed by the
 kit's stock OpenROAD flow (29 flip-flops, 416 cells and a die of 23,838 um^2 in the run that the counter's note describes). See doc/blocks/counter.md for its timing.
 
 ## Overload
@@ -195,17 +197,16 @@ corner. After an overload, discard at least 64 clocks before you average.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Bitstream mean error, 256 clocks from 64 clocks after the step | +0.49 | -0.49 | +0.49% FS | +-1% FS |
-| Longest run of ones after the step | 28 | 29 | 26 | |
-| OUT1, lowest and highest | 0.074, 1.229 | 0.026, 1.114 | 0.183, 1.345 V | |
-| OUT2, lowest and highest | 0.200, 0.874 | 0.085, 0.760 | 0.324, 0.838 V | |
+| Bitstream mean error, 256 clocks from 64 clocks after the step | 0.00 | -0.49 | +0.49% FS | +-1% FS |
+| Ones in a row after the step | 27 | 29 | 26 | |
+| OUT1, lowest and highest | 0.077, 1.230 | 0.022, 1.115 | 0.146, 1.345 V | |
+| OUT2, lowest and highest | 0.198, 0.859 | 0.086, 0.784 | 0.318, 0.959 V | |
 
-The loop is held at 250 uA (125% of full scale) for 300 clocks from the release of reset, and the
-input then steps to 100 uA through the same photodiode capacitance. One count in 256 clocks is
-0.49% FS. The figures come from the whole circuit on transistors, with the drawn core from its
-extracted layout and the other blocks from their schematics, in the overload bench's runs at each
-corner (`signoff sim signoff/yelmon.toml overload --corner CORNER --samples 0`) at commit 81874cb,
-outside CI.
+The loop is held at 250 uA (125% of full scale) for 100 clocks from the release of reset, by which
+both integrators sit at their rails (runs with 300 clocks gave the same recovery), and the input then
+steps to 100 uA through the same photodiode capacitance. One count in 256 clocks is 0.49% FS. The
+figures come from the whole circuit on transistors, with the drawn core from its extracted layout and
+the other blocks from their schematics, in the overload bench's runs of the `.ci/run` on a clean clone of commit 1a86692 (2026-12-26).
 
 ![OUT1, OUT2, the running density and the bits around the step from 250 to 100 uA, tt](overload_tt.png)
 
@@ -217,39 +218,39 @@ the mean of the last 32 bits, against the ideal density of 0.5.
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
-| Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / +0.49% FS | +-1% FS | loop bench |
+| Bitstream mean error at 100 uA | 512 clocks after reset, tt / slow / fast | -0.24 / 0.00 / 0.00% FS | +-1% FS | loop bench |
 | Longest run of equal bits at 100 uA | tt / slow / fast | 3 / 4 / 4 | 5 | loop bench |
 | Test mode, 20 and 180 uA | 512 clocks after reset, tt | -0.28 / -0.45% FS | +-1% FS | loop bench |
-| Test mode with 200 uA at IIN, 20 and 180 uA | 512 clocks after reset, slow / fast | -0.28, +0.04 / -0.28, -0.21% FS | +-1% FS | loop bench, outside CI |
-| Recovery from 250 uA to 100 uA | 256 clocks from 64 clocks after the step, tt / slow / fast | +0.49 / -0.49 / +0.49% FS | +-1% FS | overload bench, outside CI |
-| Gain error | 30 samples at tt; slow and fast nominal | -0.44 to +0.36% FS; -0.37 and +0.89% FS | 1.5% FS | transfer bench |
-| Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.09% FS; -0.08 and +0.01% FS | 0.5% FS | transfer bench |
-| Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.30, -0.50 / +1.30, +0.48% FS | 1.5% FS | transfer_duty bench |
-| Mirror ratio change, 0.35 to 0.75 V | tt / slow / fast | 0.020 / 0.020 / 0.047% | 0.2% | mirror bench |
-| Input pin at 200 uA | slow | 0.73 V | 0.9 V | mirror bench |
-| OTA1 phase margin, worst of the gap and pulse states at 0, 100 and 200 uA | tt / slow / fast | 83.1 / 71.0 / 70.9 deg | 60 deg | ota1_loop bench |
-| OTA2 phase margin, worst of OUT1 at VCM2 and 0.25 V either side | tt / slow / fast | 66.8 / 64.9 / 69.9 deg | 60 deg | ota2_loop bench |
-| Gate-line driver phase margin | 0 to 200 uA, 2 and 20 pF, -40 to 105 C: tt / slow / fast | 64.5 / 66.3 / 62.1 deg | 60 deg | gate_loop bench |
-| Mirror equalizer phase margin | tt / slow / fast | 80.7 / 82.6 / 78.7 deg | 60 deg | mirror_eq_loop bench |
-| Dump hold amplifier phase margin, dump and pulse states at 0, 100 and 200 uA | tt / slow / fast | 70.5 / 78.3 / 80.7 deg | 60 deg | dump_hold_loop bench |
-| Supply current at 200 uA | tt | 395.5 uA | 400 uA | supply bench |
-| DAC pulse width error | tt / slow / fast | -6.8 / -13.3 / -16.5 ps | +-100 ps | rzdrv bench |
-| Power-up, mirror output within 0.1% FS | tt / slow / fast | 16.3 / 14.8 / 11.1 us | 20 us | power_up bench |
-| Test current against the external input, 20 uA | tt / slow / fast | -0.031 / -0.014 / -0.046% FS | 0.1% FS | transfer bench |
-| Test current against the external input, 180 uA | tt / slow / fast | -0.27 / -0.22 / -0.75% FS | 0.2% FS | transfer bench |
-| Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -84.2 / -89.8 / -86.4 dBc | -80 dBc | mirror_sine bench |
-| In-band input noise, 150 Hz to 39 kHz, DAC share weighted by 0.25 | tt / slow / fast | 8.05 / 7.89 / 8.19 nA rms | 4.5 nA | noise bench, an estimate from .noise |
-| SNDR, -6 dBFS at 19.07 kHz, OSR 256, seed 7 | tt / slow / fast | 75.71 / 75.57 / 75.36 dB | 75 dB | model bench, noise an estimate from .noise |
-| SNDR, the same, worst of the seeds 7, 8 and 9 | tt / slow / fast | 74.17 / 75.06 / 73.50 dB | 75 dB | model bench, noise an estimate from .noise |
-| SNDR, -6 dBFS at 1.98 kHz, OSR 256, seed 7 | tt / slow / fast | 75.57 / 75.29 / 74.92 dB | 75 dB | model bench, noise an estimate from .noise |
-| SNDR without noise sources, 19.07 kHz | tt / slow / fast | 87.28 / 86.71 / 85.43 dB | 85 dB | model bench |
-| Model against transistors, 512 clocks after reset | 10, 50, 90% at tt / slow / fast | 0.00 / 0.00 / 0.49% FS at most | 0.5% FS | agreement bench |
-| Model's changes of state against the circuit's, 512 clocks | 10, 50, 90% at tt / slow / fast | 12.5 / 18.5 / 6.8% at most, at 50% | 10% | agreement bench |
+| Test mode with 200 uA at IIN, 20 and 180 uA | 512 clocks after reset, slow / fast | -0.28, +0.04 / -0.28, +0.04% FS | +-1% FS | loop bench |
+| Recovery from 250 uA to 100 uA | 256 clocks from 64 clocks after the step, tt / slow / fast | 0.00 / -0.49 / +0.49% FS | +-1% FS | overload bench |
+| Gain error | 30 samples at tt; slow and fast nominal | -0.85 to +0.21% FS; -0.54 and +0.18% FS | 1.5% FS | transfer bench |
+| Offset | 30 samples at tt; slow and fast nominal | -0.15 to +0.15% FS; -0.01 and +0.06% FS | 0.5% FS | transfer bench |
+| Gain error, CLK high 24.9 and 25.1 ns | tt / fast | +0.08, -0.71 / +0.58, -0.22% FS | 1.5% FS | transfer_duty bench |
+| Mirror ratio change, 0.35 to 0.75 V | tt / slow / fast | 0.021 / 0.020 / 0.033% | 0.2% | mirror bench |
+| Input pin at 200 uA | slow | 0.72 V | 0.9 V | mirror bench |
+| OTA1 phase margin, worst of the gap and pulse states at 0, 100 and 200 uA | tt / slow / fast | 83.3 / 73.6 / 72.2 deg | 60 deg | ota1_loop bench |
+| OTA2 phase margin, worst of OUT1 at VCM2 and 0.25 V either side | tt / slow / fast | 66.8 / 65.2 / 69.5 deg | 60 deg | ota2_loop bench |
+| Gate-line driver phase margin | 0 to 200 uA, 2 and 20 pF, -40 to 105 C: tt / slow / fast | 64.5 / 66.6 / 61.7 deg | 60 deg | gate_loop bench |
+| Mirror equalizer phase margin | tt / slow / fast | 80.9 / 82.7 / 79.0 deg | 60 deg | mirror_eq_loop bench |
+| Dump hold amplifier phase margin, dump and pulse states at 0, 100 and 200 uA | tt / slow / fast | 70.3 / 61.5 / 80.7 deg | 60 deg | dump_hold_loop bench |
+| Supply current at 200 uA | tt | 399.7 uA | 400 uA | supply bench |
+| DAC pulse width error | tt / slow / fast | -7.0 / -13.6 / -16.6 ps | +-100 ps | rzdrv bench |
+| Power-up, mirror output within 0.1% FS | tt / slow / fast | 16.4 / 14.5 / 11.2 us | 20 us | power_up bench |
+| Test current against the external input, 20 uA | tt / slow / fast | -0.015 / -0.011 / -0.023% FS | 0.1% FS | transfer bench |
+| Test current against the external input, 180 uA | tt / slow / fast | -0.149 / -0.153 / -0.183% FS | 0.2% FS | transfer bench |
+| Test current against the external input, 180 uA, 30 samples | tt | -0.35 to +0.07% FS (missed) | 0.2% FS | transfer bench |
+| Mirror second harmonic, 19 kHz, -6 dBFS | tt / slow / fast | -83.7 / -90.1 / -83.9 dBc | -80 dBc | mirror_sine bench |
+| In-band input noise, 150 Hz to 39 kHz, DAC share weighted by 0.25 | tt / slow / fast | 6.16 / 5.86 / 6.48 nA rms | 4.5 nA | noise bench, an estimate from .noise |
+| SNDR, -6 dBFS at 19.07 kHz, OSR 256, seed 7 | tt / slow / fast | 76.48 / 75.74 / 74.80 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR, the same, worst of the seeds 7, 8 and 9 | tt / slow / fast | 74.93 / 75.46 / 74.80 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR, -6 dBFS at 1.98 kHz, OSR 256, seed 7 | tt / slow / fast | 75.64 / 75.70 / 74.76 dB | 75 dB | model bench, noise an estimate from .noise |
+| SNDR without noise sources, 19.07 kHz | tt / slow / fast | 87.62 / 88.26 / 87.57 dB | 85 dB | model bench |
+| Model against transistors, 512 clocks after reset | 10, 50, 90% at tt / slow / fast | 0.24 / 0.24 / 0.24% FS at most | 0.5% FS | agreement bench |
+| Model's changes of state against the circuit's, 512 clocks | 10, 50, 90% at tt / slow / fast | 2.3 / 1.4 / 8.9% at most | 10% | agreement bench |
 | Counter bench failures, unknown outputs after reset | Icarus | 0, 0 | 0 | counter bench |
 | Counter route violations, setup and hold slack | stock flow, slow and fast Liberty, 5% derate | 0; 18.20 / 20.26 ns; 0.543 / 0.198 ns | 0; 0 ns | flow bench |
 
-Every figure in this table except the two rows marked outside CI comes from the `.ci/run` on a clean
-clone of commit 356c96b. Those two come from `signoff sim` runs at commit 81874cb. The transistor
+Every figure in this table comes from the `.ci/run` on a clean clone of commit 1a86692 (2026-12-26). The transistor
 figures use the core's extracted layout and the other blocks' schematics; the model figures come from
 the loop model with block parameters measured at each corner in the same run.
 
@@ -257,7 +258,7 @@ the loop model with block parameters measured at each corner in the same run.
 
 ![Integrator outputs and the bit stream at 100 uA, tt, released from reset at 0.81 us](loop_tt.png)
 
-The plot is written by `python3 doc/plots.py loop` from the loop bench's run at tt of the `.ci/run` on a clean clone of commit 356c96b (2026-12-26), with the core from its extracted layout. During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
+The plot is written by `python3 doc/plots.py loop` from the loop bench's run at tt of the `.ci/run` on a clean clone of commit 1a86692 (2026-12-26), with the core from its extracted layout. During reset, OUT1 sits above SUM by the reset switch's drop, and OUT2 near VCM2. The spikes
 on SUM are the charge of the DAC's steering switch at each edge.
 
 ## Drawn core

@@ -83,19 +83,19 @@ circuit before the shaping branch reads -72.7 dBc at fast on the corrected bench
 
 ## Results
 
-From the `.ci/run` that the README's results table gives, with the drawn core extracted, the support
-cell on its schematic and Cff at 30 pF. The gate-line margin is the worst of 0, 5, 20, 100 and 200 uA,
+From the `.ci/run` that the README's results table gives (commit 1a86692), with the drawn core
+extracted, the support cell on its schematic and Cff at 30 pF. The gate-line margin is the worst of 0, 5, 20, 100 and 200 uA,
 with a 2 pF and a 20 pF photodiode, and of -40, 27 and 105 C at each corner's process and supply.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| mirror.ratio_change_pct | 0.2 % | 0.020 | 0.020 | 0.047 |
-| mirror.pin_v (200 uA) | 0.9 V at slow | 0.623 | 0.727 | 0.530 |
-| mirror_sine.hd2_dbc | -80 dBc | -84.2 | -89.8 | -86.4 |
-| gate_loop.pm_deg, worst | 60 deg | 64.5 | 66.3 | 62.1 |
-| mirror_eq_loop.pm_deg | 60 deg | 80.7 | 82.6 | 78.7 |
-| transfer.test_current_lo_pct | 0.1 %FS | -0.031 | -0.014 | -0.047 |
-| supply.idd_ua (200 uA) | 400 uA at tt | 397.7 | | |
+| mirror.ratio_change_pct | 0.2 % | 0.021 | 0.020 | 0.033 |
+| mirror.pin_v (200 uA) | 0.9 V at slow | 0.623 | 0.724 | 0.532 |
+| mirror_sine.hd2_dbc | -80 dBc | -83.7 | -90.1 | -83.9 |
+| gate_loop.pm_deg, worst | 60 deg | 64.5 | 66.6 | 61.7 |
+| mirror_eq_loop.pm_deg | 60 deg | 80.9 | 82.7 | 79.0 |
+| transfer.test_current_lo_pct | 0.1 %FS | -0.015 | -0.011 | -0.023 |
+| supply.idd_ua (200 uA) | 400 uA at tt | 399.7 | | |
 
 With a 20 pF photodiode, which the bench does not cover, a hand deck with the earlier 25 pF Cff gave
 -77.5 dBc at tt and -72.2 dBc at fast, against -70.0 and -63.8 before the shaping branch. The

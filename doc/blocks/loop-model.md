@@ -164,6 +164,11 @@ state, the `.ci/run` on a clean clone of commit 356c96b gave:
 | fast | 50% | 256 / 258 | 221 / 207 | 6.8 |
 | fast | 90% | 421 / 423 | 159 / 149 | 6.7 |
 
+With the degenerated current-source units and the VBNC diode at 1.15/4, the `.ci/run` on a clean
+clone of commit 1a86692 gave transition gaps of 2.25, 1.99 and 1.16% at tt (10, 50 and 90%), 0, 1.39
+and 0% at slow, and 3.92, 8.89 and 7.09% at fast, every one within the 10% row, and the ones counts
+of model and circuit within one count at every point.
+
 The new OTA1 lowered the circuit's count at 50% (251 to 240 at tt, 299 to 270 at slow), and the
 model_transitions row misses there at tt and slow. The note on the model's OTA1 crossing among the
 design failures gives the attempts.
