@@ -375,6 +375,29 @@ def run_deck(name, work_dir, header, netlist):
 
     print("running %s" % name, flush=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = simulate_deck(name, folder, environment)
+    if result.returncode != 0:
+        # Run a failed deck once more with a 1 TOhm shunt on every node. A loop filter far off its
+        # values can drive the operating point where a resistor's internal node floats, and the
+        # shunt moves no figure by more than its picoamperes.
+        print("rerunning %s with a shunt on every node" % name, flush=True)
+        os.replace(os.path.join(folder, name + ".log"), os.path.join(folder, name + ".failed.log"))
+        deck = os.path.join(folder, name + ".sp")
+        with open(deck) as handle:
+            text = handle.read()
+        with open(deck, "w") as handle:
+            handle.write(text.replace("\n.control", "\n.option rshunt=1e12\n.control", 1))
+        result = simulate_deck(name, folder, environment)
+    if result.returncode != 0:
+        raise CharacteriseError("ngspice ended with %d on %s" % (result.returncode, name))
+    try:
+        return parse_figures(result.stdout, REQUIRED[name])
+    except CharacteriseError as error:
+        raise CharacteriseError("%s: %s (log in %s)" % (name, error, folder))
+
+
+def simulate_deck(name, folder, environment):
+    """One ngspice run of a block deck in its folder, its output kept in the deck's log."""
     try:
         # Keep ngspice's notes apart: its stdout is block-buffered into the pipe, so a note on stderr
         # (gmin stepping, for one) could land inside a printed figure's line.
@@ -386,12 +409,7 @@ def run_deck(name, work_dir, header, netlist):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout)
         handle.write("\n* ngspice's messages\n" + result.stderr)
-    if result.returncode != 0:
-        raise CharacteriseError("ngspice ended with %d on %s" % (result.returncode, name))
-    try:
-        return parse_figures(result.stdout, REQUIRED[name])
-    except CharacteriseError as error:
-        raise CharacteriseError("%s: %s (log in %s)" % (name, error, folder))
+    return result
 
 
 def check_range(name, value, low, high):

@@ -131,7 +131,15 @@ the counter, the loop's states and the degenerated current sources are in doc/de
 
 All three planted faults of signoff/yelmon.toml were caught (OTA1's compensation on its phase margin,
 the zero resistor on the model's SNDR without noise, the counter's lower limit on its bench), and the
-layout fault of signoff/core.toml. CI_TIME_SENTENCE
+layout fault of signoff/core.toml, in the run of commit 1a86692 with the model's block runs as they
+were then. There the zero-resistor fault's model bench stopped at tt, where the faulty loop filter drove
+the front-end deck's operating point onto a floating resistor node, so signoff counted the fault as
+uncaught although the row fell to 57.05 and 58.04 dB at slow and fast. The block runs now repeat a
+failed deck once with a 1 TOhm shunt on every node (model/characterise.py), which runs that deck
+through. The spec check of signoff/yelmon.toml took 2258 s of wall time on 8 cores, its faults 328 s,
+and the whole of `.ci/run` 2630 s (44 minutes), above the 30-minute aim. Each 530-clock loop run is
+one single-thread ngspice process of about 6 to 7 minutes, and each corner's model bench about
+5 minutes (block runs, then five Icarus runs of 2^17 clocks, three at a time).
 
 ## Where the circuit departs from the plan and the specification
 
