@@ -129,10 +129,9 @@ crossed corners, run once outside CI on the schematic before the core was drawn,
 doc/crossings.md; they predate this front end. The design reviews of this circuit, the loop model,
 the counter, the loop's states and the degenerated current sources are in doc/design_review.rst.
 
-All three planted faults of signoff/yelmon.toml were caught (OTA1's compensation on its phase margin,
-the zero resistor on the model's SNDR without noise, the counter's lower limit on its bench), and the
-layout fault of signoff/core.toml, in the run of commit 1a86692 with the model's block runs as they
-were then. There the zero-resistor fault's model bench stopped at tt, where the faulty loop filter drove
+In the run of commit 1a86692 two of the three planted faults of signoff/yelmon.toml were caught
+(OTA1's compensation on its phase margin, the counter's lower limit on its bench), and the layout
+fault of signoff/core.toml. The zero-resistor fault's model bench stopped at tt, where the faulty loop filter drove
 the front-end deck's operating point onto a floating resistor node, so signoff counted the fault as
 uncaught although the row fell to 57.05 and 58.04 dB at slow and fast. The block runs now repeat a
 failed deck once with a 1 TOhm shunt on every node (model/characterise.py), which runs that deck
