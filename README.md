@@ -46,18 +46,18 @@ with Iavg = 31.25 uA, the DAC's average at a density of one.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1a86692 with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7ac5b92 with an empty
 HOME, on 2026-12-26, which calls `make test`: the unit tests, `signoff run signoff/core.toml` and
 then `signoff run signoff/yelmon.toml`. The whole-circuit figures come from transistors with the kit's
 models: the drawn core from its extracted layout (Magic's netlist, its parallel fingers joined and its
 shorted dummies dropped by layout/merge_fingers.py, every capacitance kept), and every other block
 from its schematic with junction areas and estimated wire loads. The SNDR rows come from the loop
 model, whose parameters the same run measured on those blocks at each corner; its noise is an estimate
-from .noise. signoff/core.toml ends `SIGNOFF PASS`. In that run signoff/yelmon.toml did not end
-`SIGNOFF OPEN` but `SIGNOFF FAIL`, because the open list still carried model_transitions, which the
-run met at every corner; the next commit took it off the list and changed nothing else that a check
-reads. `SIGNOFF OPEN` is not signed off: every item that does not pass is on the open list,
-signoff/pending. Mismatch rows are mean minus and plus 3 sigma over 30 samples at tt.
+from .noise. signoff/core.toml ends `SIGNOFF PASS` and signoff/yelmon.toml `SIGNOFF OPEN`, which is
+not signed off: every item that does not pass is on the open list, signoff/pending. Mismatch rows are
+mean minus and plus 3 sigma over 30 samples at tt. The circuit is the one of the earlier run of commit
+1a86692, which the datasheet and the block notes cite, and every figure in the table below is the same
+in both runs.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -115,11 +115,13 @@ and the test current at 180 uA now meets its row at every corner (it was -0.275,
 74.80 dB, so the locked sndr row, met before at every corner, now misses there by 0.20 dB: each seed's
 figure is one realization, runs of the same circuit whose operating points converged along other
 paths moved it by up to 0.5 dB, and the fast corner's three seeds now lie at 74.80, 75.52 and
-75.77 dB. The loop model's shares of the error power at fast are the DAC's in-band noise (39%, mostly
-the reference's noise copied into the five units), the input path (34%, mostly the mirror's output
-unit) and the DAC's noise above 10 MHz that the pulse folds into the band (17%); the notes on the
-front-end noise, the DAC's folded noise and the mirror's degeneration record what was tried and what
-each costs. The supply row is met by 0.3 uA, the VBPB line's 2.5 uA having taken most of its margin.
+75.77 dB. With one noise part of the loop model set to zero at a time, over the seeds 1 to 12 at
+fast (runs outside CI on this build's parameters, mean 75.10 dB), the error power splits into the
+DAC's noise above 9 MHz that the pulse folds into the band (28%), the input path's white (22%) and
+flicker (15%) noise, the DAC's white part (13%) and the reference's noise copied into the five units
+(10%). The notes on the front-end noise, the DAC's folded noise and the mirror's degeneration record
+what was tried and what each costs. The supply row is met by 0.3 uA, the VBPB line's 2.5 uA having
+taken most of its margin.
 The dump hold amplifier's margin at slow fell from 78.3 to 61.5 degrees with the new bias lines.
 
 In the first ratio row the whole circuit's benches see the merged netlist; signoff/core.toml holds the
@@ -129,16 +131,23 @@ crossed corners, run once outside CI on the schematic before the core was drawn,
 doc/crossings.md; they predate this front end. The design reviews of this circuit, the loop model,
 the counter, the loop's states and the degenerated current sources are in doc/design_review.rst.
 
-In the run of commit 1a86692 two of the three planted faults of signoff/yelmon.toml were caught
-(OTA1's compensation on its phase margin, the counter's lower limit on its bench), and the layout
-fault of signoff/core.toml. The zero-resistor fault's model bench stopped at tt, where the faulty loop filter drove
-the front-end deck's operating point onto a floating resistor node, so signoff counted the fault as
-uncaught although the row fell to 57.05 and 58.04 dB at slow and fast. The block runs now repeat a
-failed deck once with a 1 TOhm shunt on every node (model/characterise.py), which runs that deck
-through. The spec check of signoff/yelmon.toml took 2258 s of wall time on 8 cores, its faults 328 s,
-and the whole of `.ci/run` 2630 s (44 minutes), above the 30-minute aim. Each 530-clock loop run is
-one single-thread ngspice process of about 6 to 7 minutes, and each corner's model bench about
-5 minutes (block runs, then five Icarus runs of 2^17 clocks, three at a time).
+In the run of commit 7ac5b92 the three planted faults of signoff/yelmon.toml were caught (OTA1's
+compensation on its phase margin, the counter's lower limit on its bench, the loop filter's zero
+resistor on the model's noiseless SNDR, which fell to 57.77, 57.05 and 58.04 dB at tt, slow and fast),
+and the layout fault of signoff/core.toml. With the zero-resistor fault the front-end block run stops
+on a singular matrix at tt, where the faulty loop filter leaves a resistor node floating, so the block
+runs repeat a failed deck once with a 1 TOhm shunt on every node (model/characterise.py). In the
+earlier run of commit 1a86692 that rerun did not exist yet and the fault counted as uncaught.
+
+The whole of `.ci/run` took 3671 s (61 minutes) on 8 cores, far above the 30-minute aim: the spec
+check of signoff/yelmon.toml 2831 s and its faults 770 s. The earlier run of commit 1a86692 took
+2630 s for the same checks. The run keeps eight single-thread jobs busy nearly all the time, so its
+wall time is about the sum of the jobs' times over eight. In the spec check the agreement bench's nine
+whole-loop runs took 650 to 920 s each, the loop bench's three and its six test-mode runs 480 to 720 s,
+the overload bench's three about 480 s, the transfer bench's 30 mismatch samples about 165 s each, and
+each corner's model bench about 490 s (block runs, then five Icarus runs of 2^17 clocks, three at a
+time). The fault run of the zero resistor, three model benches of which two ran at once, took most of
+the 770 s. The times are the spans of each job's files in build/signoff/yelmon.
 
 ## Where the circuit departs from the plan and the specification
 
