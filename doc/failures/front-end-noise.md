@@ -61,3 +61,34 @@ units' PMOS out of saturation at ss, 1.08 V and 105 C). The row stays open at th
 output unit (14.2 nA^2 at tt) and the DAC's in-band share remain, and the loop model showed that the
 DAC's noise above 10 MHz, which this row does not see, matters as much (note on the DAC's folded
 noise). The design review of the changed scheme holds its cases.
+
+Attempt 5, a mirror at lower gm/Id: the eight input units and the output unit as 84/14 (W/L 6) in
+place of 120/10 (W/L 12), at about the same gate area, everything else as built. On the schematic
+core at fast, the input path's in-band noise at half scale (a .noise run of the model's front-end
+deck, referred to the photodiode) fell from 3.89 to 3.39 nA, the white density at 30 kHz from 296 to
+234 pA^2/Hz, and the noise bench's front_end_noise from 6.48 to 6.15 nA. The input node rose by 62 mV
+at fast and half scale, the pin at slow and 200 uA from 0.724 to 0.768 V, and test_current_high
+improved (-0.187 to -0.097% FS at fast). The mirror's second harmonic (mirror_sine) rose from -83.7,
+-90.1 and -83.9 dBc to -73.8, -75.0 and -70.7 dBc at tt, slow and fast. A gate-line replica of the
+current shaping scaled to the new unit (3.5/14, with and without a 7/14 stack diode) left it at -73.4
+to -74.4 dBc, and the feedforward capacitor at 20, 40 and 50 pF in place of 30 pF gave -75.0 to
+-69.3 dBc. The cause is the mirror's bottoms: at W/L 6 their saturation voltage rises by about 60 mV
+and they come near their knee under the cascodes' common gate VBNC. A narrower VBNC diode raises
+VBNC: with 0.8/4 in place of 1.15/4 the harmonic came to -82.6, -80.6 and -81.5 dBc, with 0.6/4 to
+-83.0, -84.8 and -85.1 dBc (tt, slow, fast).
+
+With the 84/14 mirror (eight fingers, so that it fits the drawn rows) and the 0.6/4 diode, the
+model's seed-7 SNDR became 76.01, 77.16 and 75.79 dB (74.80 dB at fast as built), sndr_2khz 75.88,
+76.99 and 76.02 dB, and the worst of the seeds 7, 8 and 9 76.01, 77.02 and 74.91 dB. The noise bench
+gave 5.73, 5.36 and 6.12 nA. Three rows broke: the mirror's ratio change at fast reached 0.92%
+(limit 0.2%), the gate-line driver's phase margin fell to 58.9 degrees at tt and 55.8 degrees at
+fast, both at -40 C with 2 pF, and the model's noiseless SNDR fell to 85.10 and 84.66 dB at tt and
+fast (row 85 dB). The likely causes, not yet checked by a run, are the output unit's bottom, which
+the equalizer holds at MI_X and so rose with VBNC, leaving its cascode short of saturation near an
+output of 0.35 V, and the follower's gate line, whose loop was balanced with the 120/10 unit. Transfer, test-current, equalizer and power-up rows held. All
+these runs used `signoff sim` at one corner each on a configuration with the core from its
+schematic, outside CI.
+
+Not adopted. The mirror at W/L 6 is worth about 1 dB of SNDR at fast, the margin the SNDR rows need,
+but it needs VBNC, the output cascode's range, the feedforward capacitor and the follower's current
+shaping set again together, and the core drawn with the new rows.
