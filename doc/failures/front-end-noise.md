@@ -89,6 +89,12 @@ output of 0.35 V, and the follower's gate line, whose loop was balanced with the
 these runs used `signoff sim` at one corner each on a configuration with the core from its
 schematic, outside CI.
 
+Two more settings, with the feedforward capacitor at 35 pF, show how narrow the window is. With a
+0.8/4 VBNC diode the ratio change at fast came back to 0.056%, but the harmonic reached -79.9 and
+-79.6 dBc at tt and fast. With 0.7/4 the harmonic held (-80.7, -82.5 and -81.4 dBc) and the ratio
+change at fast was 0.28%. The gate-line driver's margin at fast and -40 C stayed at 58.5 degrees in
+both (61.3 at tt, 63.6 at slow).
+
 Not adopted. The mirror at W/L 6 is worth about 1 dB of SNDR at fast, the margin the SNDR rows need,
 but it needs VBNC, the output cascode's range, the feedforward capacitor and the follower's current
 shaping set again together, and the core drawn with the new rows.
