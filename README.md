@@ -147,7 +147,10 @@ whole-loop runs took 650 to 920 s each, the loop bench's three and its six test-
 the overload bench's three about 480 s, the transfer bench's 30 mismatch samples about 165 s each, and
 each corner's model bench about 490 s (block runs, then five Icarus runs of 2^17 clocks, three at a
 time). The fault run of the zero resistor, three model benches of which two ran at once, took most of
-the 770 s. The times are the spans of each job's files in build/signoff/yelmon.
+the 770 s. The times are the spans of each job's files in build/signoff/yelmon. A second run on commit
+e30c6b3, which changed only documents and the open list's text, gave every figure again, ended
+`SIGNOFF OPEN` with the three faults caught, and took 4188 s (spec check 3268 s, faults 830 s), so
+the wall time on this machine varies by some 15% between identical runs.
 
 ## Where the circuit departs from the plan and the specification
 
