@@ -43,16 +43,18 @@ on the schematic core (outside CI), in pA^2/Hz:
 |---|---|---|---|---|---|
 | as built | 32.0 | 8.4 | 42.5 | 46.0 | 43.9 |
 | 2.4 pF MIM (40 x 40 um) on each cascode source | 32.9 | 33.3 | 30.8 | 25.7 | 24.0 |
-| the same, and 9.6 pF from VBPC to VDD | 33.0 | 12.2 | 29.9 | 26.0 | 24.5 |
-| a 20/20 NMOS gate on each cascode source instead | 44.5 | 453 | 28.3 | 24.5 | 23.1 |
+| the same, and a 60 x 60 um MIM (about 5.4 pF) from VBPC to VDD | 33.0 | 12.2 | 29.9 | 26.0 | 24.5 |
+| a 20/20 NMOS gate on each cascode source instead | 39.9 | 129 | 29.1 | 25.0 | 23.5 |
+| a 30/30 NMOS gate on each cascode source instead | 62.9 | 453 | 28.3 | 24.4 | 23.0 |
 | a 4/2 cascode at an ideal 0.2 V gate, no capacitor | 29.1 | 7.3 | 32.8 | 29.0 | 24.8 |
 
 The capacitors trade the main device's noise for the cascode's own, about 2qI for each device in
 weak inversion, which no longer falls at low frequencies. The VBPC line's noise reaches the units
 through the same capacitors near 1 MHz, which folds nowhere but shows that VBPC must then be quiet.
-A thin-oxide gate as the capacitor adds its gate current's noise (at 1 kHz, 73 pA^2/Hz rose to 152
-with 400 um^2 and to 359 with 900 um^2). With VBPC decoupled, the model's DAC-loop deck stopped with
-a time step too small at IREF, also with an ideal capacitor, so that case was not taken further.
+A thin-oxide gate as the capacitor adds its gate current's noise (at 1 kHz, 73 pA^2/Hz rose to 132
+with 400 um^2 and to 339 with 900 um^2). With VBPC decoupled by an 80 x 80 um MIM (about 9.6 pF),
+the model's DAC-loop deck stopped with a time step too small at IREF, also with an ideal capacitor
+in its place, so that case was not taken further.
 
 The loop model at fast, on the schematic core, with the mean power over the noise seeds 1 to 12:
 75.03 dB as built and 75.06 dB with the MIM capacitors. Their fit moved from a white part of 6.4,

@@ -71,23 +71,24 @@ at fast and half scale, the pin at slow and 200 uA from 0.724 to 0.768 V, and te
 improved (-0.187 to -0.097% FS at fast). The mirror's second harmonic (mirror_sine) rose from -83.7,
 -90.1 and -83.9 dBc to -73.8, -75.0 and -70.7 dBc at tt, slow and fast. A gate-line replica of the
 current shaping scaled to the new unit (3.5/14, with and without a 7/14 stack diode) left it at -73.4
-to -74.4 dBc, and the feedforward capacitor at 20, 40 and 50 pF in place of 30 pF gave -75.0 to
--69.3 dBc. The cause is the mirror's bottoms: at W/L 6 their saturation voltage rises by about 60 mV
+to -74.4 dBc at tt and slow and -70.3 dBc at fast, and the feedforward capacitor at 20, 40 and 50 pF
+in place of 30 pF gave -75.0 to -71.8 dBc at tt and -71.4 to -69.3 dBc at fast. The cause is the mirror's bottoms: at W/L 6 their saturation voltage rises by about 60 mV
 and they come near their knee under the cascodes' common gate VBNC. A narrower VBNC diode raises
 VBNC: with 0.8/4 in place of 1.15/4 the harmonic came to -82.6, -80.6 and -81.5 dBc, with 0.6/4 to
--83.0, -84.8 and -85.1 dBc (tt, slow, fast).
+-84.5, -82.4 and -85.8 dBc (tt, slow, fast), and to -83.0, -84.8 and -85.1 dBc with the mirror drawn
+in eight fingers.
 
 With the 84/14 mirror (eight fingers, so that it fits the drawn rows) and the 0.6/4 diode, the
-model's seed-7 SNDR became 76.01, 77.16 and 75.79 dB (74.80 dB at fast as built), sndr_2khz 75.88,
+model's seed-7 SNDR became 76.01, 77.16 and 75.79 dB (74.77 dB at fast as built, on the same schematic configuration), sndr_2khz 75.88,
 76.99 and 76.02 dB, and the worst of the seeds 7, 8 and 9 76.01, 77.02 and 74.91 dB. The noise bench
 gave 5.73, 5.36 and 6.12 nA. Three rows broke: the mirror's ratio change at fast reached 0.92%
 (limit 0.2%), the gate-line driver's phase margin fell to 58.9 degrees at tt and 55.8 degrees at
 fast, both at -40 C with 2 pF, and the model's noiseless SNDR fell to 85.10 and 84.66 dB at tt and
 fast (row 85 dB). The likely causes, not yet checked by a run, are the output unit's bottom, which
 the equalizer holds at MI_X and so rose with VBNC, leaving its cascode short of saturation near an
-output of 0.35 V, and the follower's gate line, whose loop was balanced with the 120/10 unit. Transfer, test-current, equalizer and power-up rows held. All
-these runs used `signoff sim` at one corner each on a configuration with the core from its
-schematic, outside CI.
+output of 0.35 V, and the follower's gate line, whose loop was balanced with the 120/10 unit.
+Transfer, test-current, equalizer and power-up rows held. All these runs used `signoff sim` at one
+corner each on a configuration with the core from its schematic, outside CI.
 
 Two more settings, with the feedforward capacitor at 35 pF, show how narrow the window is. With a
 0.8/4 VBNC diode the ratio change at fast came back to 0.056%, but the harmonic reached -79.9 and
