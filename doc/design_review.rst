@@ -630,6 +630,12 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - None needed. The row test_mode_driven holds test mode with 200 uA at IIN.
      - Loop bench, row test_mode_driven: -0.28 and +0.04% FS at slow, -0.28 and -0.21% FS at fast
        (TSEL low and high, extracted core, outside CI). Met.
+   * - 9.12
+     - OTA1 had 57.5 degrees at ss, 1.32 V, -40 C, which no bench ran: a cold pair at 1.32 V's
+       currents raised the Miller plateau.
+     - Minor
+     - A salicided poly zero resistor (+3100 ppm/K).
+     - ota1_crossings, row ota1_phase_margin: worst 70.8 degrees. Fixed.
 
 Review of the degenerated current sources and the test units at MI_X
 --------------------------------------------------------------------

@@ -63,9 +63,12 @@ xm12 OUT Y VSS VSS sg13_lv_nmos w=16u l=0.7u ng=2 as=4.08p ad=2.72p ps=24.68u pd
 * Miller compensation, 1.8 pF with a 2.9 kOhm zero resistor
 * The resistor is above 1/gm of the sink in every state of the loop, so the zero stays in the
 * left half plane. A larger one lets the loop gain level off above the zero and cuts the margin
-* in the pulse state at slow. The capacitor is sized for the 1 pF at SUM, which loads OUT1
+* in the pulse state when cold. The capacitor is sized for the 1 pF at SUM, which loads OUT1
 * through C1.
+* Salicided poly (+3100 ppm/K) makes the resistor follow the sink's 1/gm over temperature. It
+* falls about 20% at -40 C, where the pair's gm and so the plateau are highest, and rises about
+* 24% at 105 C, where the sink's 1/gm is largest.
 xcc OUT CZ cap_cmim w=34.64u l=34.64u
-xrz CZ Y VSS rppd w=1u l=11u
+xrz CZ Y VSS rsil w=0.5u l=210u
 
 .ends yelmon_ota1

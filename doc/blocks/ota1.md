@@ -3,8 +3,8 @@
 OTA1 holds SUM at VCM1 against C1. It is a PMOS-input folded cascode with a low-voltage cascode
 mirror load, followed by a common-source output stage: a PMOS source on the tail's bias and an NMOS
 sink driven from the first stage's output node Y. A 1.8 pF Miller capacitor in series with a
-2.9 kOhm rppd runs from OUT to Y. The sink's current is set by no bias, so it can take the whole DAC
-pulse.
+2.9 kOhm salicided poly (rsil) resistor runs from OUT to Y. The sink's current is set by no bias, so
+it can take the whole DAC pulse.
 
 | Device | Size (W/L, um) | Current at tt | Purpose |
 |---|---|---|---|
@@ -16,7 +16,7 @@ pulse.
 | Output source | 250/1, 25 fingers | 79 uA | copy of the tail's bias |
 | Output sink | 16/0.7, 2 fingers | 51 to 138 uA | takes the DAC pulse |
 | Miller capacitor | cap_cmim 34.64 x 34.64 | | 1.8 pF |
-| Zero resistor | rppd 1/11 | | 2.9 kOhm |
+| Zero resistor | rsil 0.5/210 | | 2.9 kOhm at 27 C, +3100 ppm/K |
 
 ## Loop states
 
@@ -43,53 +43,51 @@ drains and wiring) and the feedback factor beta = C1 / (C1 + C_S):
 
 The zero lies in the left half plane only while Rz exceeds 1/gm12, so Rz must exceed 1/gm12 of the
 lowest sink current, the gap at 200 uA. Above the zero the Miller branch acts as Rz, and the loop
-gain levels off at the plateau. Where the plateau exceeds one, the crossover moves up to where the
-output pole takes over, near beta gm1 (gm12 Rz - 1) / (2 pi C_O), and the high-frequency poles
-cut the margin. The plateau is highest in the pulse state at slow. Rz therefore has a window:
+gain levels off at the plateau. Where the plateau exceeds one, the crossover moves up towards the
+output pole, and the higher poles (the folding node, the mirror's doublet, the pair's gate-drain
+capacitance) cut the margin. Rz therefore has a window:
 
     1/gm12(gap, 200 uA) < Rz,   beta gm1 (Rz - 1/gm12(pulse, 0 uA)) near 1 or below
 
-With the earlier 63 uA source the gap at 200 uA left the sink 35 to 41 uA, and 1/gm12 exceeded the
-2.34 kOhm resistor at tt and fast. A larger resistor alone could not fit both ends of the window.
-Taking 15 uA from the tail for the output source lowers both ends: the sink carries 16 uA more in
-every state, and gm1 falls by about 10%, which lowers the plateau. A 2.9 kOhm resistor then sits in
-the window at every corner.
+The plateau is highest in the pulse state at 0 uA with a cold pair. In weak inversion gm1 rises by
+about 40% from 105 C to -40 C, and at 1.32 V the tail and the output source carry about 18%
+more than at 1.08 V, so gm1 and the sink current rise further. Both ends of the window fall as the
+die cools, so Rz is salicided poly, whose +3100 ppm/K makes it about 20% lower at -40 C and 24%
+higher at 105 C than at 27 C. The output source takes 79 uA and the tail 65 uA from the same bias,
+so the sink keeps 39 uA or more in every state, and its 1/gm stays below Rz.
 
-The prediction below solves the small-signal circuit of the two stages (Y, OUT and the node between
-Rz and Cc) with gm, gds and capacitances from an `op` of the ota1_loop circuit in each state. It
-adds the mirror's pole-zero doublet, the folding node's pole and the share of the pair's current that
-the folding sinks' conductance takes. C_S is an estimate of 1.3 pF (the 1 pF capacitor, wiring, the
-pair's gate and the mirror and DAC drains), so beta is 0.92. The bench figures come from
-`signoff sim signoff/yelmon.toml ota1_loop --corner CORNER --samples 0` on the schematic of OTA1 with
-the core's extracted layout.
+The table gives the equations' figures with gm1 and gm12 from an `op` of the ota1_loop circuit in
+the pulse state at 0 uA and the gap at 200 uA, Rz from the kit's rsil model at the corner's
+temperature and sheet resistance, and beta = 0.92 (C_S an estimate of 1.3 pF: the 1 pF capacitor,
+wiring, the pair's gate and the mirror and DAC drains). Beside them stand the bench's crossing and
+margin in those two states and its worst state. The bench figures come from `signoff sim
+signoff/yelmon.toml ota1_loop --corner CORNER --samples 0` at tt, slow and fast, and from the same
+bench in signoff/ota1_crossings.toml at the other corners, on the schematic of OTA1 with the core's
+extracted layout. Slow transistors run with wcs passives and fast ones with bcs passives.
 
-| Corner | State | Sink, uA | gm1, uS | 1/gm12, kOhm | z, MHz | Plateau | fu predicted / bench, MHz | PM predicted / bench, deg |
-|---|---|---|---|---|---|---|---|---|
-| tt | gap, 0 uA | 75.6 | 710 | 1.11 | 50 | 1.15 | 70 / 61 | 91.8 / 91.5 |
-| tt | gap, 200 uA | 50.6 | 711 | 1.43 | 62 | 0.94 | 55 / 47 | 82.7 / 83.1 |
-| tt | pulse, 0 uA | 138 | 709 | 0.76 | 42 | 1.37 | 111 / 93 | 94.0 / 93.3 |
-| slow | gap, 0 uA | 66.2 | 771 | 1.00 | 48 | 1.32 | 93 / 93 | 92.4 / 88.5 |
-| slow | gap, 200 uA | 41.2 | 771 | 1.35 | 59 | 1.07 | 64 / 59 | 85.5 / 89.1 |
-| slow | pulse, 0 uA | 129 | 769 | 0.67 | 40 | 1.55 | 160 / 161 | 85.9 / 71.0 |
-| fast | gap, 0 uA | 82.8 | 641 | 1.28 | 56 | 0.93 | 53 / 45 | 87.1 / 80.7 |
-| fast | gap, 200 uA | 57.8 | 643 | 1.61 | 71 | 0.74 | 45 / 39 | 76.3 / 70.9 |
-| fast | pulse, 0 uA | 145 | 640 | 0.91 | 45 | 1.15 | 73 / 50 | 97.2 / 88.6 |
+| Corner | Rz, kOhm | gm1, uS | 1/gm12 pulse, kOhm | Plateau | Crossing pulse, MHz | PM pulse, deg | 1/gm12 gap, kOhm | z gap, MHz | PM gap, deg | Worst, deg |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 2.90 | 712 | 0.76 | 1.40 | 91 | 93.1 | 1.42 | 60 | 82.2 | 82.2 |
+| slow: ss, 1.08 V, -40 C | 2.62 | 753 | 0.67 | 1.35 | 93 | 97.6 | 1.40 | 72 | 80.7 | 80.7 |
+| fast: ff, 1.32 V, 105 C | 3.11 | 656 | 0.90 | 1.33 | 66 | 90.9 | 1.56 | 57 | 77.8 | 77.8 |
+| tt, 1.08 V, -40 C | 2.30 | 799 | 0.65 | 1.21 | 83 | 97.5 | 1.28 | 86 | 76.3 | 76.3 |
+| tt, 1.32 V, -40 C | 2.30 | 901 | 0.62 | 1.40 | 111 | 89.7 | 1.10 | 74 | 80.5 | 80.5 |
+| tt, 1.08 V, 105 C | 3.61 | 571 | 0.96 | 1.39 | 65 | 98.2 | 1.85 | 50 | 81.5 | 81.5 |
+| tt, 1.32 V, 105 C | 3.61 | 626 | 0.93 | 1.54 | 82 | 89.3 | 1.66 | 45 | 84.4 | 84.4 |
+| ss, 1.32 V, -40 C | 2.62 | 858 | 0.64 | 1.56 | 132 | 83.3 | 1.19 | 62 | 85.2 | 83.3 |
+| ss, 1.08 V, 105 C | 4.11 | 543 | 0.99 | 1.56 | 80 | 93.1 | 1.98 | 41 | 86.6 | 86.6 |
+| ss, 1.32 V, 105 C | 4.11 | 598 | 0.96 | 1.73 | 102 | 79.7 | 1.77 | 38 | 89.0 | 79.7 |
+| ff, 1.08 V, -40 C | 1.98 | 849 | 0.62 | 1.06 | 78 | 92.7 | 1.17 | 109 | 70.8 | 70.8 |
+| ff, 1.32 V, -40 C | 1.98 | 950 | 0.59 | 1.21 | 94 | 89.3 | 1.02 | 92 | 74.4 | 74.4 |
+| ff, 1.08 V, 105 C | 3.11 | 602 | 0.93 | 1.20 | 55 | 94.8 | 1.72 | 64 | 75.1 | 75.1 |
 
-The crossing agrees within 20% except in the pulse state at fast. The margin agrees within 6
-degrees wherever the crossing lies below 100 MHz. In the pulse state at slow the crossing sits at
-160 MHz, and the prediction is 15 degrees high, because it leaves out the pair's gate-drain
-capacitance, the tail node and the resistor's own capacitance. Use the equations to place Rz and
-the source current, and the bench to judge them.
-
-The tries on the way, in degrees from the same bench with OTA1 edited:
-
-| Source, tail | Rz | fast, gap 200 uA | tt, worst | slow, pulse 0 uA | Note |
-|---|---|---|---|---|---|
-| 63 uA, 80 uA | 2.34 kOhm | 47.9 | 59.0 | 86.2 | earlier circuit |
-| 63 uA, 80 uA | 2.86 kOhm | 57.0 | 69.3 | 61.8 | |
-| 63 uA, 80 uA | 3.51 kOhm | 66.7 | 59.8 | 37.7 | |
-| 79 uA, 65 uA | 2.34 kOhm | 62.8 | 74.5 | 96.3 | |
-| 79 uA, 65 uA | 2.86 kOhm | 70.9 | 83.1 | 71.0 | used |
+The plateau lies between 1.06 and 1.73 at every corner. The pulse state loses margin where the
+plateau is high and the crossing is pushed above 100 MHz, with slow transistors at 1.32 V. The gap
+state loses it where Rz sits closest to 1/gm12, with fast transistors when cold, where the zero
+moves above 90 MHz. The worst corners are ff, 1.08 V, -40 C (70.8 degrees, in the gap) and ss,
+1.32 V, 105 C (79.7 degrees, in the pulse). A shorter resistor moves margin from the pulse state to
+the gap, and a longer one the other way. Use the equations to place Rz and the source current, and
+the bench to judge them.
 
 ## Loop bench
 
@@ -107,39 +105,17 @@ reports the worst margin as pm_deg, with the crossing of that state as ugf_mhz. 
 if in any state SUM is more than 5 mV from VCM1, OUT1 more than 10 mV from VCM2, the servo carries
 more than 2 uA, or the loop gain does not cross 0 dB.
 
-| State | tt, deg | slow, deg | fast, deg |
-|---|---|---|---|
-| gap, 0 uA | 91.5 | 88.5 | 80.7 |
-| gap, 100 uA | 88.3 | 90.8 | 76.4 |
-| gap, 200 uA | 83.1 | 89.1 | 70.9 |
-| pulse, 0 uA | 93.3 | 71.0 | 88.6 |
-| pulse, 100 uA | 94.2 | 74.9 | 86.8 |
-| pulse, 200 uA | 94.4 | 78.8 | 84.8 |
-| pm_deg | 83.1 | 71.0 | 70.9 |
+| State | tt, deg | slow, deg | fast, deg | ss, 1.32 V, -40 C, deg |
+|---|---|---|---|---|
+| gap, 0 uA | 90.8 | 93.0 | 85.8 | 90.1 |
+| gap, 100 uA | 87.5 | 88.3 | 82.4 | 88.9 |
+| gap, 200 uA | 82.2 | 80.7 | 77.8 | 85.2 |
+| pulse, 0 uA | 93.1 | 97.6 | 90.9 | 83.3 |
+| pulse, 100 uA | 93.9 | 98.1 | 90.0 | 85.8 |
+| pulse, 200 uA | 94.0 | 98.0 | 88.8 | 87.7 |
+| pm_deg | 82.2 | 80.7 | 77.8 | 83.3 |
 
-## Effect on other rows
-
-The new currents and resistor move the whole-circuit rows as below. Each figure is one nominal run
-of `signoff sim signoff/yelmon.toml BENCH --corner CORNER --samples 0`, before the change (OTA1 with
-the 63 uA source, 80 uA tail and 2.34 kOhm) and after it. The loop bench runs 512 clocks at half
-scale. The before figures come from the last CI run, except those of the transfer bench at fast,
-which was run again with the earlier OTA1.
-
-| Figure | tt before / after | slow before / after | fast before / after |
-|---|---|---|---|
-| transfer gain_error_pct | -0.12 / -0.10 | -0.37 / -0.37 | +0.668 / +0.888 |
-| transfer offset_pct | -0.05 / -0.05 | -0.08 / -0.08 | +0.021 / +0.012 |
-| transfer test_current_hi_pct | -0.277 / -0.275 | -0.220 / -0.220 | -0.755 / -0.750 |
-| loop mean_error_pct | -0.24 / -0.24 | 0.00 / 0.00 | +0.24 / +0.49 |
-| loop longest_run | 3 / 3 | 4 / 4 | 4 / 4 |
-| loop sum_min_v | 0.401 / 0.407 | 0.365 / 0.369 | 0.432 / 0.442 |
-| loop sum_max_v | | 0.427 / 0.423 | |
-| supply idd_ua | 397.7 / 395.5 | | |
-| noise inband_na | 8.05 / 8.05 | 7.89 / 7.89 | 8.18 / 8.19 |
-
-The gain at fast rises by 0.22% FS, at 180 uA alone (d90 0.8250 before, 0.8265 after). Of the two
-parts of the change, the source current alone gives +0.857% FS and the resistor alone +0.765% FS in
-the same bench, so both add to it through OTA1's response while it sources the mirror current. The
-transfer_duty bench at fast now gives +1.30 and +0.48% FS at 24.9 and 25.1 ns of clock high time
-(limit 1.5), and -0.406% FS per 100 ps. The loop's mean error at fast is one count of 512 higher
-(258 ones against 257).
+The row ota1_phase_margin of signoff/yelmon.toml judges tt, slow and fast. The configuration
+signoff/ota1_crossings.toml runs the same bench at the ten other crossings of 1.08 to 1.32 V and
+-40 to 105 C with tt, ss and ff transistors, and its own row holds each of them at 60 degrees. The
+worst state of each corner is in the table of the section above.
