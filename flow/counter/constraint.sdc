@@ -10,7 +10,9 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Time the bitstream from the falling edge, after which the loop changes it
-set_input_delay -clock clk -clock_fall -max 3.0 [get_ports bitstream]
+# The latch decides slowly with slow transistors when cold, so BIT gets a fifth of the period
+# after that edge, as the tester's inputs do.
+set_input_delay -clock clk -clock_fall -max [expr {0.2 * $clk_period}] [get_ports bitstream]
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports bitstream]
 
 # Give the tester's inputs a fifth of the period

@@ -36,7 +36,8 @@ wait, sees the loop's own state at both ends instead, which is worth about one c
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD, VSS | supply | converter, 1.08 to 1.32 V |
+| DVDD, DVSS | supply | counter: the standard cells' rails (VDD and VSS of the counter's layout), 1.08 to 1.32 V |
 | IIN | input | photodiode current, 0 to 200 uA sunk into the pin; 0.62 V at 200 uA (tt), 0.73 V (slow), 0.49 V (fast) |
 | IREF | input | 12.5 uA drawn out of the pin; the pin sits at 0.54 V (tt), 0.38 V (slow), 0.72 V (fast) |
 | CLK | input | 20 MHz, duty cycle 50 +- 0.1% |
@@ -52,12 +53,14 @@ wait, sees the loop's own state at both ends instead, which is worth about one c
 | PASS | output | counter: high with DONE when LIM_LO <= COUNT <= LIM_HI |
 
 The counter is a synthesized block (yelmon_counter) clocked by CLK, with BIT as its bit-stream input.
+It runs from its own supply, DVDD and DVSS, and not from VDD. Its flip-flops are clocked in normal
+mode too, so its current is kept out of the converter's supply current.
 
 ## Operating conditions
 
 | Parameter | Value |
 |---|---|
-| Supply | 1.08 to 1.32 V |
+| Supply | 1.08 to 1.32 V on VDD and on DVDD |
 | Temperature | -40 to 105 C |
 | Clock | 20 MHz, 50 +- 0.1% duty cycle |
 | Reference | 12.5 uA from a source with at least 1 GOhm of shunt resistance |
@@ -171,6 +174,10 @@ are 737.28 (TSEL low) and 3358.72 (TSEL high), and one percent of full scale is 
 limits of 705 to 770 and 3326 to 3391 accept a converter within 1% of full scale. The tester reads
 offset and gain from the two counts as from the 10% and 90% points of the transfer.
 
+After the test, pull TEST low, hold RST high for at least 20 us as at power-up, and release it while
+CLK is high before you read the stream again, because the input path and the loop take longer than an
+overload's 64 clocks to leave the test state.
+
 | Figure | Condition | Value | Limit |
 |---|---|---|---|
 | Bitstream mean error in test mode | TSEL low and high, 512 clocks after reset, tt (transistors) | -0.28 and -0.45% FS | +-1% FS |
@@ -233,7 +240,7 @@ the mean of the last 32 bits, against the ideal density of 0.5.
 | Gate-line driver phase margin | 0 to 200 uA, 2 and 20 pF, -40 to 105 C: tt / slow / fast | 64.5 / 66.6 / 61.7 deg | 60 deg | gate_loop bench |
 | Mirror equalizer phase margin | tt / slow / fast | 80.9 / 82.7 / 79.0 deg | 60 deg | mirror_eq_loop bench |
 | Dump hold amplifier phase margin, dump and pulse states at 0, 100 and 200 uA | tt / slow / fast | 70.3 / 61.5 / 80.7 deg | 60 deg | dump_hold_loop bench |
-| Supply current at 200 uA | tt | 399.7 uA | 400 uA | supply bench |
+| Supply current at 200 uA | tt, VDD alone, the counter's DVDD current not included | 399.7 uA | 400 uA | supply bench |
 | DAC pulse width error | tt / slow / fast | -7.0 / -13.6 / -16.6 ps | +-100 ps | rzdrv bench |
 | Power-up, mirror output within 0.1% FS | tt / slow / fast | 16.4 / 14.5 / 11.2 us | 20 us | power_up bench |
 | Test current against the external input, 20 uA | tt / slow / fast | -0.015 / -0.011 / -0.023% FS | 0.1% FS | transfer bench |

@@ -33,7 +33,9 @@ asserted after edge 4160, together with the final COUNT, and PASS compares that 
 sampled at edge 4160. Hold LIM_LO and LIM_HI steady from START until DONE.
 
 The loop changes the bitstream just after the falling edge of clk, so the counter samples it half a
-period later, and the constraints time it from the falling edge.
+period later, and the constraints time it from the falling edge. They allow it to arrive up to a fifth
+of the period (10 ns) after that edge, because the latch decides slowly with slow transistors when
+cold.
 
 DONE, PASS and COUNT hold their values until the next START or reset. Read them at any time while DONE
 is asserted.
