@@ -634,8 +634,8 @@ SNDR rows mean. The covering figures come from the `.ci/run` that the README nam
      - OTA1 had 57.5 degrees at ss, 1.32 V, -40 C, which no bench ran: a cold pair at 1.32 V's
        currents raised the Miller plateau.
      - Minor
-     - A salicided poly zero resistor (+3100 ppm/K).
-     - ota1_crossings, row ota1_phase_margin: worst 70.8 degrees. Fixed.
+     - Part of the zero resistor is salicided poly.
+     - ota1_crossings, row ota1_phase_margin: worst 69.1 degrees. Fixed.
 
 Review of the degenerated current sources and the test units at MI_X
 --------------------------------------------------------------------

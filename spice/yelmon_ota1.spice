@@ -60,15 +60,15 @@ xm11 OUT VBT VDD VDD sg13_lv_pmos w=250u l=1u ng=25 as=44.2p ad=40.8p ps=268.8u 
 * its Vdsat and costs loop gain and offset at fast.
 xm12 OUT Y VSS VSS sg13_lv_nmos w=16u l=0.7u ng=2 as=4.08p ad=2.72p ps=24.68u pd=16.68u
 
-* Miller compensation, 1.8 pF with a 2.9 kOhm zero resistor
+* Miller compensation, 1.8 pF with a 2.7 kOhm zero resistor
 * The resistor is above 1/gm of the sink in every state of the loop, so the zero stays in the
 * left half plane. A larger one lets the loop gain level off above the zero and cuts the margin
 * in the pulse state when cold. The capacitor is sized for the 1 pF at SUM, which loads OUT1
 * through C1.
-* Salicided poly (+3100 ppm/K) makes the resistor follow the sink's 1/gm over temperature. It
-* falls about 20% at -40 C, where the pair's gm and so the plateau are highest, and rises about
-* 24% at 105 C, where the sink's 1/gm is largest.
+* Salicided poly (+3100 ppm/K) in series with rppd makes the resistor about 10% lower at -40 C,
+* where the pair's gm and so the plateau are highest, and 12% higher at 105 C.
 xcc OUT CZ cap_cmim w=34.64u l=34.64u
-xrz CZ Y VSS rsil w=0.5u l=210u
+xrz CZ RZM VSS rsil w=0.5u l=91.2u
+xrzp RZM Y VSS rppd w=1u l=5.26u
 
 .ends yelmon_ota1

@@ -190,15 +190,15 @@ the wall time on this machine varies by some 15% between identical runs.
   feedforward capacitors) are a cell of their own, yelmon_support, so that yelmon_core is the regular
   array that is drawn (doc/blocks/core-layout.md).
 - OTA1 is the planned PMOS-input folded cascode followed by a common-source output stage with Miller
-  compensation (1.8 pF and 2.9 kOhm of salicided poly), about 193 uA in all, because the folded cascode alone
-  could not sink the DAC pulse (doc/failures/ota1-sink.md). Its output source carries 79 uA and its
-  tail 65 uA, so that the sink keeps enough current between pulses, when OUT1 sources the mirror
-  current into C1, for its 1/gm to stay below the zero resistor (doc/blocks/ota1.md). The resistor's
-  +3100 ppm/K follows the pair's gm over temperature, which keeps the Miller branch's plateau low
-  with a cold pair at 1.32 V. Its margin is judged in six states of the running loop, the gap between
-  pulses and the pulse at 0, 100 and 200 uA, at the three corners and at the ten other crossings of
-  the supply and temperature ranges (signoff/ota1_crossings.toml). A 1 pF capacitor holds SUM at the
-  DAC's edges.
+  compensation (1.8 pF, and 2.7 kOhm of salicided poly and rppd in series), about 193 uA in all,
+  because the folded cascode alone could not sink the DAC pulse (doc/failures/ota1-sink.md). Its
+  output source carries 79 uA and its tail 65 uA, so that the sink keeps enough current between
+  pulses, when OUT1 sources the mirror current into C1, for its 1/gm to stay below the zero resistor
+  (doc/blocks/ota1.md). The resistor's salicided poly part (+3100 ppm/K) makes it follow the pair's gm
+  over temperature, which keeps the Miller branch's plateau low with a cold pair at 1.32 V. Its margin
+  is judged in six states of the running loop, the gap between pulses and the pulse at 0, 100 and
+  200 uA, at the three corners and at the ten other crossings of the supply and temperature ranges
+  (signoff/ota1_crossings.toml). A 1 pF capacitor holds SUM at the DAC's edges.
 - Rz2 is 60 kOhm (Rz2*C2 = 120 ns) instead of 40 kOhm, because OTA2, a five-transistor OTA, drives Rz2
   into a virtual ground with a gain of only 5 to 7, and the loop zero's step reached the latch 20% short
   (doc/blocks/loopfilter.md).

@@ -3,7 +3,7 @@
 OTA1 holds SUM at VCM1 against C1. It is a PMOS-input folded cascode with a low-voltage cascode
 mirror load, followed by a common-source output stage: a PMOS source on the tail's bias and an NMOS
 sink driven from the first stage's output node Y. A 1.8 pF Miller capacitor in series with a
-2.9 kOhm salicided poly (rsil) resistor runs from OUT to Y. The sink's current is set by no bias, so
+2.7 kOhm resistor of salicided poly (rsil) and rppd runs from OUT to Y. The sink's current is set by no bias, so
 it can take the whole DAC pulse.
 
 | Device | Size (W/L, um) | Current at tt | Purpose |
@@ -16,7 +16,7 @@ it can take the whole DAC pulse.
 | Output source | 250/1, 25 fingers | 79 uA | copy of the tail's bias |
 | Output sink | 16/0.7, 2 fingers | 51 to 138 uA | takes the DAC pulse |
 | Miller capacitor | cap_cmim 34.64 x 34.64 | | 1.8 pF |
-| Zero resistor | rsil 0.5/210 | | 2.9 kOhm at 27 C, +3100 ppm/K |
+| Zero resistor | rsil 0.5/91.2 in series with rppd 1/5.26 | | 1.27 and 1.43 kOhm at 27 C |
 
 ## Loop states
 
@@ -50,15 +50,19 @@ capacitance) cut the margin. Rz therefore has a window:
     1/gm12(gap, 200 uA) < Rz,   beta gm1 (Rz - 1/gm12(pulse, 0 uA)) near 1 or below
 
 The plateau is highest in the pulse state at 0 uA with a cold pair. In weak inversion gm1 rises by
-about 40% from 105 C to -40 C, and at 1.32 V the tail and the output source carry about 18%
-more than at 1.08 V, so gm1 and the sink current rise further. Both ends of the window fall as the
-die cools, so Rz is salicided poly, whose +3100 ppm/K makes it about 20% lower at -40 C and 24%
-higher at 105 C than at 27 C. The output source takes 79 uA and the tail 65 uA from the same bias,
-so the sink keeps 39 uA or more in every state, and its 1/gm stays below Rz.
+about 40% from 105 C to -40 C, and at 1.32 V the tail and the output source carry about 18% more
+than at 1.08 V, so gm1 and the sink current rise further. Both ends of the window fall as the die
+cools, so part of Rz is salicided poly (+3100 ppm/K): 1.27 kOhm of rsil in series with 1.43 kOhm of
+rppd, 2.70 kOhm at 27 C, about 10% lower at -40 C and 12% higher at 105 C. At fast it stays at
+2.67 kOhm, as with the earlier resistor of rppd alone. A resistor of rsil alone (3.11 kOhm at fast)
+moved the circuit's bit pattern at 10% of full scale at fast away from the loop model's, past the
+model_transitions row (failure note on OTA1's margin with slow transistors, cold, at 1.32 V). The output
+source takes 79 uA and the tail 65 uA from the same bias, so the sink keeps 39 uA or more in every
+state, and its 1/gm stays below Rz.
 
 The table gives the equations' figures with gm1 and gm12 from an `op` of the ota1_loop circuit in
-the pulse state at 0 uA and the gap at 200 uA, Rz from the kit's rsil model at the corner's
-temperature and sheet resistance, and beta = 0.92 (C_S an estimate of 1.3 pF: the 1 pF capacitor,
+the pulse state at 0 uA and the gap at 200 uA, Rz from the kit's rsil and rppd models at the
+corner's temperature and sheet resistance, and beta = 0.92 (C_S an estimate of 1.3 pF: the 1 pF capacitor,
 wiring, the pair's gate and the mirror and DAC drains). Beside them stand the bench's crossing and
 margin in those two states and its worst state. The bench figures come from `signoff sim
 signoff/yelmon.toml ota1_loop --corner CORNER --samples 0` at tt, slow and fast, and from the same
@@ -67,27 +71,25 @@ extracted layout. Slow transistors run with wcs passives and fast ones with bcs 
 
 | Corner | Rz, kOhm | gm1, uS | 1/gm12 pulse, kOhm | Plateau | Crossing pulse, MHz | PM pulse, deg | 1/gm12 gap, kOhm | z gap, MHz | PM gap, deg | Worst, deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 2.90 | 712 | 0.76 | 1.40 | 91 | 93.1 | 1.42 | 60 | 82.2 | 82.2 |
-| slow: ss, 1.08 V, -40 C | 2.62 | 753 | 0.67 | 1.35 | 93 | 97.6 | 1.40 | 72 | 80.7 | 80.7 |
-| fast: ff, 1.32 V, 105 C | 3.11 | 656 | 0.90 | 1.33 | 66 | 90.9 | 1.56 | 57 | 77.8 | 77.8 |
-| tt, 1.08 V, -40 C | 2.30 | 799 | 0.65 | 1.21 | 83 | 97.5 | 1.28 | 86 | 76.3 | 76.3 |
-| tt, 1.32 V, -40 C | 2.30 | 901 | 0.62 | 1.40 | 111 | 89.7 | 1.10 | 74 | 80.5 | 80.5 |
-| tt, 1.08 V, 105 C | 3.61 | 571 | 0.96 | 1.39 | 65 | 98.2 | 1.85 | 50 | 81.5 | 81.5 |
-| tt, 1.32 V, 105 C | 3.61 | 626 | 0.93 | 1.54 | 82 | 89.3 | 1.66 | 45 | 84.4 | 84.4 |
-| ss, 1.32 V, -40 C | 2.62 | 858 | 0.64 | 1.56 | 132 | 83.3 | 1.19 | 62 | 85.2 | 83.3 |
-| ss, 1.08 V, 105 C | 4.11 | 543 | 0.99 | 1.56 | 80 | 93.1 | 1.98 | 41 | 86.6 | 86.6 |
-| ss, 1.32 V, 105 C | 4.11 | 598 | 0.96 | 1.73 | 102 | 79.7 | 1.77 | 38 | 89.0 | 79.7 |
-| ff, 1.08 V, -40 C | 1.98 | 849 | 0.62 | 1.06 | 78 | 92.7 | 1.17 | 109 | 70.8 | 70.8 |
-| ff, 1.32 V, -40 C | 1.98 | 950 | 0.59 | 1.21 | 94 | 89.3 | 1.02 | 92 | 74.4 | 74.4 |
-| ff, 1.08 V, 105 C | 3.11 | 602 | 0.93 | 1.20 | 55 | 94.8 | 1.72 | 64 | 75.1 | 75.1 |
+| tt, 1.2 V, 27 C | 2.70 | 712 | 0.76 | 1.27 | 77 | 97.1 | 1.42 | 69 | 79.8 | 79.8 |
+| slow: ss, 1.08 V, -40 C | 2.70 | 753 | 0.67 | 1.40 | 103 | 95.2 | 1.40 | 68 | 82.8 | 82.8 |
+| fast: ff, 1.32 V, 105 C | 2.67 | 656 | 0.90 | 1.07 | 53 | 89.4 | 1.56 | 80 | 72.0 | 72.0 |
+| tt, 1.08 V, -40 C | 2.43 | 799 | 0.65 | 1.31 | 95 | 96.3 | 1.28 | 77 | 79.4 | 79.4 |
+| tt, 1.32 V, -40 C | 2.43 | 901 | 0.62 | 1.50 | 128 | 85.5 | 1.10 | 67 | 82.9 | 82.9 |
+| tt, 1.08 V, 105 C | 3.02 | 571 | 0.96 | 1.08 | 46 | 98.5 | 1.85 | 75 | 74.0 | 74.0 |
+| tt, 1.32 V, 105 C | 3.02 | 626 | 0.93 | 1.21 | 56 | 95.7 | 1.66 | 65 | 77.8 | 77.8 |
+| ss, 1.32 V, -40 C | 2.70 | 858 | 0.64 | 1.63 | 143 | 79.8 | 1.19 | 58 | 86.6 | 79.8 |
+| ss, 1.08 V, 105 C | 3.38 | 543 | 0.99 | 1.19 | 48 | 103.6 | 1.98 | 63 | 78.1 | 78.1 |
+| ss, 1.32 V, 105 C | 3.38 | 598 | 0.96 | 1.33 | 64 | 98.5 | 1.77 | 55 | 82.8 | 82.8 |
+| ff, 1.08 V, -40 C | 2.15 | 849 | 0.62 | 1.20 | 90 | 94.1 | 1.17 | 90 | 75.1 | 75.1 |
+| ff, 1.32 V, -40 C | 2.15 | 950 | 0.59 | 1.36 | 110 | 88.1 | 1.02 | 78 | 78.2 | 78.2 |
+| ff, 1.08 V, 105 C | 2.67 | 602 | 0.93 | 0.96 | 47 | 91.2 | 1.72 | 94 | 69.1 | 69.1 |
 
-The plateau lies between 1.06 and 1.73 at every corner. The pulse state loses margin where the
-plateau is high and the crossing is pushed above 100 MHz, with slow transistors at 1.32 V. The gap
-state loses it where Rz sits closest to 1/gm12, with fast transistors when cold, where the zero
-moves above 90 MHz. The worst corners are ff, 1.08 V, -40 C (70.8 degrees, in the gap) and ss,
-1.32 V, 105 C (79.7 degrees, in the pulse). A shorter resistor moves margin from the pulse state to
-the gap, and a longer one the other way. Use the equations to place Rz and the source current, and
-the bench to judge them.
+The plateau lies between 0.96 and 1.63. The pulse state loses margin where the plateau is high and
+the crossing is pushed above 100 MHz, with a cold pair at 1.32 V. The gap state loses it where Rz
+sits closest to 1/gm12, with fast transistors, where the zero moves up to 80 to 94 MHz. The worst
+corner is ff, 1.08 V, 105 C (69.1 degrees, in the gap at 200 uA). Use the equations to place Rz and
+the source current, and the bench to judge them.
 
 ## Loop bench
 
@@ -107,13 +109,13 @@ more than 2 uA, or the loop gain does not cross 0 dB.
 
 | State | tt, deg | slow, deg | fast, deg | ss, 1.32 V, -40 C, deg |
 |---|---|---|---|---|
-| gap, 0 uA | 90.8 | 93.0 | 85.8 | 90.1 |
-| gap, 100 uA | 87.5 | 88.3 | 82.4 | 88.9 |
-| gap, 200 uA | 82.2 | 80.7 | 77.8 | 85.2 |
-| pulse, 0 uA | 93.1 | 97.6 | 90.9 | 83.3 |
-| pulse, 100 uA | 93.9 | 98.1 | 90.0 | 85.8 |
-| pulse, 200 uA | 94.0 | 98.0 | 88.8 | 87.7 |
-| pm_deg | 82.2 | 80.7 | 77.8 | 83.3 |
+| gap, 0 uA | 89.8 | 94.1 | 81.3 | 89.5 |
+| gap, 100 uA | 85.7 | 89.9 | 77.2 | 89.3 |
+| gap, 200 uA | 79.8 | 82.8 | 72.0 | 86.6 |
+| pulse, 0 uA | 97.1 | 95.2 | 89.4 | 79.8 |
+| pulse, 100 uA | 96.5 | 96.6 | 87.7 | 82.6 |
+| pulse, 200 uA | 95.5 | 97.2 | 85.8 | 85.0 |
+| pm_deg | 79.8 | 82.8 | 72.0 | 79.8 |
 
 The row ota1_phase_margin of signoff/yelmon.toml judges tt, slow and fast. The configuration
 signoff/ota1_crossings.toml runs the same bench at the ten other crossings of 1.08 to 1.32 V and
